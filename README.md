@@ -1,0 +1,14 @@
+# isthmus-lanes
+
+Protected high-speed input slices for IHP SG13G2. Each slice takes one position in an sg13g2_io pad ring, carries a pad through ESD protection into an LVDS receiver, and hands a 1.2 V CMOS output to the core. The specification is docs/spec.md and the review table is docs/review.md.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell and the demonstrator |
+| `make test` | runs our own checks (tcltest) and the signoff runs |
+
+## Tools
+
+The project needs the kit ihp-sg13g2 under PDK_ROOT, tclsh with tcltest, Magic, KLayout, xschem, ngspice and the `signoff` command. signoff is the project's sign-off, and a run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is where the cells and benches not built yet are listed.
