@@ -60,8 +60,8 @@ Further template items, not read from the LEF:
 
 - Core pins sit on the inner edge (y = 180 um) on Metal2, centred on the ihp-sg13g2 platform's Metal2 tracks.
 - The 3.3 V supply vdd33 runs on a TopMetal2 track of its own across the lane and enters at the inner edge. It is never a ring band.
-- The front-end bars that the kit's fillers carry across their side edges (NWell, Activ and Metal1 below Metal2) are not read yet. Until they are, every drawn device keeps at least 2.4 um from a side edge, which is the NWell clearance seen in our probes (NW.b1).
-- The regions for the capacitors of the termination and the clamp are not fixed yet. They are placed where Metal5 and TopMetal1 are free of the bands, between y = 119 um and y = 126 um, and between y = 134 um and y = 140 um.
+- The front-end bars that the kit's fillers carry across their side edges (NWell, Activ and Metal1 below Metal2) are not read yet. Until they are, every drawn NWell keeps at least 2.4 um from a side edge, because the fillers' NWell bar reaches 0.62 um past their edge and NW.b1 applies across the seam.
+- The regions for the capacitors of the termination and the clamp are not fixed yet. Metal5 and TopMetal1 are free of the bands at y = 60 to 66 um, 119 to 126 um and 134 to 140 um, and the regions are chosen among these with the first capacitor.
 
 ## Supplies and grounds
 
