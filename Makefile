@@ -1,5 +1,7 @@
 SHELL := bash
 TCLSH ?= tclsh
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
 
 .PHONY: all test check signoff spec clean
 

@@ -11,7 +11,7 @@ proc spec_template_rows {path} {
     set rows {}
     set inside 0
     foreach line $lines {
-        if {[string match "## *" $line]} {
+        if {[string match "#*" $line]} {
             set inside [expr {$line eq "## Slice template"}]
             continue
         }

@@ -10,7 +10,7 @@ Each finding of the design review held on the plan, with the test or run that co
 | DR-4 the clamp does not fit in two positions | three-position lane in docs/spec.md, section Area; per-cell area from the first layout on | open |
 | DR-5 pad capacitance measured the termination | padcap bench in antiphase on the lane; single-ended figure printed without a limit | open |
 | DR-6 iovss and vss short in block LVS | docs/spec.md, section Supplies and grounds; the demonstrator's LVS | stated in the spec; run open |
-| DR-7 slice edges below Metal2 | edge bars read from sg13g2_Filler1000's GDS (not read yet); isr_abut_ring in signoff | open |
+| DR-7 slice edges below Metal2 | edge bars read from sg13g2_Filler1000's GDS by tools/edge_bars.py into docs/spec.md, compared by tests/edge_bars.test; isr_abut_ring in signoff once a lane exists | bars stated; abutment open |
 | DR-8 RC-node fault invisible to pulse rows | powered clamp bench with leakage and ramp rows; rc_node_open fault | open |
 | DR-9 demonstrator fill over the metal maximum | demonstrator fills Activ, GatPoly, Metal1 and Metal2 only | open |
 | Metal and via resistance missing on the pulse path | hand estimate beside each pulse figure (issue 3) | open |

@@ -60,8 +60,33 @@ Further template items, not read from the LEF:
 
 - Core pins sit on the inner edge (y = 180 um) on Metal2, centred on the ihp-sg13g2 platform's Metal2 tracks.
 - The 3.3 V supply vdd33 runs on a TopMetal2 track of its own across the lane and enters at the inner edge. It is never a ring band.
-- The front-end bars that the kit's fillers carry across their side edges (NWell, Activ and Metal1 below Metal2) are not read yet. Until they are, every drawn NWell keeps at least 2.4 um from a side edge, because the fillers' NWell bar reaches 0.62 um past their edge and NW.b1 applies across the seam.
 - The regions for the capacitors of the termination and the clamp are not fixed yet. Metal5 and TopMetal1 are free of the bands at y = 60 to 66 um, 119 to 126 um and 134 to 140 um, and the regions are chosen among these with the first capacitor.
+
+### Edge bars below Metal2
+
+The kit's pad cells and fillers carry front-end bars across their side edges, which the LEF does not show. The rows below are read from sg13g2_Filler1000 in the kit's GDS by tools/edge_bars.py, and the tests compare them with the script's output. The overhang is how far a bar reaches past the cell's boundary. A slice continues each bar across its own edges as the fillers do, or keeps the layer's spacing rule from the bar and its overhang (for NWell, NW.b1 from a bar that ends 0.62 um outside the neighbour).
+
+| Layer | y range | Overhang |
+|---|---|---|
+| Activ | y 6.000 to 33.000 | 0.000 um |
+| Activ | y 34.000 to 61.000 | 0.000 um |
+| Activ | y 148.350 to 148.650 | 0.000 um |
+| Activ | y 166.850 to 167.150 | 0.000 um |
+| Metal1 | y 6.000 to 33.000 | 0.000 um |
+| Metal1 | y 34.000 to 61.000 | 0.000 um |
+| Metal1 | y 65.000 to 89.560 | 0.000 um |
+| Metal1 | y 90.560 to 114.620 | 0.000 um |
+| Metal1 | y 115.620 to 140.170 | 0.000 um |
+| Metal1 | y 148.420 to 148.580 | 0.000 um |
+| Metal1 | y 156.920 to 157.080 | 0.000 um |
+| Metal1 | y 166.920 to 167.080 | 0.000 um |
+| pSD | y 64.820 to 89.740 | 0.180 um |
+| pSD | y 90.380 to 114.800 | 0.180 um |
+| pSD | y 115.440 to 140.350 | 0.180 um |
+| pSD | y 156.670 to 157.330 | 0.180 um |
+| NWell | y 5.380 to 61.620 | 0.620 um |
+| NWell | y 147.730 to 149.270 | 0.620 um |
+| NWell | y 166.230 to 167.770 | 0.620 um |
 
 ## Supplies and grounds
 
