@@ -41,7 +41,7 @@ test edge-3 {a missing GDS fails} -body {
 } -returnCodes error -match glob -result "*cannot read GDS*"
 
 test edge-4 {a garbled GDS fails} -body {
-    edge_bars --gds [file join $root tests cases garbled.gds]
+    edge_bars --gds [file join $root tests cases garbled_stream.txt]
 } -returnCodes error -match glob -result "*unreadable GDS*"
 
 test edge-5 {an unknown kit fails} -body {
