@@ -28,7 +28,7 @@ proc edge_bars {args} {
 }
 
 test edge-1 {the spec's edge bars equal what the kit's GDS gives} -body {
-    expr {[spec_edge_rows [file join $root docs spec.md]] eq [split [edge_bars] \n]}
+    expr {[spec_edge_rows [file join $root doc spec.md]] eq [split [edge_bars] \n]}
 } -result 1
 
 test edge-2 {the NWell bar overhangs by 0.62 um and pSD by 0.18 um} -body {

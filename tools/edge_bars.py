@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+import gds
+
 FRONT_END = {(1, 0): "Activ", (5, 0): "GatPoly", (6, 0): "Cont", (7, 0): "nSD",
              (8, 0): "Metal1", (14, 0): "pSD", (31, 0): "NWell", (44, 0): "ThickGateOx"}
 
@@ -18,16 +20,8 @@ def gds_path(kit):
 
 def rows(kit, path=None, cell_name="sg13g2_Filler1000"):
     path = path or gds_path(kit)
-    if not os.path.isfile(path):
-        raise ValueError(f"cannot read GDS '{path}'")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"unreadable GDS '{path}': {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ValueError(f"cell {cell_name} not found in '{path}'")
+    layout = gds.read(path)
+    cell = gds.cell(layout, path, cell_name)
 
     # the cell's outline is its boundary layer, not the bbox, which includes the overhangs
     outline = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()

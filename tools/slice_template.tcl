@@ -105,17 +105,66 @@ proc template::rows {kit {path ""}} {
     return [concat $rows $seen]
 }
 
+# CORE PIN TRACKS
+proc template::tracks_path {kit} {
+    if {$kit ne "ihp-sg13g2"} {
+        error "unknown kit '$kit': the slices are drawn for ihp-sg13g2 only"
+    }
+    if {![info exists ::env(FLOW_HOME)]} {
+        error "FLOW_HOME is not set"
+    }
+    return [file join $::env(FLOW_HOME) platforms $kit make_tracks.tcl]
+}
+
+# The core pins sit on the platform's vertical Metal2 tracks, so a block that
+# places the lane on that grid reaches them without jogs.
+proc template::track_rows {kit {path ""}} {
+    if {$path eq ""} {set path [tracks_path $kit]}
+    if {![file readable $path]} {
+        error "cannot read tracks '$path'"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "make_tracks" || [lindex $words 1] ne "Metal2"} continue
+        set options [lrange $words 2 end]
+        if {[llength $options] % 2 != 0 || ![dict exists $options -x_offset] ||
+            ![dict exists $options -x_pitch] ||
+            ![string is double -strict [dict get $options -x_offset]] ||
+            ![string is double -strict [dict get $options -x_pitch]]} {
+            error "unparsed Metal2 line in '$path': $line"
+        }
+        return [list [format "| Metal2 | x = %.3f + k * %.3f um | y = 180.000 um |" \
+            [dict get $options -x_offset] [dict get $options -x_pitch]]]
+    }
+    error "no Metal2 tracks in '$path'"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set kit ihp-sg13g2
-    set path ""
+    set lef ""
+    set tracks ""
+    set table bands
     foreach {option value} $argv {
         switch -- $option {
             --kit {set kit $value}
-            --lef {set path $value}
-            default {puts stderr "usage: slice_template.tcl ?--kit NAME? ?--lef PATH?"; exit 2}
+            --lef {set lef $value}
+            --tracks {set tracks $value}
+            --table {set table $value}
+            default {
+                puts stderr "usage: slice_template.tcl ?--kit NAME? ?--table bands|tracks? ?--lef PATH? ?--tracks PATH?"
+                exit 2
+            }
         }
     }
-    if {[catch {template::rows $kit $path} rows]} {
+    switch -- $table {
+        bands {set code [catch {template::rows $kit $lef} rows]}
+        tracks {set code [catch {template::track_rows $kit $tracks} rows]}
+        default {set code 1; set rows "unknown table '$table'"}
+    }
+    if {$code} {
         puts stderr "slice_template: $rows"
         exit 1
     }

@@ -1,0 +1,178 @@
+Design review table
+===================
+
+Each finding of the design review held on the plan, each case of the second review's list, and each finding of our own, with its severity, the fix or the reason for none, and the test or run that covers it. Most parts are not built yet, so most findings are carried by the issue that builds the part and stand on the pending list (signoff/pending) until then.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - DR-1
+     - The up diodes on iovdd, which no cell clamps, put the pad at 16.4 V with the current in the diode model's substrate breakdown.
+     - high
+     - Both primary diodes sit on the lane's own rails (pad to vdd33, iovss to pad). isr_esd_dual is drawn so.
+     - isr_esd_dual's schematic and layout (signoff lvs); the chain bench and chain_reverse row, issue 3. Open.
+   * - DR-2
+     - A layout-only fault in a cell with its own netlist gives a signoff error, not a catch.
+     - high
+     - Faults in such cells change the schematic and the generator together and rerun our extraction in their build; a layout-only strap is a second entry with fails = "lvs".
+     - sec_resistor_shorted and sec_resistor_strap, issue 3. Open.
+   * - DR-3
+     - Pulse budget measured on schematic decks; 3% of runs fail to converge.
+     - medium
+     - Clamp fingers of at least 50 um, 1 pF at the zap node, a fixed solver ladder, a step-count bound, a worker pool sized from the core count.
+     - Pulse benches, issue 3 and the clamp issue. Open.
+   * - DR-4
+     - A clamp that meets 5.3 V at ss does not fit in two positions.
+     - high
+     - A lane of three positions; each cell's area recorded in doc/spec.md, section Area.
+     - isr_esd_dual recorded (4,258.7 um2, 9.9% of the lane). Open for the other cells.
+   * - DR-5
+     - The pad capacitance row measured the termination.
+     - high
+     - Pad capacitance with padp and padn in antiphase; the single-ended figure printed without a limit.
+     - padcap bench, issue 3 and the lane. Open.
+   * - DR-6
+     - iovss and the core's vss short in block LVS through the substrate.
+     - medium
+     - doc/spec.md, section Supplies and grounds, states they are one node; the demonstrator joins them in metal.
+     - Stated. The demonstrator's LVS is open.
+   * - DR-7
+     - Slice edges did not match the kit's cells below Metal2.
+     - high
+     - Edge bars read from sg13g2_Filler1000's GDS into doc/spec.md; isr_abut_ring in signoff once a lane exists.
+     - tests/edge_bars.test passes in ``make check``. Abutment open.
+   * - DR-8
+     - The RC-node fault is invisible to the pulse rows.
+     - medium
+     - Powered clamp bench with leakage and ramp rows; rc_node_open fault with a leakage entry.
+     - Clamp issue. Open.
+   * - DR-9
+     - Demonstrator fill pushes Metal3 to Metal5 over their maximum.
+     - medium
+     - The demonstrator fills Activ, GatPoly, Metal1 and Metal2 only.
+     - Demonstrator. Open.
+   * - Noted
+     - Metal and via resistance on the 5 A paths is not in the capacitance-only netlists.
+     - not ranked
+     - Buses sized from estimates of their resistance, which are stated beside the pulse figures.
+     - isr_esd_dual's estimates in doc/spec.md, section Primary protection (up to 1.4 ohm on a bus, so the chain study must resize them). Open until an rc extraction of the ESD path exists.
+   * - Noted
+     - The lane macro needs a fast-corner Liberty.
+     - not ranked
+     - A configuration of its own, signoff/isr_ff.toml.
+     - The lane. Open.
+   * - Noted
+     - The receiver rows hold the common mode at 1.2 V only.
+     - not ranked
+     - The rx bench covers 0 to 2.4 V at ss (rows rx_vic_low and rx_vic_high).
+     - Receiver issue. Open.
+
+Cases of the second review
+--------------------------
+
+The four cases were each run on the shortest deck or model that shows them (``make -C study/review2``, one ngspice thread, fixed seed 7). All four held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Case
+     - Failing case and our run
+     - Severity
+     - Fix
+     - Covered by, state
+   * - SR-1
+     - A vdd zap with no 1.2 V clamp passes every hv row. Our run (three sg13_lv inverters, textbook pulse with a 2 ns rise, tt) put 204.6 V across an sg13_lv device with no clamp and 4.67 V with a 1000 um RC-triggered clamp.
+     - high
+     - The lane holds two isr_clamp_rc_lv sized for the full pulse; locked rows lane_lv_peak (2.0 V, BVDSSN013) and tlp_lv_6a.
+     - Pending rows isr:spec:lane_lv_peak, isr:spec:tlp_lv_6a and plan:cell:isr_clamp_rc_lv. Not built yet.
+   * - SR-2
+     - A two-flop synchroniser on asynchronous PRBS-7 data. Our model: 152 errors in 20,000 bits at 100 ppm (edge window of 0.01 bit), 7520 at 0 ppm with the edge-aligned phase, none at 0 ppm centred.
+     - high
+     - Source-synchronous capture on a forwarded clock; only lock flags and Gray counts cross into the core clock.
+     - plan:demo. Not built yet.
+   * - SR-3
+     - A plain sg13_hv NMOS pair (w 10 um, l 0.45 um, 200 uA mirror tail) loses its gain at low common mode. Our run: unity gain at 500 MHz at 0.75 V common mode at tt and 0.88 V at ss; at 0.2 V the tail carries 0.28 nA (tt) and 4.9 nA (ss).
+     - high
+     - Complementary input stage; locked rows rx_vic_low and rx_vic_high at 100 mV, 0.05 V and 2.35 V common mode.
+     - Pending rows isr:spec:rx_vic_low, isr:spec:rx_vic_high and plan:cell:isr_rx_lvds. Not built yet.
+   * - SR-4
+     - A lane stuck low reads as locked with no errors. Our model: the usual checker ends locked with 0 errors on stuck-0; the project's lock definition ends unlocked. Both give the same errors on the good pattern (0), one flipped bit (3), the inverted pattern and stuck-1 (2025 each).
+     - high
+     - Lock needs 127 correct predictions with a non-zero history and drops on seven zeros; the bias-open lane fault must fail prbs_locked.
+     - Pending rows isr:spec:prbs_locked and plan:fault:rx_bias_open. Not built yet.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - CR-1
+     - Two primary diodes of each kind conduct in breakdown at 6 A.
+     - high
+     - At least four up and three down per pad, sized on extracted netlists; locked rows chain_reverse and lane_reverse.
+     - isr_esd_dual takes the counts as parameters (ISR_UP, ISR_DOWN) for the chain study, issue 3. Open.
+   * - CR-2
+     - The lv clamp's margin is lost in its finger strips.
+     - high
+     - Both clamps rc-extracted, fingers of about 25 um, two instances per lane.
+     - Clamp issue. Open.
+   * - CR-3
+     - A dead forwarded-clock lane freezes every checker as locked.
+     - high
+     - A Gray-coded count of the forwarded clock crosses into the core domain.
+     - Demonstrator. Open.
+   * - CR-4
+     - The CI budget does not hold on two cores.
+     - medium
+     - The fast corner in a configuration of its own; the ring fixture's clamp as one instance; 15 pin pairs.
+     - Lane and demonstrator. Open.
+   * - CR-5
+     - The lv clamp's leakage row ran hot only at ss.
+     - medium
+     - Locked row clamp_lv_leak_hot at 125 C at every corner.
+     - Pending row isr:spec:clamp_lv_leak_hot. Open.
+
+Our own findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - OF-1
+     - An ntap1 ring (an NWell ring) around diodevdd_4kv, as the plan drew it, makes the kit's KLayout LVS deck extract no diodevdd_4kv at all and join pad to vdd33: the deck takes a diodevdd inside an NWell hole for the isolated diode.
+     - high
+     - diodevdd_4kv sits in a ptap1 ring on iovss and diodevss_4kv in an ntap1 ring on vdd33. Each ring collects the minority carriers its diode injects, and the pair still has an NWell isolator and a p+ isolator between the two kinds.
+     - ``make lvs-klayout`` on isr_esd_dual; signoff lvs. Fixed.
+   * - OF-2
+     - The ptap1 rings of isr_esd_dual do not appear in the kit deck's netlist: its ESD diodes hold plain substrate ties on iovss, and a ptap1 whose tie and substrate are one net is folded away.
+     - low
+     - None in the layout. The rings are drawn with the kit's marker and label. The schematic holds no ptap1 for them, because the deck then reports a mismatch with either wiring of the instance (both terminals on iovss, or the substrate terminal on a net of its own). The closed-ring rule for them needs our own KLayout rule script (the latch-up check of the plan), which is not written yet.
+     - Pending row plan:check:tap_rings. Open.
+   * - Template
+     - A kit update that moves a band or a track would go unseen.
+     - medium
+     - The slice template, edge bars and core pin track are read from the kit and the platform by tools/ and compared with doc/spec.md.
+     - tests/template.test and tests/edge_bars.test pass in ``make check``.

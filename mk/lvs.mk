@@ -1,0 +1,8 @@
+TCLSH ?= tclsh
+LVS_CELLS ?= isr_esd_dual
+LVS_MODE ?= deep
+
+.PHONY: lvs-klayout
+
+lvs-klayout: $(LVS_CELLS:%=build/gds/%.gds) $(LVS_CELLS:%=build/xschem/lvs/%.spice)
+	$(TCLSH) tools/lvs_klayout.tcl --mode $(LVS_MODE) $(LVS_CELLS)

@@ -1,13 +1,13 @@
 # isthmus-lanes
 
-Protected high-speed input slices for IHP SG13G2. Each slice takes one position in an sg13g2_io pad ring, carries a pad through ESD protection into an LVDS receiver, and hands a 1.2 V CMOS output to the core. The specification is docs/spec.md and the review table is docs/review.md.
+Protected high-speed input slices for IHP SG13G2. Each slice takes one position in an sg13g2_io pad ring, carries a pad through ESD protection into an LVDS receiver, and hands a 1.2 V CMOS output to the core. The specification is doc/spec.md and the review table is doc/design_review.rst.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell and the demonstrator |
-| `make test` | runs our own checks (tcltest) and the signoff runs |
+| `make` | builds every view of every cell |
+| `make test` | runs our own checks (tcltest), the kit's KLayout LVS on each cell (`make lvs-klayout`) and the signoff run |
 
 ## Tools
 

@@ -58,9 +58,27 @@ Every ring band runs across the whole width. A slice has exactly these shapes at
 
 Further template items, not read from the LEF:
 
-- Core pins sit on the inner edge (y = 180 um) on Metal2, centred on the ihp-sg13g2 platform's Metal2 tracks.
-- The 3.3 V supply vdd33 runs on a TopMetal2 track of its own across the lane and enters at the inner edge. It is never a ring band.
-- The regions for the capacitors of the termination and the clamp are not fixed yet. Metal5 and TopMetal1 are free of the bands at y = 60 to 66 um, 119 to 126 um and 134 to 140 um, and the regions are chosen among these with the first capacitor.
+- Core pins sit on the inner edge (y = 180 um) on Metal2, centred on the platform's vertical Metal2 tracks (table below).
+- The 3.3 V supply vdd33 runs on a TopMetal2 track of its own from y = 137.5 um to the inner edge at y = 180 um, across the whole lane. It stops 2.5 um inside the lane's two outer edges, so that it keeps the recommended TopMetal2 spacing of 5 um (TM2.bR) from whatever stands beside the lane, and 5 um from the iovss band's TopMetal2 below it. It is never a ring band.
+- Metal5 and TopMetal1 are free of the bands at y = 60 to 66 um, 119 to 126 um and 134 to 140 um. The capacitors sit in the regions listed under Capacitor regions.
+
+### Core pins and tracks
+
+The Metal2 track grid is read from the ihp-sg13g2 platform's make_tracks.tcl in ORFS by tools/slice_template.tcl (`--table tracks`), and the tests compare the row with the script's output. A block that places the lane with its origin on this grid finds every core pin on a track.
+
+| Layer | Pin centres | Edge |
+|---|---|---|
+| Metal2 | x = 0.000 + k * 0.420 um | y = 180.000 um |
+
+### Capacitor regions
+
+A cap_cmim needs Metal5 and TopMetal1. Where a region lies under a band, the band leaves those two layers there and stays continuous on Metal3, Metal4 and TopMetal2.
+
+| Capacitor | Slice | Region | Band that gives way |
+|---|---|---|---|
+| isr_clamp_rc_hv trigger | clamp slice | x 2 to 78 um, y 66.0 to 91.5 um and 93.5 to 119.0 um | iovdd, on Metal5 and TopMetal1 |
+| isr_term100 centre tap | both signal slices | x 2 to 78 um, y 119 to 126 um | none (free rows) |
+| isr_clamp_rc_lv trigger | both signal slices | x 2 to 78 um, y 134 to 140 um | none (free rows) |
 
 ### Edge bars below Metal2
 
@@ -122,8 +140,47 @@ The charge of 0.6 uC on 150 pF gives Q/C = 4000 V. A discharge time constant of 
 
 The kit documents no pulsed gate-oxide limit. The lowest documented breakdown of the thick-oxide devices is taken as the ceiling during a pulse.
 
+## Primary protection
+
+isr_esd_dual holds the primary diodes of one pad: diodevdd_4kv from pad to vdd33 and diodevss_4kv from iovss to pad, both the kit's ESD devices from sg13g2_pr.gds, two of each until the chain study sizes the stage.
+
+| Pin | Layer | Role |
+|---|---|---|
+| pad | Metal2 | bus along the bottom edge, to the slice's pad pin |
+| vdd33 | Metal2 | bus along the top edge |
+| iovss | Metal1 | bus under the vdd33 bus |
+
+Each diode has a tap ring of its own, which carries the kit's marker and label:
+
+- diodevss_4kv (n+ in the substrate) sits in an ntap1 ring on vdd33, an NWell isolator that collects the electrons it injects, around the device's own NWell guard.
+- diodevdd_4kv (p+ in its NWell) sits in a ptap1 ring on iovss, a p+ isolator around the device's own p+ guard. An NWell ring is not possible here, because the kit's LVS deck takes a diodevdd_4kv inside an NWell hole for the isolated diode and extracts nothing.
+
+Between the two kinds of diode there are therefore two rings, an NWell isolator and a p+ isolator, as section 7.2.1 of the SG13G2 Layout Rules asks for devices tied to a pad. The kit's LVS deck shows the ntap1 rings as devices. It folds the ptap1 rings into the substrate, because the kit's diodes carry plain substrate ties on iovss, so a ptap1 ring of this cell extracts as a wire and the schematic holds no ptap1 instance for it.
+
+The primary current crosses these pieces of metal, with resistances from the typical sheet and via resistances of SG13G2 Process Specification sections 2.13 and 2.14 (Metal1 110 mohm, Metal2 88 mohm per square, Via1 9 ohm per cut). They are estimates and not in the simulated netlist, which carries capacitance only.
+
+| Path | Metal | Estimate |
+|---|---|---|
+| pad bus, 2.5 um wide, from the middle to the outer diode | Metal2, 15 squares | 1.3 ohm |
+| rail strip of one diode to its bus | Metal2, 3 squares | 0.3 ohm |
+| Via1 array of one rail strip (about 56 cuts) | Via1 | 0.16 ohm |
+| iovss bus, 3 um wide, from the middle to the outer diode | Metal1, 13 squares | 1.4 ohm |
+
+The buses are sized for the cell's own checks. The chain study resizes the stage for 6 A, where an ohm of bus resistance is 6 V, and the slice feeds the buses from both ends.
+
+## Parts not built yet
+
+These rules hold for the parts of the lane that are not drawn yet. Each case behind them is on the pending list until its part is built.
+
+- The lane holds two isr_clamp_rc_lv on vdd, one in each signal slice, sized together on their rc-extracted netlists for the textbook pulse. The largest voltage between any two terminals of any sg13_lv device of the lane stays at or under 2.0 V (BVDSSN013 minimum, SG13G2 Process Specification, section 2.1) in every pin pair and polarity.
+- isr_rx_lvds accepts the TIA/EIA-644 input range: 100 mV differential or more, with each input anywhere from 0 to 2.4 V. It recovers PRBS-7 at 1.0 Gb/s with no error at 100 mV and common modes of 0.05 V and 2.35 V, at every corner.
+- The demonstrator captures each data lane on both edges of a forwarded clock received on lane 0, and its checkers run in that clock's domain. No lane's data passes through a synchroniser; only lock flags and Gray-coded counts cross into the core clock.
+- A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or 1 never reads as locked.
+
 ## Area
 
-| Cell | Area | Share of the lane (43,200 um2) |
-|---|---|---|
-| isr_esd_dual | not drawn yet | |
+Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
+
+| Cell | Size | Area | Share of the lane (43,200 um2) |
+|---|---|---|---|
+| isr_esd_dual | 79.38 x 53.65 um | 4,258.7 um2 | 9.9% |
