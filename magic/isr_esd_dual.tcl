@@ -23,8 +23,6 @@ set iovss_bus [list [expr {$ring_top + 1.0}] [expr {$ring_top + 4.0}]]
 set vdd33_bus [list [expr {$ring_top + 4.6}] [expr {$ring_top + 7.6}]]
 
 isr::read_kit_primitives
-load isr_esd_dual -quiet
-cellname delete isr_esd_dual
 load isr_esd_dual
 
 # DIODES AND RINGS
@@ -74,7 +72,7 @@ set width [expr {$x_end + $margin}]
 set height [expr {[lindex $vdd33_bus 1] + $margin}]
 
 # BUSES AND PINS
-isr::pin pad metal2 $margin {*}[list [lindex $pad_bus 0]] [expr {$width - $margin}] [lindex $pad_bus 1] 1
+isr::pin pad metal2 $margin [lindex $pad_bus 0] [expr {$width - $margin}] [lindex $pad_bus 1] 1
 isr::pin vdd33 metal2 $margin [lindex $vdd33_bus 0] [expr {$width - $margin}] [lindex $vdd33_bus 1] 2
 isr::pin iovss metal1 $margin [lindex $iovss_bus 0] [expr {$width - $margin}] [lindex $iovss_bus 1] 3
 
