@@ -5,8 +5,8 @@ PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := isr_esd_dual
-ESD_CELLS := isr_esd_dual
+CELLS := isr_esd_dual isr_esd_sec
+ESD_CELLS := isr_esd_dual isr_esd_sec
 
 .PHONY: all views test check signoff spec clean
 
@@ -23,10 +23,15 @@ check: views
 	$(TCLSH) tests/all.tcl
 
 # LAYOUT
-build/gds/%.gds build/lef/%.lef: magic/%.tcl magic/lib/isr.tcl
+# Magic writes an rppd without the EXTBlock that the kit's LVS deck needs
+build/gds/%.gds build/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
 	mkdir -p build/gds build/log
+	rm -f build/gds/$*.gds build/lef/$*.lef
 	$(MAGIC) magic/$*.tcl > build/log/magic_$*.txt 2>&1 || { tail -n 20 build/log/magic_$*.txt; exit 1; }
+	@# Magic exits 0 after an error in its script, which then writes nothing
+	test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -n 20 build/log/magic_$*.txt; exit 1; }
 	$(PYTHON_EXE) tools/tap_labels.py build/gds/$*.gds build/gds/$*.taps $*
+	$(PYTHON_EXE) tools/ext_block.py build/gds/$*.gds $*
 
 # ABSTRACT-VIEW EXTRACTION
 build/abstract/kit_pins.txt: tools/kit_pins.py

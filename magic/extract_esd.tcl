@@ -108,12 +108,26 @@ ext2spice -p $work -o [file join $work $cell.spice]
 # NETLIST
 # Magic writes an empty .subckt for each black box; the kit's model stands in
 # for it, so the stub is dropped once its port order has been compared.
+# An rppd's body is a node of its own in Magic's netlist, on no terminal, and
+# the kit's rppd model already holds the body's capacitance to its bn
+# terminal, so capacitors on a node that no device or port uses are dropped.
 set channel [open [file join $work $cell.spice]]
 set lines [split [read $channel] \n]
 close $channel
+set used {}
+foreach line $lines {
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+        foreach net [regexp -all -inline {\S+} $ports] {dict set used $net 1}
+    } elseif {[regexp {^[XRDM]\S*\s+(.*)$} $line -> rest]} {
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[string first = $word] < 0} {dict set used $word 1}
+        }
+    }
+}
 set kept {}
 set stub ""
 set devices 0
+set dropped 0
 foreach line $lines {
     if {$stub ne ""} {
         if {[string match -nocase ".ends*" $line]} {set stub ""}
@@ -131,6 +145,11 @@ foreach line $lines {
         incr devices
     }
     if {[string match "\\* Black-box*" $line]} continue
+    if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s} $line -> one two] &&
+        (![dict exists $used $one] || ![dict exists $used $two])} {
+        incr dropped
+        continue
+    }
     lappend kept $line
 }
 if {$devices == 0} {fail "no kit device in the netlist of $cell"}
@@ -138,5 +157,5 @@ file mkdir [file dirname $out]
 set channel [open $out w]
 puts $channel [join $kept \n]
 close $channel
-puts "extract_esd: $cell, $devices kit devices, [file tail $out]"
+puts "extract_esd: $cell, $devices kit devices, $dropped capacitors on unused nodes dropped, [file tail $out]"
 quit -noprompt

@@ -1,5 +1,5 @@
 TCLSH ?= tclsh
-LVS_CELLS ?= isr_esd_dual
+LVS_CELLS ?= isr_esd_dual isr_esd_sec
 LVS_MODE ?= deep
 
 .PHONY: lvs-klayout

@@ -66,6 +66,14 @@ test lvs-5 {a garbled netlist fails} -setup {
         --run-dir [file join $lvs_runs garbled] isr_esd_dual
 } -match glob -result "1 {isr_esd_dual error: the deck failed with exit code 1: *Can't find a value*}"
 
+test lvs-9 {isr_esd_sec matches its schematic, rppd included} -setup {
+    set sec_gds [file join $root build gds isr_esd_sec.gds]
+    set sec_netlist [file join $root build xschem lvs isr_esd_sec.spice]
+    built $sec_gds $sec_netlist
+} -body {
+    lvs_klayout --gds $sec_gds --netlist $sec_netlist --run-dir [file join $lvs_runs sec_match] isr_esd_sec
+} -result {0 {isr_esd_sec match: diodevdd_2kv 1/1, diodevss_2kv 1/1, ntap1 1/1, rppd 1/1 (layout/schematic)}}
+
 # RESULT READING
 test lvs-6 {a garbled result database fails} -body {
     lvs::read_lvsdb [file join $lvs_cases garbled.lvsdb]

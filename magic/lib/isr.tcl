@@ -85,3 +85,33 @@ proc isr::write_lef {cell path generator} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# KIT GENERATORS
+# An rppd from the kit's Magic generator, with its FIXED_BBOX (the centre line
+# of its guard ring) from x y, flattened into the edit cell so that the GDS
+# holds no generated subcell. Its labels are erased; the caller labels the
+# nets. 'bar 0' keeps plain contacts (CntB.h1). The generator would quietly
+# draw a size under its 0.5 um minimum at that minimum, so the minimum is
+# lowered to the size asked for and the drawn size is checked against it.
+# Returns the resistor's centre and the size of its guard ring's centre line.
+proc isr::rppd {name x y w l} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 \
+        wmin [expr {min(0.5, $w)}] lmin [expr {min(0.5, $l)}]
+    set child [instance list celldef $name]
+    set drawn [cellname list property $child parameters]
+    foreach key {w l} {
+        if {abs([dict get $drawn $key] - [set $key]) > 1e-6} {
+            error "the rppd generator drew $key = [dict get $drawn $key] um, not [set $key] um"
+        }
+    }
+    lassign [cellname list property $child FIXED_BBOX] fx0 fy0 fx1 fy1
+    select cell $name
+    flatten -doinplace $name
+    select clear
+    set cx [expr {$x + ($fx1 - $fx0) / 2.0}]
+    set cy [expr {$y + ($fy1 - $fy0) / 2.0}]
+    box [um [expr {$x - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$x + $fx1 - $fx0 + 1.0}]] [um [expr {$y + $fy1 - $fy0 + 1.0}]]
+    erase labels
+    return [list $cx $cy [expr {$fx1 - $fx0}] [expr {$fy1 - $fy0}]]
+}

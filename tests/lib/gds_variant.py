@@ -15,6 +15,13 @@ def main(kind, source, target, cell_name):
         if device is None:
             sys.exit(f"gds_variant: no cell {kind} in '{source}'")
         device.clear_shapes()
+    elif kind.startswith("strip:"):
+        layout = db.Layout()
+        layout.read(source)
+        layer, datatype = (int(part) for part in kind.split(":", 1)[1].split("/"))
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            layout.clear_layer(index)
     else:
         sys.exit(f"gds_variant: unknown kind '{kind}'")
     layout.write(target)
@@ -22,5 +29,5 @@ def main(kind, source, target, cell_name):
 
 if __name__ == "__main__":
     if len(sys.argv) != 5:
-        sys.exit("usage: gds_variant.py empty|hollow:CELL SOURCE TARGET CELL")
+        sys.exit("usage: gds_variant.py empty|hollow:CELL|strip:LAYER/DATATYPE SOURCE TARGET CELL")
     main(*sys.argv[1:])

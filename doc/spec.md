@@ -168,6 +168,21 @@ The primary current crosses these pieces of metal, with resistances from the typ
 
 The buses are sized for the cell's own checks. The chain study resizes the stage for 6 A, where an ohm of bus resistance is 6 V, and the slice feeds the buses from both ends.
 
+## Secondary protection
+
+isr_esd_sec is the secondary stage of one pad, behind isr_esd_dual: an rppd isolation resistor from pad to gate, then diodevdd_2kv from gate to vdd33 and diodevss_2kv from iovss to gate, the kit's ESD devices from sg13g2_pr.gds, one of each.
+
+| Pin | Layer | Role |
+|---|---|---|
+| pad | Metal2 | bus along the bottom edge, to the pad bus of isr_esd_dual |
+| gate | Metal2 | 1 um bus above the pad bus, under the diodes, to the receiver's input |
+| vdd33 | Metal2 | bus along the top edge |
+| iovss | Metal1 | bus under the vdd33 bus |
+
+The rings are those of isr_esd_dual: diodevss_2kv in an ntap1 ring on vdd33 and diodevdd_2kv in a ptap1 ring on iovss (finding OF-1 of doc/design_review.rst). The resistor is drawn by the kit's Magic generator with bar 0 and keeps the generator's p+ guard ring, tied to iovss. Magic writes it without EXTBlock, which tools/ext_block.py adds after Magic, as the kit's LVS deck needs.
+
+The resistor is w 4.0 um by l 7.44 um (ISR_RISO_W and ISR_RISO_L set other sizes), 499.7 ohm in the kit's typical rppd model with its contacts (451.4 ohm at res_bcs, 547.9 ohm at res_wcs; ngspice at 27 C). By hand, the model's 260 ohm per square over 1.86 squares (the width taken as w + 6 nm) and 8.75 ohm per contacted end give 500.4 ohm.
+
 ## Parts not built yet
 
 These rules hold for the parts of the lane that are not drawn yet. Each case behind them is on the pending list until its part is built.
@@ -184,3 +199,4 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 | Cell | Size | Area | Share of the lane (43,200 um2) |
 |---|---|---|---|
 | isr_esd_dual | 79.38 x 53.65 um | 4,258.7 um2 | 9.9% |
+| isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
