@@ -34,7 +34,7 @@ Findings of the first review
      - A clamp that meets 5.3 V at ss does not fit in two positions.
      - high
      - A lane of three positions; each cell's area recorded in doc/spec.md, section Area.
-     - isr_esd_dual recorded (4,258.7 um2, 9.9% of the lane). Open for the other cells.
+     - isr_esd_dual recorded (10,728.0 um2, 24.8% of the lane, four up and three down diodes). Open for the other cells.
    * - DR-5
      - The pad capacitance row measured the termination.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - Metal and via resistance on the 5 A paths is not in the capacitance-only netlists.
      - not ranked
      - Buses sized from estimates of their resistance, which are stated beside the pulse figures.
-     - isr_esd_dual's estimates in doc/spec.md, section Primary protection (up to 1.4 ohm on a bus, so the chain study must resize them). Open until an rc extraction of the ESD path exists.
+     - isr_esd_dual's estimates in doc/spec.md, section Primary protection (0.11 to 0.14 ohm from a pin's ends to the farthest diode). Open until an rc extraction of the ESD path exists.
    * - Noted
      - The lane macro needs a fast-corner Liberty.
      - not ranked
@@ -127,7 +127,7 @@ Findings of the review of the changed plan
      - Two primary diodes of each kind conduct in breakdown at 6 A.
      - high
      - At least four up and three down per pad, sized on extracted netlists; locked rows chain_reverse and lane_reverse.
-     - isr_esd_dual takes the counts as parameters (ISR_UP, ISR_DOWN) for the chain study, issue 3. Open.
+     - isr_esd_dual holds four up and three down by default and takes ISR_UP (2 to 5) and ISR_DOWN (2 to 4) for the chain study, issue 3. Open.
    * - CR-2
      - The lv clamp's margin is lost in its finger strips.
      - high

@@ -43,10 +43,10 @@ proc variant {kind} {
     return $target
 }
 
-test extract-1 {four kit diodes, each on pad, vdd33 and iovss in the kit's order} -body {
+test extract-1 {seven kit diodes, each on pad, vdd33 and iovss in the kit's order} -body {
     set netlist [extract $gds [kit_pins]]
     lsort [regexp -all -inline -line {^X\S+ .*$} $netlist]
-} -result {{XD1 vdd33 pad iovss diodevdd_4kv} {XD2 vdd33 pad iovss diodevdd_4kv} {XD3 vdd33 pad iovss diodevss_4kv} {XD4 vdd33 pad iovss diodevss_4kv}}
+} -result {{XD1 vdd33 pad iovss diodevdd_4kv} {XD2 vdd33 pad iovss diodevdd_4kv} {XD3 vdd33 pad iovss diodevdd_4kv} {XD4 vdd33 pad iovss diodevdd_4kv} {XD5 vdd33 pad iovss diodevss_4kv} {XD6 vdd33 pad iovss diodevss_4kv} {XD7 vdd33 pad iovss diodevss_4kv}}
 
 test extract-2 {the netlist holds wiring capacitance and no black-box stub} -body {
     set netlist [extract $gds [kit_pins]]

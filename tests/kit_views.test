@@ -41,7 +41,7 @@ test kit_pins-3 {an unknown kit fails} -body {
 # TAP LABELS
 test tap_labels-1 {the built cell carries a sub! label on each ptap1 ring and a well label on each ntap1 ring} -body {
     texts [file join $root build gds isr_esd_dual.gds]
-} -result {sub! sub! well well}
+} -result {sub! sub! sub! sub! well well well}
 
 test tap_labels-2 {a label off Activ fails} -body {
     set copy [file join $work off_activ.gds]

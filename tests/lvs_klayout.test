@@ -37,7 +37,7 @@ test lvs-1 {the built cell matches its schematic} -setup {
     built $lvs_gds $lvs_netlist
 } -body {
     lvs_klayout --gds $lvs_gds --netlist $lvs_netlist --run-dir [file join $lvs_runs match] isr_esd_dual
-} -result {0 {isr_esd_dual match: diodevdd_4kv 2/2, diodevss_4kv 2/2, ntap1 2/2 (layout/schematic)}}
+} -result {0 {isr_esd_dual match: diodevdd_4kv 4/4, diodevss_4kv 3/3, ntap1 1/1 (layout/schematic)}}
 
 test lvs-2 {a missing GDS fails} -body {
     lvs_klayout --gds [file join $lvs_cases no_such.gds] --netlist $lvs_netlist \
@@ -57,7 +57,7 @@ test lvs-4 {a schematic with one diode left out fails} -setup {
     lassign [lvs_klayout --gds $lvs_gds --netlist [file join $lvs_cases isr_esd_dual_one_missing.spice] \
         --run-dir [file join $lvs_runs one_missing] isr_esd_dual] code output
     list $code [lindex [split $output \n] 0]
-} -result {1 {isr_esd_dual mismatch: diodevdd_4kv 2/1, diodevss_4kv 2/2, ntap1 2/2 (layout/schematic)}}
+} -result {1 {isr_esd_dual mismatch: diodevdd_4kv 4/3, diodevss_4kv 3/3, ntap1 1/1 (layout/schematic)}}
 
 test lvs-5 {a garbled netlist fails} -setup {
     built $lvs_gds

@@ -85,3 +85,11 @@ proc isr::write_lef {cell path generator} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# PARAMETERS
+proc isr::count {name value low high} {
+    if {![string is integer -strict $value] || $value < $low || $value > $high} {
+        puts stderr "isr: $name must be a count from $low to $high, not '$value'"
+        exit 1
+    }
+}
