@@ -34,7 +34,7 @@ Findings of the first review
      - A clamp that meets 5.3 V at ss does not fit in two positions.
      - high
      - A lane of three positions; each cell's area recorded in doc/spec.md, section Area.
-     - isr_esd_dual recorded (10,728.0 um2, 24.8% of the lane, four up and three down diodes). Open for the other cells.
+     - isr_esd_dual recorded (11,280.0 um2, 26.1% of the lane, four up and three down diodes). Open for the other cells.
    * - DR-5
      - The pad capacitance row measured the termination.
      - high

@@ -31,16 +31,19 @@ set down_pitch $ring_outer
 set wide_space 0.6
 set margin 0.5
 set pin_margin 0.6
-set pad_height 4.0
+set pad_height 2.0
+set pad_space 1.5
 set vdd33_height 18.0
-set pad_bus_height 14.0
+set trunk_width 20.0
+set trunk_gap 1.6
 set iovss_height 12.0
 set cross_width 1.2
+set column_width 1.0
 
 # ROWS
 # The up diodes fill the row above the vdd33 bus and spill into a row below
-# it. The down diodes hang from the pad bus between the two rows, so every
-# diode meets its pad bus and its rail bus with a short strap.
+# it. The down diodes stand above the pad trunk, which runs between the two
+# rows clear of both rows' rings.
 set upper_ups [expr {min($up_count, $row_limit)}]
 set lower_ups [expr {$up_count - $upper_ups}]
 set slots [expr {max($upper_ups, $down_count)}]
@@ -61,13 +64,15 @@ if {$lower_ups > 0} {
     set lower_y [expr {$pad_top + $wide_space + $ring_reach}]
     set vdd33_bottom [expr {$lower_y + $core_height + $ring_reach + $wide_space}]
 } else {
-    set vdd33_bottom [expr {$pad_top + $wide_space}]
+    set vdd33_bottom [expr {$pad_top + $pad_space}]
 }
 set vdd33_top [expr {$vdd33_bottom + $vdd33_height}]
 set up_y [expr {$vdd33_top + $wide_space + $ring_reach}]
-set pad_bus_bottom [expr {$up_y + $core_height + $ring_reach + $wide_space}]
-set pad_bus_top [expr {$pad_bus_bottom + $pad_bus_height}]
-set down_y [expr {$pad_bus_top + $wide_space + $ring_reach}]
+set up_ring_top [expr {$up_y + $core_height + $ring_reach}]
+set trunk_bottom [expr {$up_ring_top + $trunk_gap}]
+set trunk_top [expr {$trunk_bottom + $trunk_width}]
+set down_ring_bottom [expr {$trunk_top + $trunk_gap}]
+set down_y [expr {$down_ring_bottom + $ring_reach}]
 set iovss_bottom [expr {$down_y + $core_height + $ring_reach + $wide_space}]
 set iovss_top [expr {$iovss_bottom + $iovss_height}]
 set height [expr {$iovss_top + $margin}]
@@ -124,57 +129,37 @@ foreach {device slot y} $placements {
 }
 
 # PAD
-# Each slot's pad column runs from the bottom bus over the up diodes' PAD pins
-# into the pad bus, beside the left neighbour's rail pin (Mn.e). Short of each
-# pin it widens under the diode's PAD comb, which the rail comb leaves free.
-isr::rect metal1 $left $pad_bottom $right $pad_top
-isr::via1 $left $pad_bottom $right $pad_top
-set pad_plate_top $pad_top
-if {$lower_ups > 0} {
-    set pad_plate_top [expr {$lower_y + 3.715 - $wide_space}]
-}
-isr::rect metal2 $left $pad_bottom $right $pad_plate_top
-set plate_bottom [expr {$up_y + 33.315 + $wide_space}]
-set plate_top [expr {$down_y + 3.72 - $wide_space}]
-for {set slot 0} {$slot < $slots} {incr slot} {
+# The trunk is Metal2 alone, and each diode's PAD pin reaches it with a
+# Metal2 strap that widens only past the ends of the rail combs.
+# One narrow column joins the bottom bus at the left edge, outside the rings.
+isr::rect metal2 $left $pad_bottom $right $pad_top
+isr::rect metal2 $left $pad_bottom [expr {$left + $column_width}] [expr {$trunk_bottom + 0.5}]
+isr::rect metal2 $left $trunk_bottom $right $trunk_top
+for {set slot 0} {$slot < $upper_ups} {incr slot} {
     set x [up_x $slot]
-    isr::rect metal2 [expr {$x - 3.195}] $pad_bottom [expr {$x + 1.7}] [expr {$plate_bottom + 0.5}]
-    if {$slot < $upper_ups} {
-        isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 28.0}] [expr {$x + 11.62}] [expr {$up_y + 30.475}]
-    }
-    if {$slot < $lower_ups} {
-        isr::rect metal2 [expr {$x - 3.195}] [expr {$lower_y + 6.555}] [expr {$x + 11.62}] [expr {$lower_y + 9.0}]
-    }
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 28.5}] [expr {$x + 1.7}] [expr {$up_y + 33.315 + $wide_space}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 33.315 + $wide_space}] [expr {$x + 5.805}] [expr {$trunk_bottom + 0.5}]
+}
+for {set slot 0} {$slot < $lower_ups} {incr slot} {
+    set x [up_x $slot]
+    isr::rect metal2 [expr {$x - 2.3}] [expr {$pad_top - 0.5}] [expr {$x + 1.305}] [expr {$lower_y + 8.5}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$pad_top - 0.5}] [expr {$x + 1.7}] [expr {$lower_y + 3.715 - $wide_space}]
 }
 for {set slot 0} {$slot < $down_count} {incr slot} {
     set x [down_x $slot]
-    isr::rect metal2 [expr {$x - 2.62}] [expr {$plate_top - 0.5}] [expr {$x + 1.7}] [expr {$down_y + 9.0}]
-    isr::rect metal2 [expr {$x - 2.62}] [expr {$down_y + 6.57}] [expr {$x + 11.58}] [expr {$down_y + 9.0}]
-}
-
-# The pad bus is Metal1 across the cell and Metal2 between the ring crossings.
-set crossings {}
-for {set slot 0} {$slot < min($upper_ups, $down_count)} {incr slot} {
-    lappend crossings [expr {[up_x $slot] + 4.0}] [expr {[down_x $slot] + 12.0}]
-}
-isr::rect metal1 $left $pad_bus_bottom $right $pad_bus_top
-set x0 $left
-foreach x [concat $crossings [expr {$right + $wide_space}]] {
-    set x1 [expr {$x - $wide_space}]
-    isr::rect metal2 $x0 $plate_bottom $x1 $plate_top
-    isr::via1 $x0 $pad_bus_bottom $x1 $pad_bus_top
-    set x0 [expr {$x + $cross_width + $wide_space}]
+    isr::rect metal2 [expr {$x - 2.62}] [expr {$down_y + 3.72 - $wide_space}] [expr {$x + 1.7}] [expr {$down_y + 8.2}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$trunk_top - 0.5}] [expr {$x + 5.805}] [expr {$down_y + 3.72 - $wide_space}]
 }
 
 # VDD33
-# Metal1 runs across the cell. Metal2 stops 0.6 um short of each pad column
-# and reaches up into the bottom rail bar of the up diode above it, and down
-# into the top rail bar of a lower up diode. A lower up diode's ring reaches
-# iovss through the ring of the up diode above it.
+# Metal1 runs across the cell. Metal2 reaches up into the bottom rail bar of
+# each up diode, and down into the top rail bar of a lower up diode, and keeps
+# clear of the pad column. A lower up diode's ring reaches iovss through the
+# ring of the up diode above it.
 isr::rect metal1 $left $vdd33_bottom $right $vdd33_top
 for {set slot 0} {$slot < $slots} {incr slot} {
     set x [up_x $slot]
-    set x0 [expr {$x + 2.3}]
+    set x0 [expr {$x + 4.0}]
     set x1 [expr {$slot == $slots - 1 ? $right : $x + 15.145}]
     set y0 $vdd33_bottom
     if {$slot < $lower_ups} {
@@ -192,18 +177,24 @@ for {set slot 0} {$slot < $slots} {incr slot} {
 }
 
 # RING CROSSINGS
-# The up diodes' rings reach iovss through the rail of the down diode above,
-# and the down diodes' rings reach vdd33 through the rail of the up diode
-# below. Both cross the pad bus in Metal2 and carry only the guards' current.
-for {set slot 0} {$slot < min($upper_ups, $down_count)} {incr slot} {
-    set vdd33_x [expr {[up_x $slot] + 4.0}]
-    set iovss_x [expr {[down_x $slot] + 12.0}]
-    isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {[up_x $slot] + 15.505}] [expr {$up_y + 33.315}]
-    isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {$vdd33_x + $cross_width}] [expr {$down_y - $gap}]
-    isr::via1 $vdd33_x [expr {$down_y - 1.65}] [expr {$vdd33_x + $cross_width}] [expr {$down_y - $gap}]
-    isr::rect metal2 $iovss_x [expr {$up_y + $core_height + $gap}] [expr {$iovss_x + $cross_width}] [expr {$down_y + 6.33}]
-    isr::via1 $iovss_x [expr {$up_y + $core_height + $gap}] [expr {$iovss_x + $cross_width}] [expr {$up_y + $core_height + $ring_reach}]
-}
+# The up row's rings reach iovss through the rail of the first down diode,
+# and the down row's rings reach vdd33 through the rail of the first up diode.
+# Each crosses under the trunk in Metal1 and carries only the guards' current.
+set x [up_x 0]
+set vdd33_x [expr {$x + 8.0}]
+set via_bottom [expr {$up_ring_top + 0.35}]
+set via_top [expr {$trunk_bottom - 0.35}]
+isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {$x + 15.505}] [expr {$up_y + 33.315}]
+isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {$vdd33_x + $cross_width}] $via_top
+isr::via1 $vdd33_x $via_bottom [expr {$vdd33_x + $cross_width}] $via_top
+isr::rect metal1 $vdd33_x $via_bottom [expr {$vdd33_x + $cross_width}] [expr {$down_ring_bottom + 1.0}]
+
+set iovss_x [expr {[down_x 0] + 12.0}]
+set via_bottom [expr {$trunk_top + 0.35}]
+set via_top [expr {$down_ring_bottom - 0.35}]
+isr::rect metal1 $iovss_x [expr {$up_ring_top - 1.0}] [expr {$iovss_x + $cross_width}] $via_top
+isr::via1 $iovss_x $via_bottom [expr {$iovss_x + $cross_width}] $via_top
+isr::rect metal2 $iovss_x $via_bottom [expr {$iovss_x + $cross_width}] [expr {$down_y + 6.33}]
 
 # IOVSS
 # Metal2 comes down into the down diodes' top rail bars.
@@ -217,7 +208,7 @@ for {set slot 0} {$slot < $down_count} {incr slot} {
 
 # PINS
 isr::pin pad metal2 $left $pad_bottom $right $pad_top 1
-isr::pin pad metal1 $left $pad_bus_bottom $right $pad_bus_top 1
+isr::pin pad metal2 $left $trunk_bottom $right $trunk_top 1
 isr::pin vdd33 metal1 $left $vdd33_bottom $right $vdd33_top 2
 isr::pin iovss metal2 $left $iovss_bottom $right $iovss_top 3
 

@@ -24,7 +24,7 @@ proc generate {up down} {
 
 test counts-1 {the largest counts build in three rows} -body {
     generate 5 4
-} -result {isr_esd_dual 5 up, 4 down, 80.000 x 175.750 um}
+} -result {isr_esd_dual 5 up, 4 down, 80.000 x 181.750 um}
 
 test counts-2 {six up diodes are refused} -body {
     generate 6 3

@@ -144,11 +144,13 @@ The kit documents no pulsed gate-oxide limit. The lowest documented breakdown of
 
 isr_esd_dual holds the primary diodes of one pad: diodevdd_4kv from pad to vdd33 and diodevss_4kv from iovss to pad, both the kit's ESD devices from sg13g2_pr.gds. The generator takes the counts from ISR_UP (2 to 5, default 4) and ISR_DOWN (2 to 4, default 3), and refuses any other value.
 
-The up diodes stand in a row above the vdd33 bus and the down diodes in a row above the pad bus, which runs between the two rows. A fifth up diode starts a third row under the vdd33 bus, on the bottom pad bus. Each diode reaches its pad bus and its rail bus with a short Metal2 strap, and every bus is Metal1 and Metal2 joined by Via1 arrays. The cell is 80.00 x 134.10 um with the default counts, narrower when no row holds four diodes, and 175.75 um high with five up diodes.
+The up diodes stand in a row above the vdd33 bus and the down diodes in a row above the pad trunk, which runs between the two rows. A fifth up diode starts a third row under the vdd33 bus, on the bottom pad bus. The cell is 80.00 x 141.00 um with the default counts, narrower when no row holds four diodes, and 181.75 um high with five up diodes.
+
+The pad net is kept away from the rails, because its wiring capacitance adds to the pad capacitance. The trunk is Metal2 alone, 20 um high, and stays 1.6 um clear of both rows' rings. Each diode's PAD pin reaches it with a Metal2 strap that is 4.9 um wide beside the rail combs and 9 um wide past their ends, so no pad metal runs along a rail comb or over a rail bus. The bottom pad bus is Metal2, 2 um high and 1.5 um below the vdd33 bus, and joins the trunk through one 1 um column at the left edge outside the rings. The rails keep their wide Metal1 and Metal2 buses.
 
 | Pin | Layer | Role |
 |---|---|---|
-| pad | Metal1, Metal2 | bus along the bottom edge, to the slice's pad pin, and bus between the rows; fed from both ends and from the bottom |
+| pad | Metal2 | trunk between the rows, fed from both ends, and bus along the bottom edge to the slice's pad pin |
 | vdd33 | Metal1 | bus under the up diodes, fed from both ends |
 | iovss | Metal2 | bus along the top edge, fed from both ends |
 
@@ -159,7 +161,7 @@ Each diode has a tap ring of its own, which carries the kit's marker and label:
 - diodevss_4kv (n+ in the substrate) sits in an ntap1 ring on vdd33, an NWell isolator that collects the electrons it injects, around the device's own NWell guard.
 - diodevdd_4kv (p+ in its NWell) sits in a ptap1 ring on iovss, a p+ isolator around the device's own p+ guard. An NWell ring is not possible here, because the kit's LVS deck takes a diodevdd_4kv inside an NWell hole for the isolated diode and extracts nothing.
 
-The ntap1 rings of the down row touch and share one NWell, because the kit deck grows an nBuLay under each NWell ring, and two rings of one net closer than 1.5 um fail NBL.b. Four of them 1.5 um apart do not fit in the slice. The kit deck then merges the three ntap1 into one device on both sides of LVS. The up diodes' rings reach iovss, and the down diodes' rings reach vdd33, through Metal2 columns across the pad bus into the rail of the diode opposite. Those columns carry only the guards' current.
+The ntap1 rings of the down row touch and share one NWell, because the kit deck grows an nBuLay under each NWell ring, and two rings of one net closer than 1.5 um fail NBL.b. Four of them 1.5 um apart do not fit in the slice. The kit deck then merges the three ntap1 into one device on both sides of LVS. The rings of one row are joined in Metal1. The up row's rings reach iovss, and the down row's rings reach vdd33, through one Metal1 column each under the pad trunk into the rail of the first diode opposite. Those columns carry only the guards' current.
 
 Between the two kinds of diode there are therefore two rings, an NWell isolator and a p+ isolator, as section 7.2.1 of the SG13G2 Layout Rules asks for devices tied to a pad. The kit's LVS deck shows the ntap1 rings as devices. It folds the ptap1 rings into the substrate, because the kit's diodes carry plain substrate ties on iovss, so a ptap1 ring of this cell extracts as a wire and the schematic holds no ptap1 instance for it.
 
@@ -167,17 +169,27 @@ The primary current crosses these pieces of metal, with resistances from the typ
 
 | Path | Metal | Estimate |
 |---|---|---|
-| pad bus between the rows, from both ends to the middle diodes (D3, D7) | Metal1 14 um and Metal2 25.5 um high, Metal1 alone across the ring columns | 0.066 ohm |
-| pad strap of one diode | Metal2, 4.3 um wide and 3.45 um long, 0.8 squares | 0.070 ohm |
-| pad, from the bottom edge up the column of one up diode to its PAD pin | Metal2, 4.9 um wide and 28.9 um long, 5.9 squares | 0.52 ohm |
-| vdd33 bus, from both ends to D2 | Metal1 18 um high, Metal2 24.3 um high between the pad columns | 0.067 ohm |
-| vdd33 strap of one up diode | Metal2, 12.8 um wide and 6.3 um long, 0.49 squares | 0.043 ohm |
-| Via1 array under one vdd33 strap (999 cuts) | Via1 | 0.009 ohm |
+| pad trunk, from both ends to the middle diodes (D3, D6) | Metal2, 20 um high | 0.087 ohm |
+| pad strap of one up diode | Metal2, 4.9 um wide and 4.6 um long, then 9 um wide and 6.7 um long, 1.69 squares | 0.149 ohm |
+| pad strap of one down diode | Metal2, 9 um wide and 6.7 um long, then 4.3 um wide and 4.5 um long, 1.80 squares | 0.158 ohm |
+| vdd33 bus, from both ends to D2 | Metal1 18 um high, Metal2 26.9 um high under each up diode | 0.071 ohm |
+| vdd33 strap of one up diode | Metal2, 11.1 um wide and 6.3 um long, 0.57 squares | 0.050 ohm |
+| Via1 array under one vdd33 strap (about 870 cuts) | Via1 | 0.010 ohm |
 | iovss bus, from both ends to D6 | Metal1 12 um and Metal2 18.3 um high | 0.060 ohm |
 | iovss strap of one down diode | Metal2, 13.5 um wide and 6.3 um long, 0.47 squares | 0.041 ohm |
 | Via1 array under one iovss strap (700 cuts) | Via1 | 0.013 ohm |
 
-Fed from both ends, the two paths to a diode count in parallel, so the worst diode sits near the middle. From a pin's ends to the farthest diode's pin the sums are 0.136 ohm on pad, 0.119 ohm on vdd33 and 0.114 ohm on iovss with the default counts, each borne by one diode's share of the pulse. The pad strap is set by the kit's PAD pin, which the rail comb closes on three sides. The pad is meant to be fed along the bus between the rows: the columns up from the bottom edge (0.52 ohm each, four in parallel) carry the pad pin to the slice's pad edge but are no path for 6 A.
+Fed from both ends, the two paths to a diode count in parallel, so the worst diode sits near the middle. From a pin's ends to the farthest diode's pin the sums are 0.236 ohm (up) and 0.245 ohm (down) on pad, 0.131 ohm on vdd33 and 0.114 ohm on iovss with the default counts. As a hand bound, the whole 6 A through 0.25 ohm drops 1.5 V. The pad is fed along the trunk. The column down to the bottom edge (about 5 ohm) carries the trunk to the slice's pad pin and is no path for the pulse, except for a fifth up diode, which stands on the bottom bus.
+
+The extracted pad capacitance is the sum of every capacitor on pad in build/abstract/isr_esd_dual.spice. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes.
+
+| ISR_UP, ISR_DOWN | Pad capacitance | Kit diodes' metal | Our wiring | Wiring per diode |
+|---|---|---|---|---|
+| 4, 3 (default) | 227.1 fF | 135.3 fF | 91.8 fF | 13.1 fF |
+| 3, 2 | 164.9 fF | 97.3 fF | 67.6 fF | 13.5 fF |
+| 3, 3 | 192.5 fF | 114.0 fF | 78.5 fF | 13.1 fF |
+| 4, 2 | 200.3 fF | 118.7 fF | 81.6 fF | 13.6 fF |
+| 5, 3 | 249.0 fF | 156.7 fF | 92.3 fF | 11.5 fF |
 
 ## Parts not built yet
 
@@ -194,4 +206,4 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 
 | Cell | Size | Area | Share of the lane (43,200 um2) |
 |---|---|---|---|
-| isr_esd_dual | 80.00 x 134.10 um | 10,728.0 um2 | 24.8% |
+| isr_esd_dual | 80.00 x 141.00 um | 11,280.0 um2 | 26.1% |

@@ -6,7 +6,7 @@ Primary ESD protection of one pad for IHP SG13G2: the kit's diodevdd_4kv from pa
 
 | Pin | Direction | Layer | Connects to |
 |---|---|---|---|
-| pad | inout | Metal1, Metal2 | the bond pad through the slice's pad pin; a bus along the bottom edge and a bus between the two diode rows |
+| pad | inout | Metal2 | the bond pad through the slice's pad pin; a trunk between the two diode rows and a bus along the bottom edge |
 | vdd33 | inout | Metal1 | the lane's 3.3 V supply, held by isr_clamp_rc_hv during a pulse; a bus under the up diodes |
 | iovss | inout | Metal2 | the lane's ground, which taps the substrate; a bus along the top edge |
 
@@ -14,9 +14,9 @@ Primary ESD protection of one pad for IHP SG13G2: the kit's diodevdd_4kv from pa
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 80.00 x 134.10 um | `signoff run signoff/isr.toml` (lef, size) |
-| Area | 10,728.0 um2 | the same run (isr_esd_dual.area_um2) |
-| Wiring capacitance | 548.1 fF over all three nets (pad to vdd33 215.2 fF, pad to iovss 162.1 fF, vdd33 to iovss 170.9 fF) | the same run (isr_esd_dual.wiring_fF, our abstract-view extraction) |
+| Size | 80.00 x 141.00 um | `signoff run signoff/isr.toml` (lef, size) |
+| Area | 11,280.0 um2 | the same run (isr_esd_dual.area_um2) |
+| Wiring capacitance | 402.6 fF over all three nets (pad to vdd33 123.1 fF, pad to iovss 103.9 fF, vdd33 to iovss 175.5 fF) | the same run (isr_esd_dual.wiring_fF, our abstract-view extraction) |
 | Pad capacitance at 1 GHz | not measured yet | padcap bench |
 | Gate peak and reverse current under the human-body pulse | not measured yet | chain bench |
 
@@ -25,5 +25,6 @@ Snapback, second breakdown and It2 are outside what the kit's diode models descr
 ## Use
 
 - Both rails must be clamped by the lane: vdd33 by isr_clamp_rc_hv, and iovss is the lane's ground. The cell relies on no iovdd clamp.
-- Feed the pad bus between the rows and the two supply buses from both ends. The specification (section Primary protection) estimates 0.11 to 0.14 ohm from a pin's ends to the farthest diode. The pad's columns down to the bottom edge are 0.52 ohm each and carry no pulse.
+- Feed the pad trunk between the rows and the two supply buses from both ends. The specification (section Primary protection) estimates 0.11 to 0.25 ohm from a pin's ends to the farthest diode. The pad's column down to the bottom edge is about 5 ohm and carries no pulse.
+- The pad capacitance from the extraction is 227.1 fF with the default counts, of which 135.3 fF is the kit diodes' own metal and 91.8 fF our wiring.
 - diodevss_4kv sits in an ntap1 ring on vdd33 and diodevdd_4kv in a ptap1 ring on iovss. The ntap1 rings touch and share one NWell. Keep other n-type and p-type devices outside these rings.
