@@ -1,26 +1,83 @@
 source [file join [file dirname [info script]] lib isr.tcl]
 
 # PARAMETERS
-set up_count [expr {[info exists ::env(ISR_UP)] ? $::env(ISR_UP) : 2}]
-set down_count [expr {[info exists ::env(ISR_DOWN)] ? $::env(ISR_DOWN) : 2}]
+set up_count [expr {[info exists ::env(ISR_UP)] ? $::env(ISR_UP) : 4}]
+set down_count [expr {[info exists ::env(ISR_DOWN)] ? $::env(ISR_DOWN) : 3}]
 set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}]
+isr::count ISR_UP $up_count 2 5
+isr::count ISR_DOWN $down_count 2 4
 
 # diode core 14.32 x 37.05 um; its Metal2 pins stick out 2.3 um left and 1.19 um right
 set core_width 14.32
 set core_height 37.05
 set gap 0.7
 set ring_width 1.3
-set ring_space 1.6
-set margin 0.5
 set ring_reach [expr {$gap + $ring_width}]
-set pitch [expr {$core_width + 2 * $ring_reach + $ring_space}]
+set row_limit 4
 
-set pad_bus {0.5 3.0}
-set y0 [expr {$margin + [lindex $pad_bus 1] + 1.0 + $ring_reach}]
-set x_first [expr {$margin + 2.3}]
-set ring_top [expr {$y0 + $core_height + $ring_reach}]
-set iovss_bus [list [expr {$ring_top + 1.0}] [expr {$ring_top + 4.0}]]
-set vdd33_bus [list [expr {$ring_top + 4.6}] [expr {$ring_top + 7.6}]]
+# The 2.43 um edge margin keeps every front-end shape NW.b1 (1.8 um) clear of
+# the NWell bar that a kit neighbour pushes 0.62 um into the slice. The ptap1
+# rings stand 0.62 um apart. The ntap1 rings touch, because the kit deck grows
+# an nBuLay under each NWell ring and two of them 0.62 um apart break NBL.b;
+# four of them 1.5 um apart do not fit in the slice.
+set ring_space 0.62
+set edge 2.43
+set ring_outer [expr {$core_width + 2 * $ring_reach}]
+set up_pitch [expr {$ring_outer + $ring_space}]
+set down_pitch $ring_outer
+
+# Metal1 and Metal2 keep the wide-line space (M1.f, Mn.f) from the rings and
+# from the diodes' rail bars; a pin ends that far inside the side edges.
+set wide_space 0.6
+set margin 0.5
+set pin_margin 0.6
+set pad_height 2.0
+set pad_space 1.5
+set vdd33_height 18.0
+set trunk_width 20.0
+set trunk_gap 1.6
+set iovss_height 12.0
+set cross_width 1.2
+set column_width 1.0
+
+# ROWS
+# The up diodes fill the row above the vdd33 bus and spill into a row below
+# it. The down diodes stand above the pad trunk, which runs between the two
+# rows clear of both rows' rings.
+set upper_ups [expr {min($up_count, $row_limit)}]
+set lower_ups [expr {$up_count - $upper_ups}]
+set slots [expr {max($upper_ups, $down_count)}]
+set width [expr {2 * $edge + $slots * $ring_outer + ($slots - 1) * $ring_space}]
+
+# the down row is centred under the wider up row
+proc up_x {slot} {
+    expr {$::edge + $::ring_reach + $slot * $::up_pitch}
+}
+
+proc down_x {slot} {
+    expr {$::edge + $::ring_reach + ($::slots - 1) * $::ring_space / 2.0 + $slot * $::down_pitch}
+}
+
+set pad_bottom $margin
+set pad_top [expr {$pad_bottom + $pad_height}]
+if {$lower_ups > 0} {
+    set lower_y [expr {$pad_top + $wide_space + $ring_reach}]
+    set vdd33_bottom [expr {$lower_y + $core_height + $ring_reach + $wide_space}]
+} else {
+    set vdd33_bottom [expr {$pad_top + $pad_space}]
+}
+set vdd33_top [expr {$vdd33_bottom + $vdd33_height}]
+set up_y [expr {$vdd33_top + $wide_space + $ring_reach}]
+set up_ring_top [expr {$up_y + $core_height + $ring_reach}]
+set trunk_bottom [expr {$up_ring_top + $trunk_gap}]
+set trunk_top [expr {$trunk_bottom + $trunk_width}]
+set down_ring_bottom [expr {$trunk_top + $trunk_gap}]
+set down_y [expr {$down_ring_bottom + $ring_reach}]
+set iovss_bottom [expr {$down_y + $core_height + $ring_reach + $wide_space}]
+set iovss_top [expr {$iovss_bottom + $iovss_height}]
+set height [expr {$iovss_top + $margin}]
+set left $pin_margin
+set right [expr {$width - $pin_margin}]
 
 isr::read_kit_primitives
 load isr_esd_dual
@@ -31,50 +88,129 @@ load isr_esd_dual
 # diode's own outer guard, which is on the same net. The kit's LVS deck takes a
 # diodevdd inside an NWell hole for an isolated diode, so it cannot have an
 # NWell ring around it.
-set devices {}
-for {set i 0} {$i < $up_count} {incr i} {lappend devices diodevdd_4kv}
-for {set i 0} {$i < $down_count} {incr i} {lappend devices diodevss_4kv}
+set placements {}
+for {set slot 0} {$slot < $upper_ups} {incr slot} {lappend placements diodevdd_4kv $slot $up_y}
+for {set slot 0} {$slot < $lower_ups} {incr slot} {lappend placements diodevdd_4kv $slot $lower_y}
+for {set slot 0} {$slot < $down_count} {incr slot} {lappend placements diodevss_4kv $slot $down_y}
 
-set x $x_first
 set index 0
 set taps {}
-foreach device $devices {
+foreach {device slot y} $placements {
     incr index
-    isr::place $device D$index $x $y0
+    if {$device eq "diodevdd_4kv"} {
+        set x [up_x $slot]
+        set pitch $up_pitch
+    } else {
+        set x [down_x $slot]
+        set pitch $down_pitch
+    }
+    isr::place $device D$index $x $y
     set rx0 [expr {$x - $ring_reach}]
     set rx1 [expr {$x + $core_width + $ring_reach}]
-    set ry0 [expr {$y0 - $ring_reach}]
+    set ry0 [expr {$y - $ring_reach}]
+    set ry1 [expr {$y + $core_height + $ring_reach}]
     if {$device eq "diodevdd_4kv"} {
-        isr::tap_ring ptap $rx0 $ry0 $rx1 $ring_top $ring_width
-        lappend taps sub! [expr {$rx0 + $ring_width / 2.0}] [expr {$y0 + $core_height / 2.0}]
-        set rail_top [lindex $vdd33_bus 1]
-        isr::rect metal1 $rx0 $ring_top $rx1 [lindex $iovss_bus 0]
+        isr::tap_ring ptap $rx0 $ry0 $rx1 $ry1 $ring_width
+        lappend taps sub! [expr {$rx0 + $ring_width / 2.0}] [expr {$y + $core_height / 2.0}]
     } else {
-        isr::tap_ring ntap $rx0 $ry0 $rx1 $ring_top $ring_width
-        lappend taps well [expr {$rx0 + $ring_width / 2.0}] [expr {$y0 + $core_height / 2.0}]
-        set rail_top [lindex $iovss_bus 1]
-        isr::via1 [expr {$x + 11.86}] [lindex $iovss_bus 0] [expr {$x + 15.505}] $rail_top
-        isr::via1 [expr {$x + 2.0}] [expr {$ring_top - $ring_width}] [expr {$x + 8.0}] $ring_top
-        isr::rect metal2 [expr {$x + 2.0}] [expr {$ring_top - $ring_width}] [expr {$x + 8.0}] [lindex $vdd33_bus 1]
+        isr::tap_ring ntap $rx0 $ry0 $rx1 $ry1 $ring_width
+        lappend taps well [expr {$rx0 + $ring_width / 2.0}] [expr {$y + $core_height / 2.0}]
     }
 
-    # the diode's outer guard joins the ring in Metal1
-    isr::ring metal1 [expr {$x - $gap}] [expr {$y0 - $gap}] \
-        [expr {$x + $core_width + $gap}] [expr {$y0 + $core_height + $gap}] [expr {$gap + 0.2}]
+    # the diode's outer guard joins the ring's contact strip in Metal1
+    isr::ring metal1 [expr {$x - 1.65}] [expr {$y - 1.65}] \
+        [expr {$x + $core_width + 1.65}] [expr {$y + $core_height + 1.65}] 1.85
 
-    # rail pin on the right up to its bus, pad pin on the left down to the pad bus
-    isr::rect metal2 [expr {$x + 11.86}] [expr {$y0 + 33.0}] [expr {$x + 15.505}] $rail_top
-    isr::rect metal2 [expr {$x - 2.3}] [lindex $pad_bus 1] [expr {$x + 1.305}] [expr {$y0 + 8.0}]
-    set x [expr {$x + $pitch}]
+    # rings of one row share their net, so Metal1 bridges each gap
+    if {$slot > 0} {
+        isr::rect metal1 [expr {$x - $pitch + $core_width + 1.05}] [expr {$y + 1.0}] \
+            [expr {$x - 1.05}] [expr {$y + $core_height - 1.0}]
+    }
 }
-set x_end [expr {$x - $pitch + $core_width + $ring_reach}]
-set width [expr {$x_end + $margin}]
-set height [expr {[lindex $vdd33_bus 1] + $margin}]
 
-# BUSES AND PINS
-isr::pin pad metal2 $margin [lindex $pad_bus 0] [expr {$width - $margin}] [lindex $pad_bus 1] 1
-isr::pin vdd33 metal2 $margin [lindex $vdd33_bus 0] [expr {$width - $margin}] [lindex $vdd33_bus 1] 2
-isr::pin iovss metal1 $margin [lindex $iovss_bus 0] [expr {$width - $margin}] [lindex $iovss_bus 1] 3
+# PAD
+# The trunk is Metal2 alone, and each diode's PAD pin reaches it with a
+# Metal2 strap that widens only past the ends of the rail combs.
+# One narrow column joins the bottom bus at the left edge, outside the rings.
+isr::rect metal2 $left $pad_bottom $right $pad_top
+isr::rect metal2 $left $pad_bottom [expr {$left + $column_width}] [expr {$trunk_bottom + 0.5}]
+isr::rect metal2 $left $trunk_bottom $right $trunk_top
+for {set slot 0} {$slot < $upper_ups} {incr slot} {
+    set x [up_x $slot]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 28.5}] [expr {$x + 1.7}] [expr {$up_y + 33.315 + $wide_space}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 33.315 + $wide_space}] [expr {$x + 5.805}] [expr {$trunk_bottom + 0.5}]
+}
+for {set slot 0} {$slot < $lower_ups} {incr slot} {
+    set x [up_x $slot]
+    isr::rect metal2 [expr {$x - 2.3}] [expr {$pad_top - 0.5}] [expr {$x + 1.305}] [expr {$lower_y + 8.5}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$pad_top - 0.5}] [expr {$x + 1.7}] [expr {$lower_y + 3.715 - $wide_space}]
+}
+for {set slot 0} {$slot < $down_count} {incr slot} {
+    set x [down_x $slot]
+    isr::rect metal2 [expr {$x - 2.62}] [expr {$down_y + 3.72 - $wide_space}] [expr {$x + 1.7}] [expr {$down_y + 8.2}]
+    isr::rect metal2 [expr {$x - 3.195}] [expr {$trunk_top - 0.5}] [expr {$x + 5.805}] [expr {$down_y + 3.72 - $wide_space}]
+}
+
+# VDD33
+# Metal1 runs across the cell. Metal2 reaches up into the bottom rail bar of
+# each up diode, and down into the top rail bar of a lower up diode, and keeps
+# clear of the pad column. A lower up diode's ring reaches iovss through the
+# ring of the up diode above it.
+isr::rect metal1 $left $vdd33_bottom $right $vdd33_top
+for {set slot 0} {$slot < $slots} {incr slot} {
+    set x [up_x $slot]
+    set x0 [expr {$x + 4.0}]
+    set x1 [expr {$slot == $slots - 1 ? $right : $x + 15.145}]
+    set y0 $vdd33_bottom
+    if {$slot < $lower_ups} {
+        set x1 [expr {$x + 13.3}]
+        set y0 [expr {$lower_y + 30.715}]
+        set cross_x [expr {$x + 13.9}]
+        isr::rect metal2 $cross_x [expr {$lower_y + $core_height + $gap}] \
+            [expr {$cross_x + $cross_width}] [expr {$up_y - $gap}]
+        isr::via1 $cross_x [expr {$lower_y + $core_height + $gap}] \
+            [expr {$cross_x + $cross_width}] [expr {$lower_y + $core_height + $ring_reach}]
+        isr::via1 $cross_x [expr {$up_y - $ring_reach}] [expr {$cross_x + $cross_width}] [expr {$up_y - $gap}]
+    }
+    isr::rect metal2 $x0 $y0 $x1 [expr {$up_y + 6.315}]
+    isr::via1 $x0 $vdd33_bottom $x1 $vdd33_top
+}
+
+# RING CROSSINGS
+# The up row's rings reach iovss through the rail of the first down diode,
+# and the down row's rings reach vdd33 through the rail of the first up diode.
+# Each crosses under the trunk in Metal1 and carries only the guards' current.
+set x [up_x 0]
+set vdd33_x [expr {$x + 8.0}]
+set via_bottom [expr {$up_ring_top + 0.35}]
+set via_top [expr {$trunk_bottom - 0.35}]
+isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {$x + 15.505}] [expr {$up_y + 33.315}]
+isr::rect metal2 $vdd33_x [expr {$up_y + 30.715}] [expr {$vdd33_x + $cross_width}] $via_top
+isr::via1 $vdd33_x $via_bottom [expr {$vdd33_x + $cross_width}] $via_top
+isr::rect metal1 $vdd33_x $via_bottom [expr {$vdd33_x + $cross_width}] [expr {$down_ring_bottom + 1.0}]
+
+set iovss_x [expr {[down_x 0] + 12.0}]
+set via_bottom [expr {$trunk_top + 0.35}]
+set via_top [expr {$down_ring_bottom - 0.35}]
+isr::rect metal1 $iovss_x [expr {$up_ring_top - 1.0}] [expr {$iovss_x + $cross_width}] $via_top
+isr::via1 $iovss_x $via_bottom [expr {$iovss_x + $cross_width}] $via_top
+isr::rect metal2 $iovss_x $via_bottom [expr {$iovss_x + $cross_width}] [expr {$down_y + 6.33}]
+
+# IOVSS
+# Metal2 comes down into the down diodes' top rail bars.
+isr::rect metal1 $left $iovss_bottom $right $iovss_top
+isr::via1 $left $iovss_bottom $right $iovss_top
+isr::rect metal2 $left [expr {$down_y + 33.33}] $right $iovss_top
+for {set slot 0} {$slot < $down_count} {incr slot} {
+    set x [down_x $slot]
+    isr::rect metal2 [expr {$x + 1.96}] [expr {$down_y + 30.72}] [expr {$x + 15.46}] [expr {$down_y + 33.33}]
+}
+
+# PINS
+isr::pin pad metal2 $left $pad_bottom $right $pad_top 1
+isr::pin pad metal2 $left $trunk_bottom $right $trunk_top 1
+isr::pin vdd33 metal1 $left $vdd33_bottom $right $vdd33_top 2
+isr::pin iovss metal2 $left $iovss_bottom $right $iovss_top 3
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]
@@ -91,5 +227,5 @@ isr::write_lef isr_esd_dual [file join $out_dir lef isr_esd_dual.lef] magic/isr_
 set channel [open [file join $out_dir gds isr_esd_dual.taps] w]
 foreach {text tx ty} $taps {puts $channel [format "%s %.3f %.3f" $text $tx $ty]}
 close $channel
-puts "isr_esd_dual [format %.3f $width] x [format %.3f $height] um"
+puts "isr_esd_dual $up_count up, $down_count down, [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -115,3 +115,11 @@ proc isr::rppd {name x y w l} {
     erase labels
     return [list $cx $cy [expr {$fx1 - $fx0}] [expr {$fy1 - $fy0}]]
 }
+
+# PARAMETERS
+proc isr::count {name value low high} {
+    if {![string is integer -strict $value] || $value < $low || $value > $high} {
+        puts stderr "isr: $name must be a count from $low to $high, not '$value'"
+        exit 1
+    }
+}
