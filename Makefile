@@ -23,24 +23,27 @@ check: views
 	$(TCLSH) tests/all.tcl
 
 # LAYOUT
+# BUILD moves the layouts and their extraction elsewhere (the protection study's variants)
+BUILD ?= build
+
 # Magic writes an rppd without the EXTBlock that the kit's LVS deck needs
-build/gds/%.gds build/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
-	mkdir -p build/gds build/log
-	rm -f build/gds/$*.gds build/lef/$*.lef
-	$(MAGIC) magic/$*.tcl > build/log/magic_$*.txt 2>&1 || { tail -n 20 build/log/magic_$*.txt; exit 1; }
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
+	mkdir -p $(BUILD)/gds $(BUILD)/log
+	rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
+	ISR_BUILD=$(BUILD) $(MAGIC) magic/$*.tcl > $(BUILD)/log/magic_$*.txt 2>&1 || { tail -n 20 $(BUILD)/log/magic_$*.txt; exit 1; }
 	@# Magic exits 0 after an error in its script, which then writes nothing
-	test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -n 20 build/log/magic_$*.txt; exit 1; }
-	$(PYTHON_EXE) tools/tap_labels.py build/gds/$*.gds build/gds/$*.taps $*
-	$(PYTHON_EXE) tools/ext_block.py build/gds/$*.gds $*
+	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef || { tail -n 20 $(BUILD)/log/magic_$*.txt; exit 1; }
+	$(PYTHON_EXE) tools/tap_labels.py $(BUILD)/gds/$*.gds $(BUILD)/gds/$*.taps $*
+	$(PYTHON_EXE) tools/ext_block.py $(BUILD)/gds/$*.gds $*
 
 # ABSTRACT-VIEW EXTRACTION
-build/abstract/kit_pins.txt: tools/kit_pins.py
-	mkdir -p build/abstract
+$(BUILD)/abstract/kit_pins.txt: tools/kit_pins.py
+	mkdir -p $(BUILD)/abstract
 	$(PYTHON_EXE) tools/kit_pins.py > $@.tmp && mv $@.tmp $@
 
-build/abstract/%.spice: build/gds/%.gds build/abstract/kit_pins.txt magic/extract_esd.tcl
-	ISR_CELL=$* ISR_GDS=build/gds/$*.gds ISR_PINS=build/abstract/kit_pins.txt ISR_OUT=$@ \
-	    $(MAGIC) magic/extract_esd.tcl > build/log/extract_$*.txt 2>&1 || { tail -n 20 build/log/extract_$*.txt; exit 1; }
+$(BUILD)/abstract/%.spice: $(BUILD)/gds/%.gds $(BUILD)/abstract/kit_pins.txt magic/extract_esd.tcl
+	ISR_CELL=$* ISR_GDS=$(BUILD)/gds/$*.gds ISR_PINS=$(BUILD)/abstract/kit_pins.txt ISR_OUT=$@ \
+	    $(MAGIC) magic/extract_esd.tcl > $(BUILD)/log/extract_$*.txt 2>&1 || { tail -n 20 $(BUILD)/log/extract_$*.txt; exit 1; }
 
 # SIGNOFF
 # the verdict is the last line; only SIGNOFF PASS is signed off, OPEN means every failure is pending

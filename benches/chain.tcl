@@ -1,0 +1,189 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib pulse.tcl]
+source [file join $here lib netlist.tcl]
+source [file join $here lib fixtures.tcl]
+
+namespace eval chain {
+    variable references {iovss vdd33}
+    variable polarities {pos neg}
+    variable networks {textbook fig21}
+}
+
+# OPTIONS
+# Defaults come from signoff's environment; the study passes its own files.
+proc chain::options {argv} {
+    set options [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
+    }
+    dict set options esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
+    dict set options steps ""
+    dict set options only ""
+    dict set options clamp 10000
+    foreach {flag value} $argv {
+        switch -- $flag {
+            --header - --netlist - --dir - --esd - --steps - --only - --clamp {
+                dict set options [string range $flag 2 end] $value
+            }
+            default {error "chain: unknown option $flag"}
+        }
+    }
+    foreach key {header netlist dir} {
+        if {![dict exists $options $key]} {error "chain: no $key given"}
+    }
+    foreach key {header netlist dir esd} {
+        dict set options $key [file normalize [dict get $options $key]]
+    }
+    foreach key {header netlist esd} {
+        if {![file readable [dict get $options $key]]} {
+            error "chain: cannot read [dict get $options $key]"
+        }
+    }
+    return $options
+}
+
+# CIRCUIT
+# The ESD junctions of the chain: {label vector} for each diode element of
+# each kit ESD device in isr_esd_dual and isr_esd_sec.
+proc chain::junctions {cells kit} {
+    set found {}
+    foreach {cell top} {isr_esd_dual xdual isr_esd_sec xsec} {
+        set devices 0
+        foreach instance [netlist::instances $cells $cell] {
+            lassign $instance name model
+            if {![regexp {^diodev(dd|ss)_[24]kv$} $model]} continue
+            if {![dict exists $kit $model]} {error "chain: $model is not in the kit's ESD models"}
+            incr devices
+            foreach diode [netlist::diodes $kit $model] {
+                lappend found "$cell/$name/$diode" "@d.$top.$name.$diode"
+            }
+        }
+        if {!$devices} {error "chain: $cell holds no kit ESD device"}
+    }
+    return $found
+}
+
+proc chain::body {cells clamp reference polarity network} {
+    set lines [list \
+        [netlist::instance $cells isr_esd_dual xdual {pad pad vdd33 vdd33 iovss iovss}] \
+        [netlist::instance $cells isr_esd_sec xsec {pad pad gate gate vdd33 vdd33 iovss iovss}] \
+        [fixture::clamp_hv vdd33 iovss $clamp] \
+        [fixture::rx_input gate rx_ref vdd33 iovss 0] \
+        "* the other input, unzapped, held between the rails" \
+        "Rrefh vdd33 rx_ref 100e3" \
+        "Rrefl rx_ref iovss 100e3" \
+        "Vref $reference 0 0" \
+        [pulse::source $network $polarity pad 0]]
+    return [join $lines \n]
+}
+
+# Figures of one run, each the largest over time: gate-oxide voltages, the
+# pad, and the conduction current of each junction in reverse (id less its
+# capacitive part).
+proc chain::measures {junctions} {
+    set saves {v(pad) v(gate) v(rx_ref) v(vdd33) v(iovss)}
+    set lets {}
+    set oxide {}
+    foreach {label a b} [fixture::oxide_pairs gate rx_ref iovss] {
+        lappend saves v($b)
+        lappend lets ox_[string tolower $label] "abs(v($a) - v($b))"
+        lappend oxide ox_[string tolower $label]
+    }
+    lappend lets pad_abs "abs(v(pad))" riso_abs "abs(v(pad) - v(gate))"
+    set reverse {}
+    set index 0
+    foreach {label vector} $junctions {
+        lappend saves "$vector\[id\]" "$vector\[capcur\]"
+        lappend lets rev_$index "-1 * ($vector\[id\] - $vector\[capcur\])"
+        lappend reverse rev_$index
+        incr index
+    }
+    return [list [lsort -unique $saves] $lets $oxide $reverse]
+}
+
+proc chain::deck {options cells case reference polarity network saves lets method steps} {
+    return [pulse::deck "* chain: $case" \
+        [list [dict get $options header] [dict get $options netlist]] \
+        [body $cells [dict get $options clamp] $reference $polarity $network] $saves $lets $method $steps]
+}
+
+# RUN
+proc chain::main {argv} {
+    variable references
+    variable polarities
+    variable networks
+    set options [options $argv]
+    set cells [netlist::read [dict get $options netlist]]
+    set kit [netlist::read [dict get $options esd]]
+    set junctions [junctions $cells $kit]
+    lassign [measures $junctions] saves lets oxide reverse
+    set names [concat $oxide pad_abs riso_abs $reverse]
+
+    set cases [dict create]
+    foreach reference $references {
+        foreach polarity $polarities {
+            foreach network $networks {
+                set case ${reference}_${polarity}_$network
+                if {[dict get $options only] ne "" && $case ni [dict get $options only]} continue
+                set folder [file join [dict get $options dir] $case]
+                dict set cases $case [list $folder \
+                    [list chain::deck $options $cells $case $reference $polarity $network $saves $lets] \
+                    $names]
+            }
+        }
+    }
+    if {![dict size $cases]} {error "chain: no case selected"}
+
+    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
+    report $results $oxide $reverse $junctions
+}
+
+# REPORT
+proc chain::report {results oxide reverse junctions} {
+    puts [format "%-24s %-6s %12s %-10s %10s %12s" case method gate_peak_v device pad_peak_v reverse_ma]
+    set misses {}
+    foreach key [lsort [dict keys $results]] {
+        lassign [dict get $results $key] verdict method values
+        if {$verdict ne "ok"} {
+            lappend misses $key
+            puts [format "%-24s %-6s missed: %s" $key - [join $values "; "]]
+            continue
+        }
+        lassign [pulse::worst [dict create $key [list ok $method $values]] $oxide] gate - - device
+        lassign [pulse::worst [dict create $key [list ok $method $values]] $reverse] current
+        puts [format "%-24s %-6s %12.4f %-10s %10.4f %12.6f" $key $method $gate \
+            [string range $device 3 end] [dict get $values pad_abs] [expr {$current * 1e3}]]
+    }
+
+    if {[llength $misses] == [dict size $results]} {
+        puts "every case missed"
+        return 1
+    }
+    lassign [pulse::worst $results $oxide] gate gate_case gate_method gate_device
+    lassign [pulse::worst $results pad_abs] pad pad_case pad_method
+    lassign [pulse::worst $results riso_abs] riso riso_case riso_method
+    lassign [pulse::worst $results $reverse] current current_case current_method current_name
+    set junction [lindex $junctions [expr {2 * [string range $current_name 4 end]}]]
+
+    puts "gate_peak_v = [format %.4f $gate]"
+    puts "pad_peak_v = [format %.4f $pad]"
+    puts "reverse_ma = [format %.6f [expr {$current * 1e3}]]"
+    puts "gate_peak_v from $gate_case ($gate_method), device [string range $gate_device 3 end]"
+    puts "pad_peak_v from $pad_case ($pad_method)"
+    puts "reverse_ma from $current_case ($current_method), junction $junction"
+    puts "isolation resistor: [format %.3f $riso] V across it at most, in $riso_case ($riso_method)"
+    puts "not checked: snapback, second breakdown and It2 are outside the device models"
+    if {[llength $misses]} {
+        puts "listed misses (every solver failed): [join $misses {, }]"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {chain::main $argv} code]} {
+        puts stderr $code
+        exit 2
+    }
+    exit $code
+}

@@ -1,0 +1,263 @@
+namespace eval pulse {
+    variable tstop 600e-9
+    variable tstep 50e-12
+    variable step_limit 200000
+    variable ladder {gear trap}
+
+    # human-body networks: charge voltage, capacitor, series R and L
+    variable networks {
+        textbook {volts 4000 cap 150e-12 res 667 ind 0.6e-6}
+        fig21    {volts 4000 cap 100e-12 res 1500 ind 1.4e-6}
+    }
+    variable stray_cap 1e-12
+}
+
+# NUMBERS
+proc pulse::number {text} {
+    if {![string is double -strict $text]} {
+        error "pulse: not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# ZAP NETWORK
+# The charged capacitor discharges through R and L into the zap node, with no
+# switch: an ideal switch's edge peak follows the time step.
+proc pulse::source {network polarity zap ref} {
+    variable networks
+    variable stray_cap
+    if {![dict exists $networks $network]} {
+        error "pulse: unknown network '$network'"
+    }
+    switch -- $polarity {
+        pos {set sign 1}
+        neg {set sign -1}
+        default {error "pulse: unknown polarity '$polarity'"}
+    }
+    dict with networks $network {}
+    set volts [expr {$sign * $volts}]
+    return [join [list \
+        "* HUMAN-BODY NETWORK ($network, $polarity)" \
+        "Chbm hbm_hv $ref $cap ic=$volts" \
+        "Rhbm hbm_hv hbm_r $res" \
+        "Lhbm hbm_r hbm_l $ind" \
+        "Vhbm hbm_l $zap 0" \
+        "Cstray $zap $ref $stray_cap"] \n]
+}
+
+# SOLVER LADDER
+proc pulse::options {method} {
+    switch -- $method {
+        gear {return ".options method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40"}
+        trap {return ".options method=trap trtol=7 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40"}
+        default {error "pulse: unknown method '$method'"}
+    }
+}
+
+# DECK
+# body: circuit lines; saves: vectors to keep; lets: {name expression} pairs,
+# each reduced by vecmax and printed as "name = value".
+proc pulse::deck {title includes body saves lets method {steps ""}} {
+    variable tstop
+    variable tstep
+    variable step_limit
+    if {$steps eq ""} {set steps $step_limit}
+    set lines [list $title]
+    foreach file $includes {lappend lines ".include $file"}
+    lappend lines $body [options $method] ".control" "set num_threads=1" \
+        "save [join $saves]" "stop after $steps" \
+        "tran $tstep $tstop 0 $tstep uic" \
+        "let pulse_points = length(time)" \
+        "let pulse_end = time\[pulse_points - 1\]" \
+        "echo \"pulse_end = \$&pulse_end\"" \
+        "echo \"pulse_points = \$&pulse_points\""
+    foreach {name expression} $lets {
+        lappend lines "let $name = vecmax($expression)" "echo \"$name = \$&$name\""
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Reads "name = value" lines; a name given twice or a value that is no number fails.
+proc pulse::parse {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {$name ni $names} continue
+            if {[dict exists $values $name]} {
+                error "pulse: $name printed twice"
+            }
+            dict set values $name [number $value]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "pulse: no value for $name"
+        }
+    }
+    return $values
+}
+
+# Judges one finished ngspice run: its exit, its messages and whether the
+# transient reached its stop time within the step count.
+proc pulse::outcome {status text names} {
+    variable tstop
+    if {$status != 0} {
+        return [list fail "ngspice exited with $status"]
+    }
+    foreach pattern {{timestep too small} {simulation interrupted} {^Error} {singular matrix}
+                     {doAnalyses: } {no such vector}} {
+        if {[regexp -line -nocase $pattern $text]} {
+            return [list fail "ngspice: [lindex [regexp -inline -line -nocase ".*$pattern.*" $text] 0]"]
+        }
+    }
+    if {[catch {parse $text [concat pulse_end pulse_points $names]} values]} {
+        return [list fail $values]
+    }
+    if {[dict get $values pulse_end] < $tstop * (1 - 1e-9)} {
+        return [list fail "the transient stopped at [dict get $values pulse_end] s"]
+    }
+    return [list ok $values]
+}
+
+# The kit's MOS and resistor models are OSDI modules, loaded by .spiceinit
+# from ngspice's working folder.
+proc pulse::spiceinit {folder} {
+    set modules [glob -nocomplain [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]
+    if {![llength $modules]} {
+        error "pulse: no OSDI module in the kit"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    foreach module [lsort $modules] {puts $channel "osdi '$module'"}
+    close $channel
+}
+
+# WORKER POOL
+proc pulse::cores {} {
+    if {[info exists ::env(ISR_JOBS)]} {
+        return [number $::env(ISR_JOBS)]
+    }
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    error "pulse: cannot read the core count"
+}
+
+# Runs ngspice on each {key deck_file} job, at most 'jobs' at a time, and
+# returns key -> {status text}.
+proc pulse::run_all {work jobs} {
+    variable pool
+    variable texts
+    array unset texts
+    set pool [dict create queue $work running 0 results {}]
+    set limit [expr {max(1, int($jobs))}]
+    while {[dict size [dict get $pool results]] < [llength $work] / 2} {
+        while {[dict get $pool running] < $limit && [llength [dict get $pool queue]]} {
+            set queue [dict get $pool queue]
+            dict set pool queue [lrange $queue 2 end]
+            start {*}[lrange $queue 0 1]
+        }
+        vwait ::pulse::pool
+    }
+    return [dict get $pool results]
+}
+
+# ngspice reads .spiceinit from its working folder, so each case runs in its own
+proc pulse::start {key file} {
+    variable pool
+    variable texts
+    set texts($key) ""
+    dict incr pool running
+    set here [pwd]
+    cd [file dirname $file]
+    set code [catch {open |[list env OMP_NUM_THREADS=1 ngspice -b [file tail $file] </dev/null 2>@1] r} channel]
+    cd $here
+    if {$code} {
+        finish $key 1 "pulse: cannot start ngspice: $channel"
+        return
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list pulse::collect $key $channel]
+}
+
+proc pulse::collect {key channel} {
+    variable texts
+    append texts($key) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    finish $key $status $texts($key)
+}
+
+proc pulse::finish {key status text} {
+    variable pool
+    dict incr pool running -1
+    dict set pool results $key [list $status $text]
+}
+
+# Runs every case down the solver ladder: each rung takes the cases that
+# every rung before it failed. cases: key -> {folder deck_command names};
+# deck_command is called with the method appended. Returns key ->
+# {ok method values} or {miss "" reasons}.
+proc pulse::ladder {cases jobs {steps ""}} {
+    variable ladder
+    set results [dict create]
+    set reasons [dict create]
+    set left [dict keys $cases]
+    foreach method $ladder {
+        if {![llength $left]} break
+        set work {}
+        foreach key $left {
+            lassign [dict get $cases $key] folder command
+            file mkdir $folder
+            spiceinit $folder
+            set path [file join $folder $key.$method.cir]
+            set channel [open $path w]
+            puts -nonewline $channel [{*}$command $method $steps]
+            close $channel
+            lappend work $key $path
+        }
+        set runs [run_all $work $jobs]
+        set failed {}
+        foreach key $left {
+            lassign [dict get $runs $key] status text
+            lassign [dict get $cases $key] folder command names
+            set channel [open [file join $folder $key.$method.log] w]
+            puts -nonewline $channel $text
+            close $channel
+            lassign [outcome $status $text $names] verdict values
+            if {$verdict eq "ok"} {
+                dict set results $key [list ok $method $values]
+            } else {
+                dict lappend reasons $key "$method: $values"
+                lappend failed $key
+            }
+        }
+        set left $failed
+    }
+    foreach key $left {
+        dict set results $key [list miss "" [dict get $reasons $key]]
+    }
+    return $results
+}
+
+# The largest of the named figures across ok results: {value case method name}.
+proc pulse::worst {results names} {
+    set best {}
+    foreach key [lsort [dict keys $results]] {
+        lassign [dict get $results $key] verdict method values
+        if {$verdict ne "ok"} continue
+        foreach name $names {
+            set value [dict get $values $name]
+            if {![llength $best] || $value > [lindex $best 0]} {
+                set best [list $value $key $method $name]
+            }
+        }
+    }
+    if {![llength $best]} {error "pulse: no finished case"}
+    return $best
+}

@@ -1,0 +1,94 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches chain.tcl]
+source [file join $root benches padcap.tcl]
+source [file join $root tests lib spice.tcl]
+set work [file join $root build tests chain]
+file delete -force $work
+file mkdir $work
+set header [write_header [file join $work header.spice]]
+set esd [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
+set kit [netlist::read $esd]
+
+proc cells {name} {
+    netlist::read [file join $::root tests cases $name.spice]
+}
+
+# NETLISTS
+test chain-1 {every diode of every kit ESD device of the chain is watched} -body {
+    set labels {}
+    foreach {label vector} [chain::junctions [cells chain_cells] $kit] {lappend labels $label}
+    list [llength $labels] [lindex $labels 0] [lindex $labels end]
+} -result {18 isr_esd_dual/xu1/diodevdd_4kv isr_esd_sec/xd2/dsub_2kv}
+
+test chain-2 {a cell with no kit ESD device is refused} -body {
+    chain::junctions [cells chain_no_esd] $kit
+} -returnCodes error -result {chain: isr_esd_dual holds no kit ESD device}
+
+test chain-3 {a subcircuit with no .ends is refused} -body {
+    cells chain_unended
+} -returnCodes error -match glob -result {netlist: isr_esd_dual has no .ends in *}
+
+test chain-4 {a cell whose ports differ from the chain's nets is refused} -body {
+    chain::body [cells chain_swapped_ports] 10000 iovss pos textbook
+} -returnCodes error -result {netlist: no net for port vss of isr_esd_sec}
+
+test chain-5 {instances follow the subcircuit's port order} -body {
+    netlist::instance [cells chain_cells] isr_esd_sec xsec {iovss n4 vdd33 n3 gate n2 pad n1}
+} -result {xsec n1 n2 n3 n4 isr_esd_sec}
+
+test chain-6 {a missing netlist fails} -body {
+    chain::options [list --header $header --netlist [file join $work none.spice] --dir $work]
+} -returnCodes error -match glob -result {chain: cannot read */none.spice}
+
+test chain-7 {a missing run folder fails} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {unset env($name)}
+    catch {chain::options [list --header $header --netlist $header]} message
+    array set env $saved
+    set message
+} -result {chain: no dir given}
+
+# PAD CAPACITANCE
+# Hand check: the sum of the primaries' junction capacitances from the kit's
+# model cards, area * cj0 / (1 - V / vj)^m, at the pad's bias of 1.2 V.
+proc model_card {name} {
+    set channel [open $::esd]
+    set text [read $channel]
+    close $channel
+    regexp -nocase "\\.MODEL $name D \\((\[^)\]*)\\)" $text -> body
+    set card {}
+    foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $body] {
+        dict set card [string tolower $key] $value
+    }
+    return $card
+}
+
+proc junction_cap {model area volts} {
+    set card [model_card $model]
+    expr {$area * [dict get $card cj0] / pow(1 - $volts / [dict get $card vj], [dict get $card m])}
+}
+
+test chain-8 {pad capacitance of the primaries against their junction capacitances} -body {
+    set options [padcap::options [list --header $header --dir [file join $work padcap] --vdd33 3.3 \
+        --netlist [file join $root tests cases chain_cells.spice] --cells isr_esd_dual]]
+    set measured [padcap::measure $options]
+    set hand [expr {1e15 * (4 * [junction_cap diodevdd_mod 70 [expr {1.2 - 3.3}]] \
+        + 3 * [junction_cap diodevss_mod 70 -1.2])}]
+    list [expr {abs($measured / $hand - 1) < 0.03}] [expr {$hand > 250 && $hand < 350}]
+} -result {1 1}
+
+test chain-9 {the pad capacitance of the whole chain exceeds that of its primaries} -body {
+    set common [list --header $header --vdd33 3.3 --netlist [file join $root tests cases chain_cells.spice]]
+    set primaries [padcap::measure [padcap::options [concat $common --dir [file join $work p1] --cells isr_esd_dual]]]
+    set chain [padcap::measure [padcap::options [concat $common --dir [file join $work p2]]]]
+    expr {$chain > $primaries + 20}
+} -result 1
+
+test chain-10 {a garbled supply voltage fails} -body {
+    padcap::options [list --header $header --dir $work --vdd33 3.3V --netlist $header]
+} -returnCodes error -result {pulse: not a number: '3.3V'}
+
+cleanupTests
