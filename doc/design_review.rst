@@ -19,17 +19,17 @@ Findings of the first review
      - The up diodes on iovdd, which no cell clamps, put the pad at 16.4 V with the current in the diode model's substrate breakdown.
      - high
      - Both primary diodes sit on the lane's own rails (pad to vdd33, iovss to pad). isr_esd_dual is drawn so.
-     - isr_esd_dual's schematic and layout (signoff lvs); the chain bench and chain_reverse row, issue 3. Open.
+     - isr_esd_dual's schematic and layout (signoff lvs). The chain bench runs on exactly vdd33 and iovss and reports reverse_ma: 0 mA at tt and 6 nA at ss with four up and three down, where two of each put 484 mA through the down diodes (``signoff run signoff/isr.toml``, doc/protection.md). chain_reverse passes. The lane's ring fixture waits for the lane.
    * - DR-2
      - A layout-only fault in a cell with its own netlist gives a signoff error, not a catch.
      - high
      - Faults in such cells change the schematic and the generator together and rerun our extraction in their build; a layout-only strap is a second entry with fails = "lvs".
-     - sec_resistor_shorted and sec_resistor_strap, issue 3. Open.
+     - [[fault]] sec_resistor_shorted (rppd w 50 um, l 0.4 um in xschem/isr_esd_sec.sch and magic/isr_esd_sec.tcl, build ``make views``) is caught by spec:chain_gate_peak at 10.29 V; sec_resistor_strap (a Metal2 strap in the generator only) is caught by lvs. Both pass signoff's faults check in ``make test``. Closed.
    * - DR-3
      - Pulse budget measured on schematic decks; 3% of runs fail to converge.
      - medium
      - Clamp fingers of at least 50 um, 1 pF at the zap node, a fixed solver ladder, a step-count bound, a worker pool sized from the core count.
-     - Pulse benches, issue 3 and the clamp issue. Open.
+     - benches/lib/pulse.tcl, used by the chain bench: 1 pF at the zap node, relaxed gear then relaxed trap with the method printed per case, ``stop after`` 200,000 points, a pool of ``nproc`` workers with one ngspice thread each. tests/pulse.test holds gear and trap within 0.1 V (4.978 and 4.970 V on the gate) and shows a stalling deck stopped at the count on both rungs. Eight chain cases run in 3 to 5 s per corner. The clamp's rc-extracted fingers wait for isr_clamp_rc_hv. Open for the clamp.
    * - DR-4
      - A clamp that meets 5.3 V at ss does not fit in two positions.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - The pad capacitance row measured the termination.
      - high
      - Pad capacitance with padp and padn in antiphase; the single-ended figure printed without a limit.
-     - padcap bench, issue 3 and the lane. Open.
+     - benches/padcap.tcl measures the chain at 1 GHz with the pad at 1.2 V; the chain has no termination, so its single pad is the figure. tests/chain.test holds it to the junction sum of the model cards (297.4 against 297.6 fF). pad_cap is 648 fF (tt) and 655 fF (ss), over the bound, and stands on the pending list (finding OF-4). Antiphase drive waits for the lane.
    * - DR-6
      - iovss and the core's vss short in block LVS through the substrate.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - Metal and via resistance on the 5 A paths is not in the capacitance-only netlists.
      - not ranked
      - Buses sized from estimates of their resistance, which are stated beside the pulse figures.
-     - isr_esd_dual's estimates in doc/spec.md, section Primary protection (0.11 to 0.14 ohm from a pin's ends to the farthest diode). Open until an rc extraction of the ESD path exists.
+     - isr_esd_dual's estimates in doc/spec.md, section Primary protection (0.114 to 0.245 ohm from a pin's ends to the farthest diode, about 1.5 V at 6 A, stated in doc/protection.md beside the chain's figures). Open until an rc extraction of the ESD path exists.
    * - Noted
      - The lane macro needs a fast-corner Liberty.
      - not ranked
@@ -127,7 +127,7 @@ Findings of the review of the changed plan
      - Two primary diodes of each kind conduct in breakdown at 6 A.
      - high
      - At least four up and three down per pad, sized on extracted netlists; locked rows chain_reverse and lane_reverse.
-     - isr_esd_dual holds four up and three down by default and takes ISR_UP (2 to 5) and ISR_DOWN (2 to 4) for the chain study, issue 3. Open.
+     - isr_esd_dual holds four up and three down, chosen by the chain study on extracted netlists (doc/protection.md); chain_reverse passes at tt and ss. lane_reverse waits for the lane.
    * - CR-2
      - The lv clamp's margin is lost in its finger strips.
      - high
@@ -171,6 +171,16 @@ Our own findings
      - low
      - None in the layout. The rings are drawn with the kit's marker and label. The schematic holds no ptap1 for them, because the deck then reports a mismatch with either wiring of the instance (both terminals on iovss, or the substrate terminal on a net of its own). The closed-ring rule for them needs our own KLayout rule script (the latch-up check of the plan), which is not written yet.
      - Pending row plan:check:tap_rings. Open.
+   * - OF-3
+     - The chain study needs a 20,000 um stand-in clamp to hold the gate at 5.15 V at ss (10,000 um gives 5.58 V, 15,000 um 5.34 V). With four up and three down primaries per pad, two isr_esd_dual (22,560 um2), two isr_esd_sec (3,915 um2) and such a clamp (about 19,200 um2) exceed the lane's 43,200 um2 before the termination, receiver, bias and vdd clamps.
+     - high
+     - None yet. The lane's floor plan is revisited before the lane is drawn, and isr_clamp_rc_hv is sized to hold vdd33 at or under 4.36 V in the textbook pulse at ss.
+     - doc/protection.md, sections Candidates and Area (``tclsh study/chain/sweep.tcl``). Open.
+   * - OF-4
+     - The pad capacitance of the chain is 648 fF (tt) and 655 fF (ss) against the 500 fF bound. The kit diode cells carry 135 fF of their own metal on the pad besides about 300 fF of junction, so no wiring change reaches the bound with four up and three down. Three up and two down reach 499 and 503 fF, with the down diodes conducting 0.17 mA in breakdown before the metal drop.
+     - high
+     - None that keeps the reverse-current margin. pad_cap stands on the pending list with its figure.
+     - Pending row isr:spec:pad_cap; doc/protection.md. Open.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

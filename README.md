@@ -1,6 +1,6 @@
 # isthmus-lanes
 
-Protected high-speed input slices for IHP SG13G2. Each slice takes one position in an sg13g2_io pad ring, carries a pad through ESD protection into an LVDS receiver, and hands a 1.2 V CMOS output to the core. The specification is doc/spec.md and the review table is doc/design_review.rst.
+Protected high-speed input slices for IHP SG13G2. Each slice takes one position in an sg13g2_io pad ring, carries a pad through ESD protection into an LVDS receiver, and hands a 1.2 V CMOS output to the core. The specification is doc/spec.md, the review table doc/design_review.rst and the protection study doc/protection.md.
 
 ## Commands
 
@@ -8,6 +8,7 @@ Protected high-speed input slices for IHP SG13G2. Each slice takes one position 
 |---|---|
 | `make` | builds every view of every cell |
 | `make test` | runs our own checks (tcltest), the kit's KLayout LVS on each cell (`make lvs-klayout`) and the signoff run |
+| `tclsh study/chain/sweep.tcl` | the protection study's sweep of diode counts, isolation resistor and stand-in clamp, into study/chain/results.txt (about 2 minutes on 8 cores) |
 
 ## Tools
 

@@ -210,6 +210,7 @@ The resistor is w 4.0 um by l 7.44 um (ISR_RISO_W and ISR_RISO_L set other sizes
 
 These rules hold for the parts of the lane that are not drawn yet. Each case behind them is on the pending list until its part is built.
 
+- isr_clamp_rc_hv holds vdd33 at or under 4.36 V during the textbook pulse at ss, as the 20,000 um stand-in clamp of the chain bench does, so that the receiver's gate stays under 5.3 V behind the secondaries (doc/protection.md).
 - The lane holds two isr_clamp_rc_lv on vdd, one in each signal slice, sized together on their rc-extracted netlists for the textbook pulse. The largest voltage between any two terminals of any sg13_lv device of the lane stays at or under 2.0 V (BVDSSN013 minimum, SG13G2 Process Specification, section 2.1) in every pin pair and polarity.
 - isr_rx_lvds accepts the TIA/EIA-644 input range: 100 mV differential or more, with each input anywhere from 0 to 2.4 V. It recovers PRBS-7 at 1.0 Gb/s with no error at 100 mV and common modes of 0.05 V and 2.35 V, at every corner.
 - The demonstrator captures each data lane on both edges of a forwarded clock received on lane 0, and its checkers run in that clock's domain. No lane's data passes through a synchroniser; only lock flags and Gray-coded counts cross into the core clock.
