@@ -135,28 +135,28 @@ proc chain::main {argv} {
     if {![dict size $cases]} {error "chain: no case selected"}
 
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
-    report $results $oxide $reverse $junctions
+    report stdout $results $oxide $reverse $junctions
 }
 
 # REPORT
-proc chain::report {results oxide reverse junctions} {
-    puts [format "%-24s %-6s %12s %-10s %10s %12s" case method gate_peak_v device pad_peak_v reverse_ma]
+proc chain::report {out results oxide reverse junctions} {
+    puts $out [format "%-24s %-6s %12s %-10s %10s %12s" case method gate_peak_v device pad_peak_v reverse_ma]
     set misses {}
     foreach key [lsort [dict keys $results]] {
         lassign [dict get $results $key] verdict method values
         if {$verdict ne "ok"} {
             lappend misses $key
-            puts [format "%-24s %-6s missed: %s" $key - [join $values "; "]]
+            puts $out [format "%-24s %-6s missed: %s" $key - [join $values "; "]]
             continue
         }
         lassign [pulse::worst [dict create $key [list ok $method $values]] $oxide] gate - - device
         lassign [pulse::worst [dict create $key [list ok $method $values]] $reverse] current
-        puts [format "%-24s %-6s %12.4f %-10s %10.4f %12.6f" $key $method $gate \
+        puts $out [format "%-24s %-6s %12.4f %-10s %10.4f %12.6f" $key $method $gate \
             [string range $device 3 end] [dict get $values pad_abs] [expr {$current * 1e3}]]
     }
 
     if {[llength $misses] == [dict size $results]} {
-        puts "every case missed"
+        puts $out "every case missed"
         return 1
     }
     lassign [pulse::worst $results $oxide] gate gate_case gate_method gate_device
@@ -165,16 +165,16 @@ proc chain::report {results oxide reverse junctions} {
     lassign [pulse::worst $results $reverse] current current_case current_method current_name
     set junction [lindex $junctions [expr {2 * [string range $current_name 4 end]}]]
 
-    puts "gate_peak_v = [format %.4f $gate]"
-    puts "pad_peak_v = [format %.4f $pad]"
-    puts "reverse_ma = [format %.6f [expr {$current * 1e3}]]"
-    puts "gate_peak_v from $gate_case ($gate_method), device [string range $gate_device 3 end]"
-    puts "pad_peak_v from $pad_case ($pad_method)"
-    puts "reverse_ma from $current_case ($current_method), junction $junction"
-    puts "isolation resistor: [format %.3f $riso] V across it at most, in $riso_case ($riso_method)"
-    puts "not checked: snapback, second breakdown and It2 are outside the device models"
+    puts $out "gate_peak_v = [format %.4f $gate]"
+    puts $out "pad_peak_v = [format %.4f $pad]"
+    puts $out "reverse_ma = [format %.6f [expr {$current * 1e3}]]"
+    puts $out "gate_peak_v from $gate_case ($gate_method), device [string range $gate_device 3 end]"
+    puts $out "pad_peak_v from $pad_case ($pad_method)"
+    puts $out "reverse_ma from $current_case ($current_method), junction $junction"
+    puts $out "isolation resistor: [format %.3f $riso] V across it at most, in $riso_case ($riso_method)"
+    puts $out "not checked: snapback, second breakdown and It2 are outside the device models"
     if {[llength $misses]} {
-        puts "listed misses (every solver failed): [join $misses {, }]"
+        puts $out "listed misses (every solver failed): [join $misses {, }]"
         return 1
     }
     return 0

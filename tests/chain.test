@@ -91,4 +91,34 @@ test chain-10 {a garbled supply voltage fails} -body {
     padcap::options [list --header $header --dir $work --vdd33 3.3V --netlist $header]
 } -returnCodes error -result {pulse: not a number: '3.3V'}
 
+# REPORT
+proc report_of {results} {
+    set junctions {dual/xu1/d1 @d.a dual/xw1/d2 @d.b}
+    set channel [open [file join $::work report.txt] w]
+    set code [chain::report $channel $results {ox_a ox_b} {rev_0 rev_1} $junctions]
+    close $channel
+    set channel [open [file join $::work report.txt]]
+    set text [read $channel]
+    close $channel
+    list $code [regexp -all -inline -line {^(?:gate_peak_v|pad_peak_v|reverse_ma) = \S+|^.* from .*$|^listed misses.*$} $text]
+}
+
+test chain-11 {the worst of each figure and the case that gave it, in either order} -body {
+    set one {ok gear {ox_a 4.0 ox_b 1.0 pad_abs 9.0 riso_abs 5.0 rev_0 0.0 rev_1 2e-3}}
+    set two {ok trap {ox_a 1.0 ox_b 4.5 pad_abs 8.0 riso_abs 6.0 rev_0 1e-3 rev_1 0.0}}
+    list [report_of [dict create case_a $one case_b $two]] [report_of [dict create case_a $two case_b $one]]
+} -result {{0 {{gate_peak_v = 4.5000} {pad_peak_v = 9.0000} {reverse_ma = 2.000000} {gate_peak_v from case_b (trap), device b} {pad_peak_v from case_a (gear)} {reverse_ma from case_a (gear), junction dual/xw1/d2}}} {0 {{gate_peak_v = 4.5000} {pad_peak_v = 9.0000} {reverse_ma = 2.000000} {gate_peak_v from case_a (trap), device b} {pad_peak_v from case_b (gear)} {reverse_ma from case_b (gear), junction dual/xw1/d2}}}}
+
+test chain-12 {a case that every rung missed is listed and fails the bench} -body {
+    set one {ok gear {ox_a 4.0 ox_b 1.0 pad_abs 9.0 riso_abs 5.0 rev_0 0.0 rev_1 2e-3}}
+    lindex [report_of [dict create case_a $one case_b {miss {} {{gear: x} {trap: y}}}]] 0
+} -result 1
+
+test chain-13 {a garbled worker count fails} -body {
+    set env(ISR_JOBS) four
+    catch {pulse::cores} message
+    unset env(ISR_JOBS)
+    set message
+} -result {pulse: not a number: 'four'}
+
 cleanupTests
