@@ -217,15 +217,6 @@ property FIXED_BBOX [box values]
 property LEFclass BLOCK
 
 # OUTPUT
-set out_dir [file normalize $out_dir]
-file mkdir [file join $out_dir gds] [file join $out_dir mag]
-cd [file join $out_dir mag]
-save isr_esd_dual
-gds write [file join $out_dir gds isr_esd_dual.gds]
-file mkdir [file join $out_dir lef]
-isr::write_lef isr_esd_dual [file join $out_dir lef isr_esd_dual.lef] magic/isr_esd_dual.tcl
-set channel [open [file join $out_dir gds isr_esd_dual.taps] w]
-foreach {text tx ty} $taps {puts $channel [format "%s %.3f %.3f" $text $tx $ty]}
-close $channel
+isr::write_views isr_esd_dual $out_dir $taps
 puts "isr_esd_dual $up_count up, $down_count down, [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -126,15 +126,6 @@ property FIXED_BBOX [box values]
 property LEFclass BLOCK
 
 # OUTPUT
-set out_dir [file normalize $out_dir]
-file mkdir [file join $out_dir gds] [file join $out_dir mag]
-cd [file join $out_dir mag]
-save isr_esd_sec
-gds write [file join $out_dir gds isr_esd_sec.gds]
-file mkdir [file join $out_dir lef]
-isr::write_lef isr_esd_sec [file join $out_dir lef isr_esd_sec.lef] magic/isr_esd_sec.tcl
-set channel [open [file join $out_dir gds isr_esd_sec.taps] w]
-foreach {text tx ty} $taps {puts $channel [format "%s %.3f %.3f" $text $tx $ty]}
-close $channel
+isr::write_views isr_esd_sec $out_dir $taps
 puts "isr_esd_sec [format %.3f $width] x [format %.3f $height] um, rppd w $riso_w l $riso_l um"
 quit -noprompt

@@ -4,11 +4,11 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches chain.tcl]
 source [file join $root benches padcap.tcl]
-source [file join $root tests lib spice.tcl]
+source [file join $root benches lib corners.tcl]
 set work [file join $root build tests chain]
 file delete -force $work
 file mkdir $work
-set header [write_header [file join $work header.spice]]
+set header [corners::header [file join $work header.spice] tt]
 set esd [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
 set kit [netlist::read $esd]
 
@@ -120,5 +120,9 @@ test chain-13 {a garbled worker count fails} -body {
     unset env(ISR_JOBS)
     set message
 } -result {pulse: not a number: 'four'}
+
+test chain-14 {a corner with no model sections fails} -body {
+    corners::header [file join $work ff.spice] ff
+} -returnCodes error -result {corners: unknown corner 'ff'}
 
 cleanupTests

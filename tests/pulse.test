@@ -3,11 +3,11 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib pulse.tcl]
-source [file join $root tests lib spice.tcl]
+source [file join $root benches lib corners.tcl]
 set work [file join $root build tests pulse]
 file delete -force $work
 file mkdir $work
-set header [write_header [file join $work header.spice]]
+set header [corners::header [file join $work header.spice] tt]
 
 # Runs one deck down the whole ladder; body and lets as pulse::deck takes them.
 proc ladder_case {key body saves lets {steps ""} {includes {}}} {

@@ -86,6 +86,22 @@ proc isr::write_lef {cell path generator} {
     close $channel
 }
 
+# OUTPUT
+# Saves the cell and writes its GDS, its LEF and the tap label table that
+# tools/tap_labels.py reads, under out_dir. Magic names a cell saved from
+# another folder by its path, so the save runs in out_dir/mag.
+proc isr::write_views {cell out_dir taps} {
+    set out_dir [file normalize $out_dir]
+    foreach folder {gds mag lef} {file mkdir [file join $out_dir $folder]}
+    cd [file join $out_dir mag]
+    save $cell
+    gds write [file join $out_dir gds $cell.gds]
+    write_lef $cell [file join $out_dir lef $cell.lef] magic/$cell.tcl
+    set channel [open [file join $out_dir gds $cell.taps] w]
+    foreach {text x y} $taps {puts $channel [format "%s %.3f %.3f" $text $x $y]}
+    close $channel
+}
+
 # KIT GENERATORS
 # An rppd from the kit's Magic generator, with its FIXED_BBOX (the centre line
 # of its guard ring) from x y, flattened into the edit cell so that the GDS

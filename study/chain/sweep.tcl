@@ -1,13 +1,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set run [file join $root study chain run]
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-
-# CORNERS
-# The model sections and temperatures of the sign-off corners.
-set corners {
-    tt {vdd33 3.3 temp 25 sections {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ cornerDIO.lib dio_tt}}
-    ss {vdd33 3.0 temp 125 sections {cornerMOSlv.lib mos_ss cornerMOShv.lib mos_ss cornerRES.lib res_wcs cornerCAP.lib cap_wcs cornerDIO.lib dio_ss}}
-}
+source [file join $root benches lib corners.tcl]
 
 # VARIANTS
 # up down riso_l clamp: diode counts, rppd length in um at 4 um width (4.35,
@@ -22,14 +15,7 @@ set variants {
 if {[llength $argv]} {set variants $argv}
 
 proc header {corner} {
-    set path [file join $::run header_$corner.spice]
-    set channel [open $path w]
-    foreach {file section} [dict get $::corners $corner sections] {
-        puts $channel ".lib [file join $::models $file] $section"
-    }
-    puts $channel ".temp [dict get $::corners $corner temp]"
-    close $channel
-    return $path
+    corners::header [file join $::run header_$corner.spice] $corner
 }
 
 # Builds one cell variant with the project's rules in a folder of its own.
@@ -62,7 +48,7 @@ foreach variant $variants {
         set text [exec tclsh [file join $root benches chain.tcl] --clamp $clamp \
             --header [header $corner] --netlist $cells --dir [file join $folder chain] 2>@1]
         set capacitance [exec tclsh [file join $root benches padcap.tcl] \
-            --vdd33 [dict get $corners $corner vdd33] \
+            --vdd33 [corners::get $corner vdd33] \
             --header [header $corner] --netlist $cells --dir [file join $folder padcap] 2>@1]
         lappend row [figure $text gate_peak_v] [figure $text pad_peak_v] [figure $text reverse_ma] \
             [figure $capacitance pad_cap_ff]

@@ -73,7 +73,7 @@ The largest voltage across the resistor is 6.01 V (tt, zap against vdd33, positi
 ## Not modelled
 
 - Snapback, second breakdown and It2 are outside the PSP and diode models, and were not checked. Every chain report says so.
-- Metal and via resistance on the pulse path is not in the netlists, which carry capacitance only. By hand (doc/spec.md, section Primary protection) the worst diode is 0.236 ohm from the pad's ends on the up side and vdd33 adds 0.131 ohm. At the textbook pulse's 6 A, the trunk (0.087 ohm) carries all of it and each up strap (0.149 ohm) a quarter, so the pad rises about 0.5 + 0.2 V, and the vdd33 strap and bus add up to 0.8 V more. We take about 1.5 V as the bound to add to pad_peak_v, and the same drop moves the down diodes' reverse voltage toward their breakdown. The gate follows the vdd33 rail at the secondaries, which the lane's own extraction will carry.
+- Metal and via resistance on the pulse path is not in the netlists, which carry capacitance only. By hand (doc/spec.md, section Primary protection) the worst diode is 0.236 ohm from the pad's ends on the up side and vdd33 adds 0.131 ohm. At the textbook pulse's 6 A, the trunk (0.087 ohm) carries all of it and each up strap (0.149 ohm) a quarter, so the pad rises about 0.5 + 0.2 V, and the vdd33 strap and bus add up to 0.8 V more. We take about 1.5 V as the bound to add to pad_peak_v, and the same drop moves the down diodes' reverse voltage toward their breakdown. The gate follows vdd33 where the secondaries tie to it, so any drop on vdd33 between the clamp and isr_esd_sec adds to gate_peak_v as well. The chain holds no such drop.
 - The lane's vdd33 track between the clamp slice and a signal slice is not in the chain.
 
 ## Checks of the benches
