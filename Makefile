@@ -5,8 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := isr_esd_dual isr_esd_sec
+CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv
 ESD_CELLS := isr_esd_dual isr_esd_sec
+CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
 .PHONY: all views test check signoff spec clean
 
@@ -26,15 +27,26 @@ check: views
 # BUILD moves the layouts and their extraction elsewhere (the protection study's variants)
 BUILD ?= build
 
-# Magic writes an rppd without the EXTBlock that the kit's LVS deck needs
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
+# Magic writes an rppd or rhigh without the EXTBlock, and an rhigh without
+# the nSD, that the kit's LVS deck needs
+RESISTOR_KIND = $(if $(filter $(CLAMP_CELLS),$(1)),rhigh,rppd)
+
+# Magic exits 0 after an error in its script, which then writes nothing
+define magic_views
 	mkdir -p $(BUILD)/gds $(BUILD)/log
-	rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
-	ISR_BUILD=$(BUILD) $(MAGIC) magic/$*.tcl > $(BUILD)/log/magic_$*.txt 2>&1 || { tail -n 20 $(BUILD)/log/magic_$*.txt; exit 1; }
-	@# Magic exits 0 after an error in its script, which then writes nothing
-	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef || { tail -n 20 $(BUILD)/log/magic_$*.txt; exit 1; }
-	$(PYTHON_EXE) tools/tap_labels.py $(BUILD)/gds/$*.gds $(BUILD)/gds/$*.taps $*
-	$(PYTHON_EXE) tools/ext_block.py $(BUILD)/gds/$*.gds $*
+	rm -f $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef
+	$(2) ISR_BUILD=$(BUILD) $(MAGIC) $(3) > $(BUILD)/log/magic_$(1).txt 2>&1 || { tail -n 20 $(BUILD)/log/magic_$(1).txt; exit 1; }
+	test -s $(BUILD)/gds/$(1).gds && test -s $(BUILD)/lef/$(1).lef || { tail -n 20 $(BUILD)/log/magic_$(1).txt; exit 1; }
+	$(PYTHON_EXE) tools/tap_labels.py $(BUILD)/gds/$(1).gds $(BUILD)/gds/$(1).taps $(1)
+	$(PYTHON_EXE) tools/ext_block.py $(BUILD)/gds/$(1).gds $(1) $(call RESISTOR_KIND,$(1))
+endef
+
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
+	$(call magic_views,$*,,magic/$*.tcl)
+
+# both clamps come from one generator
+$(BUILD)/gds/isr_clamp_rc_%.gds $(BUILD)/lef/isr_clamp_rc_%.lef: magic/isr_clamp_rc.tcl magic/lib/isr.tcl magic/lib/clamp.tcl tools/tap_labels.py tools/ext_block.py
+	$(call magic_views,isr_clamp_rc_$*,ISR_VARIANT=$*,magic/isr_clamp_rc.tcl)
 
 # ABSTRACT-VIEW EXTRACTION
 $(BUILD)/abstract/kit_pins.txt: tools/kit_pins.py

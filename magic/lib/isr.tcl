@@ -139,3 +139,26 @@ proc isr::count {name value low high} {
         exit 1
     }
 }
+
+# An rhigh from the kit's Magic generator with no guard ring, its lower left
+# corner at x y, flattened into the edit cell. Magic writes it without the
+# nSD and EXTBlock that the kit's LVS deck needs; tools/ext_block.py adds
+# both. Returns the outer ends of its two heads.
+proc isr::rhigh {name x y w l} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::rhigh $name w $w l $l guard 0 bar 0 vias 0
+    set child [instance list celldef $name]
+    set drawn [cellname list property $child parameters]
+    foreach key {w l} {
+        if {abs([dict get $drawn $key] - [set $key]) > 1e-6} {
+            error "the rhigh generator drew $key = [dict get $drawn $key] um, not [set $key] um"
+        }
+    }
+    select cell $name
+    set bounds [box values]
+    flatten -doinplace $name
+    select clear
+    box [um [expr {$x - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$x + $w + 1.0}]] [um [expr {$y + $l + 2.0}]]
+    erase labels
+    return [list $y [expr {$y + [lindex $bounds 3] - [lindex $bounds 1]}]]
+}

@@ -1,0 +1,361 @@
+source [file join [file dirname [info script]] lib isr.tcl]
+source [file join [file dirname [info script]] lib clamp.tcl]
+
+# PARAMETERS
+set variant [expr {[info exists ::env(ISR_VARIANT)] ? $::env(ISR_VARIANT) : ""}]
+set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}]
+
+# rows: clamp fingers per row; driver: {fingers width} of the inverter's PMOS
+# and NMOS; trigger: height of the RC capacitor's MIM (0 fills the cell);
+# couplings: MIMs from the supply to the clamp gate, which share what the
+# trigger leaves
+switch -- $variant {
+    hv {
+        set supply vdd33
+        set n hvn
+        set p hvp
+        set length 0.45
+        set finger 50.0
+        set rows {80 80 80}
+        set driver_p {28 36.0}
+        set driver_n {8 36.0}
+        set gate_bus 1.0
+        set trigger 54.0
+        set couplings 2
+    }
+    lv {
+        set supply vdd
+        set n lvn
+        set p lvp
+        set length 0.13
+        set finger 25.0
+        set rows {90 90}
+        set driver_p {36 25.0}
+        set driver_n {10 25.0}
+        set gate_bus 0.6
+        set trigger 0
+        set couplings 0
+    }
+    default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
+}
+set cell isr_clamp_rc_$variant
+
+set edge 2.43
+set margin 0.5
+set ring_width 1.3
+set ring_gap 0.5
+set riser 1.0
+set bus 3.0
+set bus_gap 0.3
+set pitch [expr {$length + $clamp::sd_inner}]
+proc row_length {nf} {
+    expr {2 * $clamp::sd_outer + $nf * $::length + ($nf - 1) * $clamp::sd_inner}
+}
+set row_width [row_length [tcl::mathfunc::max {*}$rows]]
+
+# x: edge, ring, gap, riser, gap, rows, and the same mirrored
+set ring_x0 $edge
+set riser_l [expr {$ring_x0 + $ring_width + $ring_gap}]
+set x0 [expr {$riser_l + $riser + 1.0}]
+set x1 [expr {$x0 + $row_width}]
+set riser_r [expr {$x1 + 1.0}]
+set ring_x1 [expr {$riser_r + $riser + $ring_gap + $ring_width}]
+set width [expr {$ring_x1 + $edge}]
+
+load $cell
+
+# CLAMP ROWS
+# Rows alternate so that neighbours share a bus: source bus, row (gates up),
+# drain bus, row (gates down), source bus, and so on.
+set ring_y0 $margin
+set y [expr {$ring_y0 + $ring_width + $ring_gap}]
+set source_buses {}
+set drain_buses {}
+set gate_buses {}
+set row_bodies {}
+set flip 0
+lappend source_buses [list $y [expr {$y + $bus}]]
+set y [expr {$y + $bus}]
+foreach nf $rows {
+    set rx0 [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}]
+    if {!$flip} {
+        set source_to [expr {$y - 0.5}]
+        set ya [expr {$y + $bus_gap}]
+        set yt [expr {$ya + $finger}]
+        set gate [list [expr {$yt + 0.14}] [expr {$yt + 0.14 + $gate_bus}]]
+        set drain [list [expr {[lindex $gate 1] + 0.4}] [expr {[lindex $gate 1] + 0.4 + $bus}]]
+        clamp::fet_row $n $rx0 $ya $nf $finger $length 0 $gate_bus $source_to [expr {[lindex $drain 0] + 0.5}]
+        lappend row_bodies [list $ya $yt]
+        lappend drain_buses $drain
+        set y [lindex $drain 1]
+    } else {
+        set gate [list [expr {$y + 0.4}] [expr {$y + 0.4 + $gate_bus}]]
+        set ya [expr {[lindex $gate 1] + 0.14}]
+        set yt [expr {$ya + $finger}]
+        set source [list [expr {$yt + $bus_gap}] [expr {$yt + $bus_gap + $bus}]]
+        clamp::fet_row $n $rx0 $ya $nf $finger $length 1 $gate_bus [expr {[lindex $source 0] + 0.5}] [expr {$y - 0.5}]
+        lappend row_bodies [list $ya $yt]
+        lappend source_buses $source
+        set y [lindex $source 1]
+    }
+    lappend gate_buses $gate
+    set flip [expr {!$flip}]
+}
+set rows_top $y
+
+foreach span [concat $source_buses $drain_buses] {
+    isr::rect metal1 $x0 [lindex $span 0] $x1 [lindex $span 1]
+    isr::rect metal2 $x0 [lindex $span 0] $x1 [lindex $span 1]
+}
+
+# every row's gate bus out to the riser
+foreach span $gate_buses {
+    isr::rect metal1 $riser_l [lindex $span 0] $x1 [lindex $span 1]
+}
+
+# DRIVER
+# The inverter stands above the rows: its PMOS in an NWell inside an ntap1
+# ring on the supply, its NMOS to the right. Both gate buses carry the RC
+# node, both drain buses the clamp gate.
+lassign $driver_p p_fingers p_width
+lassign $driver_n n_fingers n_width
+set driver_bus 2.0
+set inner_gap 1.2
+set well_y0 [expr {$rows_top + 0.8}]
+set p_ring_x0 $x0
+set p_x0 [expr {$p_ring_x0 + $ring_width + $inner_gap}]
+set p_x1 [expr {$p_x0 + [row_length $p_fingers]}]
+set p_ring_x1 [expr {$p_x1 + $inner_gap + $ring_width}]
+set n_x0 [expr {$p_ring_x1 + 1.5}]
+set n_x1 [expr {$n_x0 + [row_length $n_fingers]}]
+if {$n_x1 + 2.0 > $x1} {error "$cell: the driver is [format %.2f [expr {$n_x1 + 2.0 - $x0}]] um wide, more than the rows"}
+
+set low_bus [list [expr {$well_y0 + $ring_width + $inner_gap}] [expr {$well_y0 + $ring_width + $inner_gap + $driver_bus}]]
+set ya [expr {[lindex $low_bus 1] + $bus_gap}]
+set driver_width [expr {max($p_width, $n_width)}]
+set p_ya [expr {$ya + $driver_width - $p_width}]
+set n_ya [expr {$ya + $driver_width - $n_width}]
+set yt [expr {$ya + $driver_width}]
+set rc_bus [list [expr {$yt + 0.14}] [expr {$yt + 0.14 + $gate_bus}]]
+set gate_net [list [expr {[lindex $rc_bus 1] + 0.4}] [expr {[lindex $rc_bus 1] + 0.4 + $driver_bus}]]
+set well_y1 [expr {[lindex $gate_net 1] + $inner_gap + $ring_width}]
+
+clamp::fet_row $p $p_x0 $p_ya $p_fingers $p_width $length 0 $gate_bus [expr {[lindex $low_bus 1] - 0.5}] [expr {[lindex $gate_net 0] + 0.5}]
+clamp::fet_row $n $n_x0 $n_ya $n_fingers $n_width $length 0 $gate_bus [expr {[lindex $low_bus 1] - 0.5}] [expr {[lindex $gate_net 0] + 0.5}]
+foreach {bx0 bx1} [list $p_x0 $p_x1 $n_x0 $n_x1] {
+    isr::rect metal1 $bx0 [lindex $low_bus 0] $bx1 [lindex $low_bus 1]
+    isr::rect metal2 $bx0 [lindex $low_bus 0] $bx1 [lindex $low_bus 1]
+}
+
+isr::tap_ring ntap $p_ring_x0 $well_y0 $p_ring_x1 $well_y1 $ring_width
+isr::rect nwell $p_ring_x0 $well_y0 $p_ring_x1 $well_y1
+set taps [list well [expr {$p_ring_x0 + $ring_width / 2.0}] [expr {($well_y0 + $well_y1) / 2.0}]]
+
+# clamp gate: both drain buses, and the left riser down to every row
+# Metal2 alone where the bar crosses the ntap1 ring
+isr::rect metal2 $riser_l [lindex $gate_net 0] $n_x1 [lindex $gate_net 1]
+foreach {bx0 bx1} [list $p_x0 $p_x1 $n_x0 $n_x1] {
+    isr::rect metal1 $bx0 [lindex $gate_net 0] $bx1 [lindex $gate_net 1]
+}
+# the riser runs the cell's full height, so a coupling capacitor's top plate can land anywhere on it
+set riser_y0 [expr {$ring_y0 + $ring_width + $ring_gap}]
+isr::rect metal1 $riser_l $riser_y0 [expr {$riser_l + $riser}] [lindex $gate_net 1]
+isr::rect metal2 $riser_l $riser_y0 [expr {$riser_l + $riser}] [lindex $gate_net 1]
+foreach span $gate_buses {
+    clamp::via via1 $riser_l [lindex $span 0] [expr {$riser_l + $riser}] [lindex $span 1] 0.1
+}
+
+# RC node: the two gate buses joined across the ring on Metal2, then a riser
+# on the right up to the resistor and the trigger capacitor
+set col_x0 [expr {$x1 + 1.0}]
+set col_x1 [expr {$x1 + 2.0}]
+isr::rect metal1 $p_x1 [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1]
+clamp::via via1 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1] 0.1
+isr::rect metal2 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1]
+isr::rect metal1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] $n_x0 [lindex $rc_bus 1]
+clamp::via via1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1] 0.1
+isr::rect metal1 $n_x1 [lindex $rc_bus 0] $col_x1 [lindex $rc_bus 1]
+
+set driver_top $well_y1
+set top [expr {$well_y1 + 1.0}]
+set ring_y1 [expr {$top + $ring_width}]
+set height [expr {$ring_y1 + $margin}]
+
+# CAPACITORS
+# The MIMs stand over the devices, right of a column where their top plates
+# come down: the trigger's to iovss, the couplings' to the clamp gate riser.
+set mim_x0 [expr {$riser_l + $riser + 1.0}]
+set mim_w [expr {$width - 0.6 - $mim_x0 - 1.2}]
+set mim_y1 [expr {$height - $margin}]
+set mim_y0 $margin
+set mim_space 0.6
+set available [expr {$mim_y1 - $mim_y0}]
+if {$trigger == 0} {set trigger [expr {$available - 1.2}]}
+set trigger_l [expr {min($trigger, 5625.0 / $mim_w)}]
+set trigger_y0 [expr {$mim_y1 - $trigger_l - 1.2}]
+clamp::mim $mim_x0 $trigger_y0 $mim_w $trigger_l
+set couplings_l {}
+if {$couplings} {
+    set each [expr {($trigger_y0 - $mim_space - $mim_y0) / $couplings - 1.2 - $mim_space}]
+    set each [expr {floor(min($each, 5625.0 / $mim_w) * 100) / 100.0}]
+    set y $mim_y0
+    for {set i 0} {$i < $couplings} {incr i} {
+        clamp::mim $mim_x0 $y $mim_w $each
+        lappend couplings_l [list $y [expr {$y + $each + 1.2}]]
+        set y [expr {$y + $each + 1.2 + $mim_space}]
+    }
+}
+
+# RESISTOR
+# The rhigh stands in the right column beside the rows, its upper end on the
+# RC node and its lower end on the supply. Its length sets 1 us with the
+# trigger capacitor (1.5 fF/um2 and 0.19 fF/um, 1360 ohm per square).
+set trigger_c [expr {1.5e-15 * $mim_w * $trigger_l + 0.19e-15 * 2 * ($mim_w + $trigger_l)}]
+set r_length [expr {round(1e-6 / $trigger_c / 1360.0 * 0.5 * 100) / 100.0}]
+set r_y1 [expr {$rows_top - 1.0}]
+set r_y0 [expr {$r_y1 - $r_length - 0.86}]
+if {$r_y0 < $ring_y0 + $ring_width + 3.0} {error "$cell: an rhigh of $r_length um does not fit beside the rows"}
+lassign [isr::rhigh R1 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $r_y0 0.5 $r_length] r_bottom r_top
+isr::rect metal1 $col_x0 [expr {$r_top - 0.3}] $col_x1 [lindex $rc_bus 1]
+isr::rect metal1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom + 0.3}]
+
+# TAP RING
+isr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width
+lappend taps sub! [expr {$ring_x0 + $ring_width / 2.0}] [expr {($ring_y0 + $ring_y1) / 2.0}]
+
+# SUPPLY PLANES
+# iovss on Metal3 and the supply on Metal4 over the whole cell, each joined to
+# its buses along their length. The supply reaches the drain buses through
+# Metal3 islands, which the iovss plane leaves room for.
+isr::rect metal3 $ring_x0 $ring_y0 $ring_x1 $ring_y1
+isr::rect metal4 $ring_x0 $ring_y0 $ring_x1 $ring_y1
+
+proc hole {layer x0 y0 x1 y1} {
+    box [isr::um [expr {$x0 - 0.4}]] [isr::um [expr {$y0 - 0.4}]] [isr::um [expr {$x1 + 0.4}]] [isr::um [expr {$y1 + 0.4}]]
+    erase $layer
+}
+
+# supply islands along a Metal2 bus from x0 to x1
+proc islands {x0 x1 y0 y1} {
+    set size 3.0
+    set step 5.0
+    set count [expr {max(1, int(floor(($x1 - $x0 - $size) / $step)) + 1)}]
+    set start [expr {$x0 + ($x1 - $x0 - $size - ($count - 1) * $step) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set ix [expr {$start + $i * $step}]
+        hole metal3 $ix $y0 [expr {$ix + $size}] $y1
+        clamp::stack metal2 metal4 $ix $y0 [expr {$ix + $size}] $y1
+    }
+}
+
+foreach span $source_buses {
+    clamp::via via2 $x0 [lindex $span 0] $x1 [lindex $span 1] 0.2
+}
+foreach span $drain_buses {
+    islands $x0 $x1 [expr {[lindex $span 0] + 0.1}] [expr {[lindex $span 1] - 0.1}]
+}
+clamp::via via2 $n_x0 [lindex $low_bus 0] $n_x1 [lindex $low_bus 1] 0.2
+islands $p_x0 $p_x1 [expr {[lindex $low_bus 0] + 0.1}] [expr {[lindex $low_bus 1] - 0.1}]
+
+# the ntap1 ring's lower side and the rhigh's lower end up to the supply
+clamp::via via1 [expr {$p_ring_x0 + 0.3}] [expr {$well_y0 + 0.45}] [expr {$p_ring_x1 - 0.3}] [expr {$well_y0 + $ring_width - 0.45}] 0.1
+islands [expr {$p_ring_x0 + 0.3}] [expr {$p_ring_x1 - 0.3}] [expr {$well_y0 + 0.45}] [expr {$well_y0 + $ring_width - 0.45}]
+clamp::via via1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}] 0.1
+hole metal3 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}]
+clamp::stack metal2 metal4 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}]
+
+# the ptap1 ring's lower and upper sides down to iovss
+foreach ry [list $ring_y0 [expr {$ring_y1 - $ring_width}]] {
+    clamp::via via1 [expr {$ring_x0 + 0.3}] [expr {$ry + 0.3}] [expr {$ring_x1 - 0.3}] [expr {$ry + $ring_width - 0.3}] 0.1
+    clamp::via via2 [expr {$ring_x0 + 0.3}] [expr {$ry + 0.3}] [expr {$ring_x1 - 0.3}] [expr {$ry + $ring_width - 0.3}] 0.1
+}
+
+# RC NODE TO THE TRIGGER
+# on the resistor's lead in the right column, under the trigger capacitor
+set e_y0 [expr {$rows_top + 1.0}]
+set e_y1 [expr {$e_y0 + 4.0}]
+if {$e_y0 < $trigger_y0 + 1.5 || $e_y1 > [lindex $rc_bus 0] - 0.5} {
+    error "$cell: the RC node's stack does not fit under the trigger capacitor"
+}
+clamp::via via1 $col_x0 $e_y0 $col_x1 $e_y1 0.1
+hole metal3 $col_x0 $e_y0 $col_x1 $e_y1
+hole metal4 $col_x0 $e_y0 $col_x1 $e_y1
+clamp::stack metal2 metal5 $col_x0 $e_y0 $col_x1 $e_y1
+
+# TOP PLATES
+# Each top plate reaches the column on the left with a TopMetal1 tab.
+proc tab {y0 y1 tm_x1} {
+    set x0 [expr {$::riser_l - 0.3}]
+    set x1 [expr {$::riser_l + $::riser + 0.3}]
+    isr::rect metal6 [expr {$x0 - 0.2}] $y0 $tm_x1 $y1
+    isr::rect metal5 $x0 $y0 $x1 $y1
+    # Magic cuts one TopVia1 (0.42 um) in a region of 0.62 um or more
+    isr::rect via5 [expr {($x0 + $x1) / 2.0 - 0.5}] [expr {($y0 + $y1) / 2.0 - 0.5}] \
+        [expr {($x0 + $x1) / 2.0 + 0.5}] [expr {($y0 + $y1) / 2.0 + 0.5}]
+    return [list $x0 $x1]
+}
+set tm_x1 [expr {$mim_x0 + 2.0}]
+set g_y0 [expr {$trigger_y0 + $trigger_l / 2.0}]
+lassign [tab $g_y0 [expr {$g_y0 + 2.0}] $tm_x1] gx0 gx1
+hole metal4 $gx0 $g_y0 $gx1 [expr {$g_y0 + 2.0}]
+clamp::stack metal3 metal5 $gx0 $g_y0 $gx1 [expr {$g_y0 + 2.0}]
+foreach span $couplings_l {
+    set d_y0 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0 - 1.0}]
+    lassign [tab $d_y0 [expr {$d_y0 + 2.0}] $tm_x1] dx0 dx1
+    hole metal3 $riser_l $d_y0 [expr {$riser_l + $riser}] [expr {$d_y0 + 2.0}]
+    hole metal4 $riser_l $d_y0 [expr {$riser_l + $riser}] [expr {$d_y0 + 2.0}]
+    clamp::stack metal2 metal5 $riser_l $d_y0 [expr {$riser_l + $riser}] [expr {$d_y0 + 2.0}]
+
+    # the bottom plate down to the supply plane, over the buses where the
+    # plane has no openings
+    foreach bus_span [concat $source_buses $drain_buses] {
+        set v0 [expr {max([lindex $bus_span 0], [lindex $span 0] + 1.0)}]
+        set v1 [expr {min([lindex $bus_span 1], [lindex $span 1] - 1.0)}]
+        if {$v1 - $v0 < 1.0} continue
+        clamp::via via4 [expr {$mim_x0 + 2.0}] $v0 [expr {$mim_x0 + $mim_w - 1.0}] $v1 0.1
+    }
+}
+
+# SLOTS
+# The planes are wider than the 30 um that Slt.c allows without a slit, so
+# each carries 1 um openings on a grid of about 12 by 18 um over the device
+# bodies, and Metal4 also in the gap inside the ntap1 ring, clear of every via.
+proc slots {layer x0 x1 ys} {
+    set columns [expr {int(ceil(($x1 - $x0 - 16.0) / 18.0)) + 1}]
+    set step [expr {($x1 - $x0 - 16.0) / ($columns - 1)}]
+    foreach y $ys {
+        for {set i 0} {$i < $columns} {incr i} {
+            set x [expr {$x0 + 8.0 + $i * $step}]
+            box [isr::um [expr {$x - 0.5}]] [isr::um [expr {$y - 0.5}]] [isr::um [expr {$x + 0.5}]] [isr::um [expr {$y + 0.5}]]
+            erase $layer
+        }
+    }
+}
+set bodies $row_bodies
+lappend bodies [list [expr {max($p_ya, $n_ya)}] $yt]
+set ys {}
+foreach body $bodies {
+    lassign $body y0 y1
+    set count [expr {int(ceil(($y1 - $y0) / 12.0))}]
+    for {set j 1} {$j < $count} {incr j} {lappend ys [expr {$y0 + $j * ($y1 - $y0) / $count}]}
+}
+slots metal3 $x0 $x1 $ys
+# Metal3 is already broken there by the islands of the ring's lower side
+slots metal4 $x0 $x1 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}]]]
+
+# PINS
+set mid_x [expr {$width / 2.0}]
+lassign [lindex $drain_buses 0] d0 d1
+lassign [lindex $source_buses 0] s0 s1
+isr::pin $supply metal4 [expr {$mid_x - 2.0}] $d0 [expr {$mid_x + 2.0}] $d1 1
+isr::pin iovss metal3 [expr {$mid_x - 2.0}] $s0 [expr {$mid_x + 2.0}] $s1 2
+
+box 0 0 [isr::um $width] [isr::um $height]
+property FIXED_BBOX [box values]
+property LEFclass BLOCK
+
+# OUTPUT
+isr::write_views $cell $out_dir $taps
+puts "$cell [format %.3f $width] x [format %.3f $height] um, [expr [join $rows +]] fingers of $finger um, rhigh $r_length um"
+puts "$cell MIM w $mim_w um, trigger l $trigger_l um ([format %.2f [expr {$trigger_c * 1e12}]] pF), couplings l [lrepeat $couplings [expr {$couplings ? $each : 0}]] um"
+quit -noprompt

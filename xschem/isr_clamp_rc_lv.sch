@@ -1,0 +1,84 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -320 -140 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -320 -100 0 1 {name=p2 lab=iovss}
+C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R1
+w=0.5e-6
+l=47.56e-6
+model=rhigh
+body=sub
+spiceprefix=X
+b=0
+m=1
+lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
+}
+C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=rc}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C1
+model=cap_cmim
+w=50.63e-6
+l=101.02e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -100 -130 0 0 {name=l3 sig_type=std_logic lab=iovss}
+C {lab_pin.sym} -100 -70 0 0 {name=l4 sig_type=std_logic lab=rc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1
+l=0.13e-6
+w=900e-6
+ng=36
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -130 0 0 {name=l5 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 20 -70 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -100 0 0 {name=l8 sig_type=std_logic lab=well}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2
+l=0.13e-6
+w=250e-6
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=iovss}
+C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M3
+l=0.13e-6
+w=4500e-6
+ng=180
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -80 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -50 0 0 {name=l14 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 220 -20 0 0 {name=l15 sig_type=std_logic lab=iovss}
+C {lab_pin.sym} 220 -50 0 0 {name=l16 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ntap1.sym} 400 -100 0 0 {name=R2
+model=ntap1
+spiceprefix=X
+w=112.39677987e-6
+l=0.60322013e-6
+lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * ( @w + @l ) \} ] )"
+}
+C {lab_pin.sym} 400 -130 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -70 0 0 {name=l18 sig_type=std_logic lab=well}
+C {sg13g2_pr/ptap1.sym} 500 -100 0 0 {name=R3
+model=ptap1
+spiceprefix=X
+w=305.53444507e-6
+l=1.30555493e-6
+lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * ( @w + @l ) \} ] )"
+}
+C {lab_pin.sym} 500 -130 0 0 {name=l19 sig_type=std_logic lab=iovss}
+C {lab_pin.sym} 500 -70 0 0 {name=l20 sig_type=std_logic lab=sub}
