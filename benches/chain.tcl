@@ -11,6 +11,8 @@ namespace eval chain {
 
 # OPTIONS
 # Defaults come from signoff's environment; the study passes its own files.
+# Without --clamp the chain uses the netlist's isr_clamp_rc_hv; --clamp WIDTH
+# draws the stand-in of that width in um in the deck instead.
 proc chain::options {argv} {
     set options [dict create]
     foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
@@ -19,7 +21,7 @@ proc chain::options {argv} {
     dict set options esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
     dict set options steps ""
     dict set options only ""
-    dict set options clamp 10000
+    dict set options clamp ""
     foreach {flag value} $argv {
         switch -- $flag {
             --header - --netlist - --dir - --esd - --steps - --only - --clamp {
@@ -33,6 +35,9 @@ proc chain::options {argv} {
     }
     foreach key {header netlist dir esd} {
         dict set options $key [file normalize [dict get $options $key]]
+    }
+    if {[dict get $options clamp] ne ""} {
+        pulse::number [dict get $options clamp]
     }
     foreach key {header netlist esd} {
         if {![file readable [dict get $options $key]]} {
@@ -63,11 +68,24 @@ proc chain::junctions {cells kit} {
     return $found
 }
 
+# The vdd33 clamp: {description lines}. An empty width takes the netlist's
+# isr_clamp_rc_hv, a width the stand-in.
+proc chain::clamp {cells width} {
+    if {$width ne ""} {
+        return [list "stand-in of $width um in the deck" [fixture::clamp_hv vdd33 iovss $width]]
+    }
+    if {![dict exists $cells isr_clamp_rc_hv]} {
+        error "chain: the netlist holds no isr_clamp_rc_hv, and no --clamp WIDTH was given for the stand-in"
+    }
+    return [list "isr_clamp_rc_hv from the netlist" \
+        [netlist::instance $cells isr_clamp_rc_hv xclamp {vdd33 vdd33 iovss iovss}]]
+}
+
 proc chain::body {cells clamp reference polarity network} {
     set lines [list \
         [netlist::instance $cells isr_esd_dual xdual {pad pad vdd33 vdd33 iovss iovss}] \
         [netlist::instance $cells isr_esd_sec xsec {pad pad gate gate vdd33 vdd33 iovss iovss}] \
-        [fixture::clamp_hv vdd33 iovss $clamp] \
+        [lindex [clamp $cells $clamp] 1] \
         [fixture::rx_input gate rx_ref vdd33 iovss 0] \
         "* the other input, unzapped, held between the rails" \
         "Rrefh vdd33 rx_ref 100e3" \
@@ -114,6 +132,7 @@ proc chain::main {argv} {
     variable networks
     set options [options $argv]
     set cells [netlist::read [dict get $options netlist]]
+    set clamp [lindex [clamp $cells [dict get $options clamp]] 0]
     set kit [netlist::read [dict get $options esd]]
     set junctions [junctions $cells $kit]
     lassign [measures $junctions] saves lets oxide reverse
@@ -135,6 +154,7 @@ proc chain::main {argv} {
     if {![dict size $cases]} {error "chain: no case selected"}
 
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
+    puts stdout "vdd33 clamp: $clamp"
     report stdout $results $oxide $reverse $junctions
 }
 

@@ -74,7 +74,7 @@ Findings of the first review
      - The receiver rows hold the common mode at 1.2 V only.
      - not ranked
      - The rx bench covers 0 to 2.4 V at ss (rows rx_vic_low and rx_vic_high).
-     - Receiver issue. Open.
+     - The specification, section Receiver, states the range. Pending rows isr:spec:rx_vic_low and isr:spec:rx_vic_high. Open.
 
 Cases of the second review
 --------------------------
@@ -99,17 +99,17 @@ The four cases were each run on the shortest deck or model that shows them (``ma
      - A two-flop synchroniser on asynchronous PRBS-7 data. Our model: 152 errors in 20,000 bits at 100 ppm (edge window of 0.01 bit), 7520 at 0 ppm with the edge-aligned phase, none at 0 ppm centred.
      - high
      - Source-synchronous capture on a forwarded clock; only lock flags and Gray counts cross into the core clock.
-     - plan:demo. Not built yet.
+     - The specification, section Demonstrator and checker, states the capture. Pending rows plan:demo and plan:case:async_capture. Not built yet.
    * - SR-3
      - A plain sg13_hv NMOS pair (w 10 um, l 0.45 um, 200 uA mirror tail) loses its gain at low common mode. Our run: unity gain at 500 MHz at 0.75 V common mode at tt and 0.88 V at ss; at 0.2 V the tail carries 0.28 nA (tt) and 4.9 nA (ss).
      - high
      - Complementary input stage; locked rows rx_vic_low and rx_vic_high at 100 mV, 0.05 V and 2.35 V common mode.
-     - Pending rows isr:spec:rx_vic_low, isr:spec:rx_vic_high and plan:cell:isr_rx_lvds. Not built yet.
+     - The specification, section Receiver, states the input range. Pending rows isr:spec:rx_vic_low, isr:spec:rx_vic_high, plan:cell:isr_rx_lvds and plan:case:rx_common_mode. Not built yet.
    * - SR-4
      - A lane stuck low reads as locked with no errors. Our model: the usual checker ends locked with 0 errors on stuck-0; the project's lock definition ends unlocked. Both give the same errors on the good pattern (0), one flipped bit (3), the inverted pattern and stuck-1 (2025 each).
      - high
      - Lock needs 127 correct predictions with a non-zero history and drops on seven zeros; the bias-open lane fault must fail prbs_locked.
-     - Pending rows isr:spec:prbs_locked and plan:fault:rx_bias_open. Not built yet.
+     - The specification, section Demonstrator and checker, defines lock. Pending rows isr:spec:prbs_locked, plan:case:stuck_low_lock and plan:fault:rx_bias_open. Not built yet.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -137,7 +137,7 @@ Findings of the review of the changed plan
      - A dead forwarded-clock lane freezes every checker as locked.
      - high
      - A Gray-coded count of the forwarded clock crosses into the core domain.
-     - Demonstrator. Open.
+     - The specification, section Demonstrator and checker, states that a stopped or absent forwarded clock drops every lock. Pending row plan:case:dead_clock. Not built yet.
    * - CR-4
      - The CI budget does not hold on two cores.
      - medium

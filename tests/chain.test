@@ -115,14 +115,68 @@ test chain-12 {a case that every rung missed is listed and fails the bench} -bod
 } -result 1
 
 test chain-13 {a garbled worker count fails} -body {
+    set saved [array get env ISR_JOBS]
     set env(ISR_JOBS) four
     catch {pulse::cores} message
     unset env(ISR_JOBS)
+    array set env $saved
     set message
 } -result {pulse: not a number: 'four'}
 
 test chain-14 {a corner with no model sections fails} -body {
     corners::header [file join $work ff.spice] ff
 } -returnCodes error -result {corners: unknown corner 'ff'}
+
+# VDD33 CLAMP
+# A netlist of the chain's cells with an isr_clamp_rc_hv that is the stand-in
+# wrapped as a subcircuit, so both ways of drawing the clamp give one deck.
+proc cells_with_clamp {name ports} {
+    set channel [open [file join $::root tests cases chain_cells.spice]]
+    set text [read $channel]
+    close $channel
+    set path [file join $::work $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    puts $channel ".subckt isr_clamp_rc_hv $ports"
+    puts $channel [fixture::clamp_hv {*}$ports 10000]
+    puts $channel ".ends"
+    close $channel
+    return $path
+}
+
+test chain-15 {a netlist with no isr_clamp_rc_hv and no --clamp fails before any run} -body {
+    chain::main [list --header $header --netlist [file join $root tests cases chain_cells.spice] \
+        --dir [file join $work no_clamp]]
+} -returnCodes error -result {chain: the netlist holds no isr_clamp_rc_hv, and no --clamp WIDTH was given for the stand-in}
+
+test chain-16 {without --clamp the netlist's isr_clamp_rc_hv is placed, with it the stand-in} -body {
+    set cells [netlist::read [cells_with_clamp with_clamp {vdd33 iovss}]]
+    set cell [chain::body $cells "" iovss pos textbook]
+    set standin [chain::body $cells 10000 iovss pos textbook]
+    list [regexp -line {^xclamp vdd33 iovss isr_clamp_rc_hv$} $cell] [regexp -line {^XCLM } $cell] \
+        [regexp -line {^xclamp } $standin] [regexp -line {^XCLM } $standin]
+} -result {1 0 0 1}
+
+test chain-17 {the cell and the same stand-in in the deck give one gate peak, and the bench names its clamp} -body {
+    set netlist [cells_with_clamp same_clamp {vdd33 iovss}]
+    set figures {}
+    foreach {name flags} {cell {} standin {--clamp 10000}} {
+        set text [exec env ISR_JOBS=1 tclsh [file join $root benches chain.tcl] {*}$flags \
+            --header $header --netlist $netlist --only iovss_pos_textbook --dir [file join $work same_$name]]
+        regexp -line {^vdd33 clamp: (.*)$} $text -> clamp
+        regexp -line {^gate_peak_v = (\S+)$} $text -> gate
+        lappend figures $clamp $gate
+    }
+    lassign $figures cell_clamp cell_gate standin_clamp standin_gate
+    list $cell_clamp $standin_clamp [expr {abs($cell_gate - $standin_gate) < 0.01}] [expr {$cell_gate > 4 && $cell_gate < 6}]
+} -result {{isr_clamp_rc_hv from the netlist} {stand-in of 10000 um in the deck} 1 1}
+
+test chain-18 {a garbled clamp width fails} -body {
+    chain::options [list --header $header --netlist $header --dir $work --clamp 20000um]
+} -returnCodes error -result {pulse: not a number: '20000um'}
+
+test chain-19 {an isr_clamp_rc_hv whose ports are not the chain's nets is refused} -body {
+    chain::body [netlist::read [cells_with_clamp wrong_clamp {vdd iovss}]] "" iovss pos textbook
+} -returnCodes error -result {netlist: no net for port vdd of isr_clamp_rc_hv}
 
 cleanupTests

@@ -120,6 +120,114 @@ foreach {network volts cap res ind} {textbook 4000 150e-12 667 0.6e-6 fig21 4000
     } -result {ok 1 1 1 1}
 }
 
+# RISE TIME
+# The rise is measured against V/R, the final value of the L/R step, because
+# that is the value 2.2 L/R describes. Measured against the actual peak it
+# comes out about 10% shorter (1.78 ns for the textbook network), since the
+# capacitor discharges during the edge; that figure is printed only.
+# L and R are the specification's, not read back from the source, so a source
+# whose inductance changed fails.
+set stated {textbook {res 667 ind 0.6e-6} fig21 {res 1500 ind 1.4e-6}}
+
+proc rise_run {network {folder ""}} {
+    set values [dict get $pulse::networks $network]
+    set final [expr {[pulse::number [dict get $values volts]] / [pulse::number [dict get $values res]]}]
+    set body "[pulse::source $network pos zap 0]\nVshort zap 0 0"
+    set measures [join [list \
+        "meas tran final_10 when i(vshort)=[expr {0.1 * $final}] rise=1" \
+        "meas tran final_90 when i(vshort)=[expr {0.9 * $final}] rise=1" \
+        "let peak = vecmax(i(vshort))" \
+        "let peak_low = 0.1 * peak" \
+        "let peak_high = 0.9 * peak" \
+        "meas tran peak_10 when i(vshort)=peak_low rise=1" \
+        "meas tran peak_90 when i(vshort)=peak_high rise=1" \
+        "echo \"peak = \$&peak\""] \n]
+    set deck [pulse::deck "* rise of $network" [list $::header] $body {i(vshort)} {} gear]
+    set deck [string map [list "quit\n" "$measures\nquit\n"] $deck]
+    if {$folder eq ""} {set folder rise_$network}
+    set folder [file join $::work $folder]
+    file mkdir $folder
+    pulse::spiceinit $folder
+    set path [file join $folder rise.cir]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    lassign [dict get [pulse::run_all [list rise $path] 1] rise] status text
+    set channel [open [file join $folder rise.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $status $text]
+}
+
+# {final rise_final peak rise_peak} from one run; a missing or garbled figure fails
+proc rise_figures {status text} {
+    lassign [pulse::outcome $status $text {final_10 final_90 peak_10 peak_90 peak}] verdict values
+    if {$verdict ne "ok"} {error "rise: $values"}
+    dict with values {}
+    list final [expr {$final_90 - $final_10}] peak [expr {$peak_90 - $peak_10}]
+}
+
+proc rise_check {network rise} {
+    if {![dict exists $::stated $network]} {error "rise: no stated L and R for network '$network'"}
+    dict with ::stated $network {}
+    set expected [expr {2.2 * $ind / $res}]
+    if {abs($rise / $expected - 1) > 0.10} {
+        error [format "rise: %s rises in %.3f ns, not within 10%% of 2.2 L/R = %.3f ns" \
+            $network [expr {$rise * 1e9}] [expr {$expected * 1e9}]]
+    }
+    format %.3f [expr {$rise / $expected}]
+}
+
+foreach network [dict keys $pulse::networks] {
+    test rise-$network "$network network into a short: 10 to 90% rise against V/R within 10% of 2.2 L/R" -body {
+        set rise [rise_figures {*}[rise_run $network]]
+        set ratio [rise_check $network [dict get $rise final]]
+        puts [format "rise of %s: %.3f ns against V/R (%s of 2.2 L/R), %.3f ns against its peak" \
+            $network [expr {[dict get $rise final] * 1e9}] $ratio [expr {[dict get $rise peak] * 1e9}]]
+        expr {[dict get $rise peak] < [dict get $rise final]}
+    } -result 1
+}
+
+test rise-limit {a rise just past 10% either side of 2.2 L/R fails, just inside passes} -body {
+    set expected [expr {2.2 * 0.6e-6 / 667}]
+    set verdicts {}
+    foreach share {1.099 0.901 1.101 0.899} {
+        lappend verdicts [catch {rise_check textbook [expr {$share * $expected}]}]
+    }
+    set verdicts
+} -result {0 0 1 1}
+
+test rise-doubled {the textbook network with its inductance doubled fails} -setup {
+    set saved $pulse::networks
+    dict set pulse::networks textbook ind 1.2e-6
+} -body {
+    rise_check textbook [dict get [rise_figures {*}[rise_run textbook rise_doubled]] final]
+} -cleanup {
+    set pulse::networks $saved
+} -returnCodes error -match glob -result {rise: textbook rises in 4.* ns, not within 10% of 2.2 L/R = 1.979 ns}
+
+test rise-garbled {a garbled inductance, a garbled or missing figure and an unstated network fail} -setup {
+    set saved $pulse::networks
+    dict set pulse::networks textbook ind 0.6uH
+} -body {
+    set end "pulse_end = 6e-07\npulse_points = 900\n"
+    list [catch {pulse::source textbook pos zap 0} one] $one \
+        [catch {rise_figures 0 "${end}final_10 = 9.4e-11\nfinal_90 = 2.1e-9s\npeak_10 = 9.1e-11\npeak_90 = 1.9e-9\npeak = 5.8\n"} two] $two \
+        [catch {rise_figures 0 "${end}final_10 = 9.4e-11\npeak_10 = 9.1e-11\npeak_90 = 1.9e-9\npeak = 5.8\n"} three] $three \
+        [catch {rise_check nonesuch 2e-9} four] $four
+} -cleanup {
+    set pulse::networks $saved
+} -result {1 {pulse: not a number: '0.6uH'} 1 {rise: pulse: not a number: '2.1e-9s'} 1 {rise: pulse: no value for final_90} 1 {rise: no stated L and R for network 'nonesuch'}}
+
+test rise-missing {a network with no inductance fails} -setup {
+    set saved $pulse::networks
+    dict unset pulse::networks fig21 ind
+} -body {
+    pulse::source fig21 pos zap 0
+} -cleanup {
+    set pulse::networks $saved
+} -returnCodes error -result {pulse: network 'fig21' has no ind}
+
 # LADDER AND STEP BOUND
 test pulse-11 {gear and trap agree within 0.1 V on a chain case both finish} -body {
     source [file join $root benches lib netlist.tcl]

@@ -8,9 +8,10 @@ namespace eval fixture {
 }
 
 # VDD33 CLAMP STAND-IN
-# Kit devices in the deck until isr_clamp_rc_hv exists: an rhigh and cap_cmim
-# trigger of about 1 us, one sg13_hv inverter, and the clamp FET in fingers of
-# 50 um (10,000 um by default).
+# Kit devices drawn in the deck, which the protection study and the tests ask
+# for with the chain's --clamp WIDTH. An rhigh and cap_cmim trigger of about
+# 1 us, one sg13_hv inverter, and the clamp FET in fingers of 50 um (10,000 um
+# by default).
 proc fixture::clamp_hv {vdd33 iovss {width 10000}} {
     set fingers [expr {int(round($width / 50.0))}]
     if {$fingers < 1} {error "fixture: clamp width $width um is under one finger"}

@@ -34,7 +34,14 @@ proc pulse::source {network polarity zap ref} {
         neg {set sign -1}
         default {error "pulse: unknown polarity '$polarity'"}
     }
-    dict with networks $network {}
+    set values {}
+    foreach key {volts cap res ind} {
+        if {![dict exists $networks $network $key]} {
+            error "pulse: network '$network' has no $key"
+        }
+        lappend values [number [dict get $networks $network $key]]
+    }
+    lassign $values volts cap res ind
     set volts [expr {$sign * $volts}]
     return [join [list \
         "* HUMAN-BODY NETWORK ($network, $polarity)" \

@@ -118,16 +118,22 @@ The kit's pad cells and fillers carry front-end bars across their side edges, wh
 
 iovss and the core's vss are one node wherever they share a substrate. The demonstrator joins them in metal, so that block LVS does not report the substrate path as a short.
 
+A supply rises from 0 V to its full value in no less than 10 us, the fastest power-up ramp we allow. On that ramp the clamps must not draw more than the locked rows clamp_hv_ramp and clamp_lv_ramp allow, so a clamp that triggers on power-up fails them.
+
 ## Human-body pulse
 
 We recompute the figures of the human-body model before using them.
 
-| Network | C | Series R | Charge voltage | Peak current into a short (V/R) | Time constant (RC) |
-|---|---|---|---|---|---|
-| textbook | 150 pF | 667 ohm | 4000 V (0.6 uC / 150 pF) | 6.0 A | 100 ns |
-| Figure 2.1 | 100 pF | 1.5 kohm | 4000 V | 2.67 A | 150 ns |
+| Network | C | Series R | Series L | Charge voltage | Peak current into a short (V/R) | Time constant (RC) | Rise (2.2 L/R) |
+|---|---|---|---|---|---|---|---|
+| textbook | 150 pF | 667 ohm | 0.6 uH | 4000 V (0.6 uC / 150 pF) | 6.0 A | 100 ns | 1.98 ns |
+| Figure 2.1 | 100 pF | 1.5 kohm | 1.4 uH | 4000 V | 2.67 A | 150 ns | 2.05 ns |
 
 The charge of 0.6 uC on 150 pF gives Q/C = 4000 V. A discharge time constant of 100 ns on 150 pF needs 100 ns / 150 pF = 667 ohm in series. The network of Figure 2.1 of ESD in Silicon Integrated Circuits (2nd edition) is 100 pF and 1.5 kohm. Every pulse bench runs both networks, with 1 pF from the zap node to ground.
+
+The pulse rises in 2 ns, 10 to 90%, set by the inductance in series with each network's resistor. A pulse is never started by an ideal switch, because the peak at its edge then follows the simulator's time step. The rise is that of the current into a short, measured against V/R. V/R is the final value of the L/R step, so the rise is 2.2 L/R, the table's last column, and our tests hold it within 10% of that value. Measured against its own peak the same current rises faster, because the capacitor discharges during the edge and the peak stays under V/R.
+
+The clamp benches drive a transmission-line pulse instead, a 100 ns square pulse through 50 ohm with the same rise.
 
 ## Limits
 
@@ -136,6 +142,8 @@ The charge of 0.6 uC on 150 pF gives Q/C = 4000 V. A discharge time constant of 
 | Gate-oxide voltage of a receiver input device during a pulse | at most 5.3 V | BVDSSNHV045 minimum, SG13G2 Process Specification, section 2.4 |
 | The same, stretch goal | at most 3.3 V | DC VGS maximum, SG13G2 Process Specification, section 2.4 |
 | Termination centre tap against iovss during a pulse | at most 15 V | BVMIM minimum, SG13G2 Process Specification, section 2.12 |
+| Voltage between any two terminals of an sg13_lv device during a pulse | at most 2.0 V | BVDSSN013 minimum, SG13G2 Process Specification, section 2.1 |
+| The same, stretch goal | at most 1.65 V | VGS maximum at 125 C, SG13G2 Process Specification, section 2.1 |
 | Isolation resistor current per um of width | reported, not limited | IMRPPD, SG13G2 Process Specification, section 2.8; a DC lifetime limit, so only a caveat for a pulse |
 
 The kit documents no pulsed gate-oxide limit. The lowest documented breakdown of the thick-oxide devices is taken as the ceiling during a pulse.
@@ -206,15 +214,35 @@ The rings are those of isr_esd_dual: diodevss_2kv in an ntap1 ring on vdd33 and 
 
 The resistor is w 4.0 um by l 7.44 um (ISR_RISO_W and ISR_RISO_L set other sizes), 499.7 ohm in the kit's typical rppd model with its contacts (451.4 ohm at res_bcs, 547.9 ohm at res_wcs; ngspice at 27 C). By hand, the model's 260 ohm per square over 1.86 squares (the width taken as w + 6 nm) and 8.75 ohm per contacted end give 500.4 ohm.
 
+## Receiver
+
+isr_rx_lvds takes the TIA/EIA-644 input range, so that a driver whose ground sits apart from ours across a board still reaches it.
+
+| Input | Range |
+|---|---|
+| Differential | 100 mV or more |
+| Each input | 0 to 2.4 V |
+| Common mode at 100 mV differential | 0.05 to 2.35 V |
+
+It recovers PRBS-7 at 1.0 Gb/s with no error at 100 mV differential and common modes of 0.05 V and 2.35 V, at every corner. The receiver is not built yet, and its cases stand on the pending list.
+
+## Lane
+
+Each signal slice of isr_lane_lvds holds one isr_clamp_rc_lv on vdd, and the clamp slice holds isr_clamp_rc_hv on vdd33. The two isr_clamp_rc_lv are sized together on their rc-extracted netlists for the textbook pulse, so that every sg13_lv device of the lane meets the thin-oxide row of the Limits table in every pin pair and polarity. The lane is not built yet, and its cases stand on the pending list.
+
+## Demonstrator and checker
+
+The demonstrator is source-synchronous. Lane 0 receives a forwarded clock at half the bit rate, and each data lane is captured on both edges of lane 0's output. The checkers run in that clock's domain. No lane's data passes through a synchroniser, and only lock flags and Gray-coded counts cross into the core clock.
+
+A Gray-coded count of the forwarded clock crosses as well, and the core reads a lane as locked only while that count advances. A forwarded clock that stops after lock, or never starts after power-up, drops every lock.
+
+A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. Neither is built yet, and their cases stand on the pending list.
+
 ## Parts not built yet
 
-These rules hold for the parts of the lane that are not drawn yet. Each case behind them is on the pending list until its part is built.
+This rule holds for a part of the lane that is not drawn yet. The cases behind it stand on the pending list until the part is built.
 
-- isr_clamp_rc_hv holds vdd33 at or under 4.36 V during the textbook pulse at ss, as the 20,000 um stand-in clamp of the chain bench does, so that the receiver's gate stays under 5.3 V behind the secondaries (doc/protection.md).
-- The lane holds two isr_clamp_rc_lv on vdd, one in each signal slice, sized together on their rc-extracted netlists for the textbook pulse. The largest voltage between any two terminals of any sg13_lv device of the lane stays at or under 2.0 V (BVDSSN013 minimum, SG13G2 Process Specification, section 2.1) in every pin pair and polarity.
-- isr_rx_lvds accepts the TIA/EIA-644 input range: 100 mV differential or more, with each input anywhere from 0 to 2.4 V. It recovers PRBS-7 at 1.0 Gb/s with no error at 100 mV and common modes of 0.05 V and 2.35 V, at every corner.
-- The demonstrator captures each data lane on both edges of a forwarded clock received on lane 0, and its checkers run in that clock's domain. No lane's data passes through a synchroniser; only lock flags and Gray-coded counts cross into the core clock.
-- A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or 1 never reads as locked.
+- isr_clamp_rc_hv holds vdd33 at or under 4.36 V during the textbook pulse at ss, as the 20,000 um stand-in clamp of the chain bench does, so that the receiver's gate stays under 5.3 V behind the secondaries (Protection study, section Candidates).
 
 ## Area
 
