@@ -98,23 +98,35 @@ proc pulse::parse {text names} {
     return $values
 }
 
-# Judges one finished ngspice run: its exit, its messages and whether the
-# transient reached its stop time within the step count.
-proc pulse::outcome {status text names} {
-    variable tstop
+# The reason a finished ngspice run failed, from its exit and its
+# messages, or "" when it shows none.
+proc pulse::fault {status text} {
     if {$status != 0} {
-        return [list fail "ngspice exited with $status"]
+        return "ngspice exited with $status"
     }
     foreach pattern {{timestep too small} {simulation interrupted} {^Error} {singular matrix}
                      {doAnalyses: } {no such vector}} {
         if {[regexp -line -nocase $pattern $text]} {
-            return [list fail "ngspice: [lindex [regexp -inline -line -nocase ".*$pattern.*" $text] 0]"]
+            return "ngspice: [lindex [regexp -inline -line -nocase ".*$pattern.*" $text] 0]"
         }
+    }
+    return ""
+}
+
+# Judges one finished ngspice run: its exit, its messages and whether the
+# transient reached its stop time (the deck's own, or tstop) within the
+# step count.
+proc pulse::outcome {status text names {stop ""}} {
+    variable tstop
+    if {$stop eq ""} {set stop $tstop}
+    set reason [fault $status $text]
+    if {$reason ne ""} {
+        return [list fail $reason]
     }
     if {[catch {parse $text [concat pulse_end pulse_points $names]} values]} {
         return [list fail $values]
     }
-    if {[dict get $values pulse_end] < $tstop * (1 - 1e-9)} {
+    if {[dict get $values pulse_end] < $stop * (1 - 1e-9)} {
         return [list fail "the transient stopped at [dict get $values pulse_end] s"]
     }
     return [list ok $values]
@@ -200,8 +212,9 @@ proc pulse::finish {key status text} {
 }
 
 # Runs every case down the solver ladder: each rung takes the cases that
-# every rung before it failed. cases: key -> {folder deck_command names};
-# deck_command is called with the method appended. Returns key ->
+# every rung before it failed. cases: key -> {folder deck_command names
+# ?stop?}, stop being the deck's own stop time; deck_command is called with
+# the method and the step count appended. Returns key ->
 # {ok method values} or {miss "" reasons}.
 proc pulse::ladder {cases jobs {steps ""}} {
     variable ladder
@@ -225,11 +238,11 @@ proc pulse::ladder {cases jobs {steps ""}} {
         set failed {}
         foreach key $left {
             lassign [dict get $runs $key] status text
-            lassign [dict get $cases $key] folder command names
+            lassign [dict get $cases $key] folder command names stop
             set channel [open [file join $folder $key.$method.log] w]
             puts -nonewline $channel $text
             close $channel
-            lassign [outcome $status $text $names] verdict values
+            lassign [outcome $status $text $names $stop] verdict values
             if {$verdict eq "ok"} {
                 dict set results $key [list ok $method $values]
             } else {
