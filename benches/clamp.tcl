@@ -97,6 +97,7 @@ proc clamp::ramp_deck {options cells side ramp method steps} {
 proc clamp::measure {options} {
     variable ramps
     set cells [netlist::read [dict get $options netlist]]
+    netlist::check_values $cells
     set folder [dict get $options dir]
 
     set work {}

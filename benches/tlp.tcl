@@ -110,6 +110,7 @@ proc tlp::deck {options cells side level method steps} {
 proc tlp::sweep {options} {
     variable width
     set cells [netlist::read [dict get $options netlist]]
+    netlist::check_values $cells
     set cases [dict create]
     foreach side [dict get $options only] {
         foreach level [dict get $options levels] {

@@ -188,4 +188,13 @@ test clamp-14 {no run folder or an unknown side fails} -body {
     set messages
 } -result {{clamp: no dir given} {clamp: unknown side 'mv'}}
 
+test clamp-15 {a netlist value that ngspice would read only in part fails} -body {
+    bench {} --header $header --dir $work --netlist [file join $cases clamp_garbled_width.spice]
+} -result {2 {netlist: unreadable value w=45#0e-6 in isr_clamp_rc_lv}}
+
+test clamp-16 {numbers with unit letters, parameter names and expressions are read} -body {
+    list [netlist::check_values [netlist::read [file join $cases clamp_values.spice]]] \
+        [catch {netlist::check_values [dict create cell [dict create ports {} lines {{r1 a b r=1.2.3}}]]} message] $message
+} -result {{} 1 {netlist: unreadable value r=1.2.3 in cell}}
+
 cleanupTests

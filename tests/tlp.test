@@ -233,4 +233,8 @@ test tlp-22 {no header, a garbled level or an unknown side fails} -body {
     set messages
 } -result {{tlp: no header given} {pulse: not a number: '30V'} {tlp: unknown side 'mv'}}
 
+test tlp-23 {a netlist value that ngspice would read only in part fails} -body {
+    bench {} --header $header --dir $work --netlist [file join $cases clamp_garbled_width.spice]
+} -result {2 {netlist: unreadable value w=45#0e-6 in isr_clamp_rc_lv}}
+
 cleanupTests

@@ -90,3 +90,20 @@ proc netlist::instance {cells cell name connections} {
     }
     return "$name [join $nets] $cell"
 }
+
+# ngspice reads a value such as 45#0e-6 as its leading number and goes on,
+# so each name=value token of every cell must be a number (with any unit
+# letters), a parameter name or a quoted or braced expression.
+proc netlist::check_values {cells} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?[a-z]*$}
+    dict for {cell facts} $cells {
+        foreach tokens [dict get $facts lines] {
+            foreach token [lrange $tokens 1 end] {
+                if {![regexp {^[^=]+=(.*)$} $token -> value]} continue
+                if {[regexp $number $value] || [regexp {^[a-z_][a-z0-9_]*$} $value]
+                    || [regexp {^['\{"]} $value]} continue
+                error "netlist: unreadable value $token in $cell"
+            }
+        }
+    }
+}
