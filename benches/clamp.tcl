@@ -125,12 +125,14 @@ proc clamp::measure {options} {
         set channel [open [file join $folder $case $case.log] w]
         puts -nonewline $channel $text
         close $channel
-        set reason [pulse::fault $status $text]
+        set reason [op_fault $status $text]
         if {$reason eq "" && [catch {dict get [pulse::parse $text leak_ua] leak_ua} value]} {
             set reason $value
         }
         if {$reason eq ""} {
-            dict set figures ${case}_ua [list $value op]
+            set how op
+            if {[regexp -line {singular matrix} $text]} {set how "op found by stepping after a singular matrix"}
+            dict set figures ${case}_ua [list $value $how]
         } else {
             dict set figures ${case}_ua [list "" $reason]
         }
@@ -150,6 +152,20 @@ proc clamp::measure {options} {
     return $figures
 }
 
+# OPERATING POINT
+# A node joined to nothing but a capacitor, as in a cell whose RC node is cut,
+# makes the first Newton solve singular; ngspice then finds the operating
+# point by stepping, which it reports as finished. Such a point is accepted,
+# and any other failure is not.
+proc clamp::op_fault {status text} {
+    set reason [pulse::fault $status $text]
+    if {[string match "ngspice: *singular matrix*" $reason] &&
+        [regexp -line {^Note: (Transient op|Source stepping|True gmin stepping|Dynamic gmin stepping)( finished| completed)} $text]} {
+        return [pulse::fault $status [regsub -all -line {^.*singular matrix.*$} $text ""]]
+    }
+    return $reason
+}
+
 # REPORT
 proc clamp::report {out figures run} {
     variable sides
@@ -162,6 +178,7 @@ proc clamp::report {out figures run} {
             continue
         }
         puts $out "$name = [format %.6g $value]"
+        if {[string match "op found*" $how]} {puts $out "$name: $how"}
     }
     foreach side $run {
         set facts [dict get $sides $side]

@@ -12,6 +12,7 @@ namespace eval tlp {
     variable width 100e-9
     variable window {70e-9 90e-9}
     variable tstep 50e-12
+    variable tmax 500e-12
     variable target 6
     variable currents {0.5 0p5a 1 1a 2 2a}
     variable sides {
@@ -84,6 +85,7 @@ proc tlp::body {cells side level} {
 
 proc tlp::deck {options cells side level method steps} {
     variable tstep
+    variable tmax
     variable width
     variable window
     if {$steps eq ""} {set steps $pulse::step_limit}
@@ -92,7 +94,7 @@ proc tlp::deck {options cells side level method steps} {
         ".include [dict get $options header]" ".include [dict get $options netlist]" \
         [body $cells $side $level] [pulse::options $method] \
         ".control" "set num_threads=1" "save v(zap) i(vsense)" "stop after $steps" \
-        "tran $tstep $width 0 $tstep uic" \
+        "tran $tstep $width 0 $tmax uic" \
         "let pulse_points = length(time)" \
         "let pulse_end = time\[pulse_points - 1\]" \
         "echo \"pulse_end = \$&pulse_end\"" \

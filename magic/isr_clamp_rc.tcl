@@ -8,7 +8,8 @@ set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}
 # rows: clamp fingers per row; driver: {fingers width} of the inverter's PMOS
 # and NMOS; trigger: height of the RC capacitor's MIM (0 fills the cell);
 # couplings: MIMs from the supply to the clamp gate, which share what the
-# trigger leaves
+# trigger leaves; pulldown: rhigh length from the clamp gate to iovss (0 for
+# none), which holds the gate while the inverter is still off on a slow ramp
 switch -- $variant {
     hv {
         set supply vdd33
@@ -22,6 +23,7 @@ switch -- $variant {
         set gate_bus 1.0
         set trigger 54.0
         set couplings 2
+        set pulldown 7.4
     }
     lv {
         set supply vdd
@@ -35,6 +37,7 @@ switch -- $variant {
         set gate_bus 0.6
         set trigger 0
         set couplings 0
+        set pulldown 0
     }
     default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
 }
@@ -195,6 +198,7 @@ set trigger_l [expr {min($trigger, 5625.0 / $mim_w)}]
 set trigger_y0 [expr {$mim_y1 - $trigger_l - 1.2}]
 clamp::mim $mim_x0 $trigger_y0 $mim_w $trigger_l
 set couplings_l {}
+set coupling_spans {}
 if {$couplings} {
     set each [expr {($trigger_y0 - $mim_space - $mim_y0) / $couplings - 1.2 - $mim_space}]
     set each [expr {floor(min($each, 5625.0 / $mim_w) * 100) / 100.0}]
@@ -219,14 +223,27 @@ lassign [isr::rhigh R1 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $r_y0 0.5 $r_le
 isr::rect metal1 $col_x0 [expr {$r_top - 0.3}] $col_x1 [lindex $rc_bus 1]
 isr::rect metal1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom + 0.3}]
 
+# the gate pull-down in the same column, between the first source bus and
+# the first row's gate bus
+if {$pulldown > 0} {
+    lassign [lindex $source_buses 0] s0 s1
+    lassign [lindex $gate_buses 0] g0 g1
+    set p_y0 [expr {($s1 + $g0) / 2.0 - ($pulldown + 0.86) / 2.0}]
+    if {$p_y0 + $pulldown + 0.86 + 1.0 > $r_bottom - 3.5} {error "$cell: the gate pull-down meets the rhigh's lead"}
+    lassign [isr::rhigh R4 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $p_y0 0.5 $pulldown] p_bottom p_top
+    isr::rect metal1 $col_x0 [expr {$p_top - 0.3}] $col_x1 $g1
+    isr::rect metal1 $x1 $g0 $col_x1 $g1
+    isr::rect metal1 $col_x0 $s0 $col_x1 [expr {$p_bottom + 0.3}]
+    isr::rect metal1 $x1 $s0 $col_x1 $s1
+}
+
 # TAP RING
 isr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width
 lappend taps sub! [expr {$ring_x0 + $ring_width / 2.0}] [expr {($ring_y0 + $ring_y1) / 2.0}]
 
 # SUPPLY PLANES
 # iovss on Metal3 and the supply on Metal4 over the whole cell, each joined to
-# its buses along their length. The supply reaches the drain buses through
-# Metal3 islands, which the iovss plane leaves room for.
+# its buses along their length.
 isr::rect metal3 $ring_x0 $ring_y0 $ring_x1 $ring_y1
 isr::rect metal4 $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
@@ -306,8 +323,24 @@ foreach span $couplings_l {
     hole metal4 $riser_l $d_y0 [expr {$riser_l + $riser}] [expr {$d_y0 + 2.0}]
     clamp::stack metal2 metal5 $riser_l $d_y0 [expr {$riser_l + $riser}] [expr {$d_y0 + 2.0}]
 
-    # the bottom plate down to the supply plane, over the buses where the
-    # plane has no openings
+    lappend coupling_spans $span
+}
+
+# SLOTS
+# The planes are wider than the 30 um that Slt.c allows without a slit, so
+# each carries 1 um openings on a grid of about 12 by 18 um over the device
+# bodies, and Metal4 also in the gap inside the ntap1 ring, clear of every via.
+set slot_columns [expr {int(ceil(($x1 - $x0 - 16.0) / 18.0)) + 1}]
+set slot_step [expr {($x1 - $x0 - 16.0) / ($slot_columns - 1)}]
+set slot_xs {}
+for {set i 0} {$i < $slot_columns} {incr i} {lappend slot_xs [expr {$x0 + 8.0 + $i * $slot_step}]}
+
+# Each coupling capacitor's bottom plate joins the supply plane through
+# Via4 strips between the slot columns, so that the two spread the supply
+# current together.
+# Each coupling capacitor's bottom plate joins the supply plane over the
+# buses, where the plane has no slots.
+foreach span $coupling_spans {
     foreach bus_span [concat $source_buses $drain_buses] {
         set v0 [expr {max([lindex $bus_span 0], [lindex $span 0] + 1.0)}]
         set v1 [expr {min([lindex $bus_span 1], [lindex $span 1] - 1.0)}]
@@ -316,16 +349,9 @@ foreach span $couplings_l {
     }
 }
 
-# SLOTS
-# The planes are wider than the 30 um that Slt.c allows without a slit, so
-# each carries 1 um openings on a grid of about 12 by 18 um over the device
-# bodies, and Metal4 also in the gap inside the ntap1 ring, clear of every via.
-proc slots {layer x0 x1 ys} {
-    set columns [expr {int(ceil(($x1 - $x0 - 16.0) / 18.0)) + 1}]
-    set step [expr {($x1 - $x0 - 16.0) / ($columns - 1)}]
+proc slots {layer ys} {
     foreach y $ys {
-        for {set i 0} {$i < $columns} {incr i} {
-            set x [expr {$x0 + 8.0 + $i * $step}]
+        foreach x $::slot_xs {
             box [isr::um [expr {$x - 0.5}]] [isr::um [expr {$y - 0.5}]] [isr::um [expr {$x + 0.5}]] [isr::um [expr {$y + 0.5}]]
             erase $layer
         }
@@ -339,16 +365,18 @@ foreach body $bodies {
     set count [expr {int(ceil(($y1 - $y0) / 12.0))}]
     for {set j 1} {$j < $count} {incr j} {lappend ys [expr {$y0 + $j * ($y1 - $y0) / $count}]}
 }
-slots metal3 $x0 $x1 $ys
+slots metal3 $ys
 # Metal3 is already broken there by the islands of the ring's lower side
-slots metal4 $x0 $x1 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}]]]
+slots metal4 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}]]]
 
 # PINS
-set mid_x [expr {$width / 2.0}]
-lassign [lindex $drain_buses 0] d0 d1
-lassign [lindex $source_buses 0] s0 s1
-isr::pin $supply metal4 [expr {$mid_x - 2.0}] $d0 [expr {$mid_x + 2.0}] $d1 1
-isr::pin iovss metal3 [expr {$mid_x - 2.0}] $s0 [expr {$mid_x + 2.0}] $s1 2
+# Both pins sit at the middle of the rows, where Magic's resistance network
+# starts, so that no row is fed across more than half the planes.
+set mid_x [expr {($x0 + $x1) / 2.0}]
+lassign [lindex $row_bodies [expr {[llength $row_bodies] / 2}]] b0 b1
+set mid_y [expr {($b0 + $b1) / 2.0}]
+isr::pin $supply metal4 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 1
+isr::pin iovss metal3 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 2
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]

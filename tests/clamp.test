@@ -83,6 +83,39 @@ test clamp-2 {lv leakage against twice 180 clamp fingers and 36 trigger PMOS fin
         [expr {2 * (180 * [dict get $off nmos_ua] + 36 * [dict get $off pmos_ua])}] 0.2
 } -result 1
 
+# The drawn cells' schematics, as xschem writes them. The hv gate pull-down
+# carries nothing with the gate at iovss.
+set drawn_netlist [file join $work drawn.spice]
+exec cat [file join $root build xschem isr_clamp_rc_hv.spice] [file join $root build xschem isr_clamp_rc_lv.spice] > $drawn_netlist
+set drawn [clamp::measure [clamp::options [list --header $header --dir [file join $work drawn] --netlist $drawn_netlist]]]
+
+test clamp-1d {the drawn hv clamp's leakage against 240 clamp fingers of 50 um and 28 trigger PMOS fingers of 36 um, off} -body {
+    set off [off_current hv sg13_hv_nmos 50 sg13_hv_pmos 36 0.45 3.6]
+    within [value_of $drawn hv_leak_ua] \
+        [expr {240 * [dict get $off nmos_ua] + 28 * [dict get $off pmos_ua]}] 0.2
+} -result 1
+
+test clamp-2d {the drawn lv pair's leakage against twice 180 clamp fingers and 36 trigger PMOS fingers, of 25 um each, off} -body {
+    set off [off_current lv sg13_lv_nmos 25 sg13_lv_pmos 25 0.13 1.32]
+    within [value_of $drawn lv_leak_ua] \
+        [expr {2 * (180 * [dict get $off nmos_ua] + 36 * [dict get $off pmos_ua])}] 0.2
+} -result 1
+
+test clamp-op-1 {an operating point that ngspice found by stepping after a singular matrix is accepted, and said so} -body {
+    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nNote: Transient op finished successfully\nleak_ua = 21844\n"
+    clamp::op_fault 0 $text
+} -result {}
+
+test clamp-op-2 {a singular matrix with no finished stepping fails} -body {
+    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nleak_ua = 21844\n"
+    clamp::op_fault 0 $text
+} -result {ngspice: Warning: singular matrix:  check node x.n1}
+
+test clamp-op-3 {a finished stepping does not hide an error or a non-zero exit} -body {
+    set text "Warning: singular matrix:  check node x.n1\nNote: Transient op finished successfully\nError: no such vector leak_ua\n"
+    list [clamp::op_fault 0 $text] [clamp::op_fault 1 "Note: Transient op finished successfully\n"]
+} -result {{ngspice: Error: no such vector leak_ua} {ngspice exited with 1}}
+
 test clamp-3 {every figure of the provisional cells is there and positive} -body {
     set signs {}
     dict for {name figure} $provisional {

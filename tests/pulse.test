@@ -90,6 +90,11 @@ proc hand_short {volts cap res ind} {
     return [list $peak [expr {[lindex $times 1] - [lindex $times 0]}]]
 }
 
+# Crossing times are read between time points, so the rise tests take the
+# print step as the largest step; the benches' 0.5 ns serves their peaks.
+set bench_tmax $pulse::tmax
+set pulse::tmax $pulse::tstep
+
 foreach {network volts cap res ind} {textbook 4000 150e-12 667 0.6e-6 fig21 4000 100e-12 1500 1.4e-6} {
     test pulse-short-$network "$network network into a short: peak and rise against the hand values" -body {
         set body "[pulse::source $network pos zap 0]\nVshort zap 0 0"
@@ -229,6 +234,8 @@ test rise-missing {a network with no inductance fails} -setup {
 } -returnCodes error -result {pulse: network 'fig21' has no ind}
 
 # LADDER AND STEP BOUND
+set pulse::tmax $bench_tmax
+
 test pulse-11 {gear and trap agree within 0.1 V on a chain case both finish} -body {
     source [file join $root benches lib netlist.tcl]
     source [file join $root benches lib fixtures.tcl]

@@ -97,6 +97,20 @@ test tlp-2 {lv on-resistance from 4 to 6 A against twice 180 fingers of 25 um} -
     within [sweep_resistance $provisional lv] [finger_resistance sg13_lv_nmos 25 0.13 360] 0.15
 } -result 1
 
+# The drawn cells' schematics, as xschem writes them, with no wiring.
+set drawn_netlist [file join $work drawn.spice]
+exec cat [file join $root build xschem isr_clamp_rc_hv.spice] [file join $root build xschem isr_clamp_rc_lv.spice] > $drawn_netlist
+set drawn [tlp::sweep [tlp::options [list --header $header --dir [file join $work drawn] \
+    --netlist $drawn_netlist --levels {150 200 250 300 350}]]]
+
+test tlp-1d {the drawn hv clamp's on-resistance from 4 to 6 A against 240 fingers of 50 um} -body {
+    within [sweep_resistance $drawn hv] [finger_resistance sg13_hv_nmos 50 0.45 240] 0.15
+} -result 1
+
+test tlp-2d {the drawn lv pair's on-resistance from 4 to 6 A against twice 180 fingers of 25 um} -body {
+    within [sweep_resistance $drawn lv] [finger_resistance sg13_lv_nmos 25 0.13 360] 0.15
+} -result 1
+
 test tlp-3 {every level of the provisional sweep finished, the last past 6 A on each side} -body {
     set finished 0
     dict for {key result} $provisional {
@@ -113,7 +127,13 @@ test tlp-4 {pulse into 1 ohm: 6 V at 6 A on each side, 0.5 V at 0.5 A} -body {
     list $code [regexp -all -inline -line {^(?:hv|lv)_v_at_(?:6|0p5)a_v = \S+$} $text]
 } -result {0 {{hv_v_at_6a_v = 6.0000} {hv_v_at_0p5a_v = 0.5000} {lv_v_at_6a_v = 6.0000} {lv_v_at_0p5a_v = 0.5000}}}
 
-test tlp-5 {current rise of the pulse into 1 ohm, 10 to 90 %} -body {
+test tlp-5 {current rise of the pulse into 1 ohm, 10 to 90 %} -setup {
+    # crossing times need the print step as the largest step
+    set bench_tmax $tlp::tmax
+    set tlp::tmax $tlp::tstep
+} -cleanup {
+    set tlp::tmax $bench_tmax
+} -body {
     set options [tlp::options [list --header $header --dir $work --netlist [file join $cases clamp_resistors.spice]]]
     set cells [netlist::read [dict get $options netlist]]
     set plateau [expr {300.0 / 51}]

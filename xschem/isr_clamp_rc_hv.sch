@@ -100,3 +100,15 @@ lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * 
 }
 C {lab_pin.sym} 500 -130 0 0 {name=l23 sig_type=std_logic lab=iovss}
 C {lab_pin.sym} 500 -70 0 0 {name=l24 sig_type=std_logic lab=sub}
+C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R4
+w=0.5e-6
+l=7.4e-6
+model=rhigh
+body=sub
+spiceprefix=X
+b=0
+m=1
+lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
+}
+C {lab_pin.sym} 300 70 0 0 {name=l40 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 300 130 0 0 {name=l41 sig_type=std_logic lab=iovss}

@@ -1,6 +1,9 @@
 namespace eval pulse {
     variable tstop 600e-9
     variable tstep 50e-12
+    # Largest time step. With the rc-extracted clamp a 50 ps cap cost 292 s
+    # per chain case against 31 s at 0.5 ns, for a gate peak 0.015 V higher.
+    variable tmax 500e-12
     variable step_limit 200000
     variable ladder {gear trap}
 
@@ -67,13 +70,14 @@ proc pulse::options {method} {
 proc pulse::deck {title includes body saves lets method {steps ""}} {
     variable tstop
     variable tstep
+    variable tmax
     variable step_limit
     if {$steps eq ""} {set steps $step_limit}
     set lines [list $title]
     foreach file $includes {lappend lines ".include $file"}
     lappend lines $body [options $method] ".control" "set num_threads=1" \
         "save [join $saves]" "stop after $steps" \
-        "tran $tstep $tstop 0 $tstep uic" \
+        "tran $tstep $tstop 0 $tmax uic" \
         "let pulse_points = length(time)" \
         "let pulse_end = time\[pulse_points - 1\]" \
         "echo \"pulse_end = \$&pulse_end\"" \

@@ -214,6 +214,67 @@ The rings are those of isr_esd_dual: diodevss_2kv in an ntap1 ring on vdd33 and 
 
 The resistor is w 4.0 um by l 7.44 um (ISR_RISO_W and ISR_RISO_L set other sizes), 499.7 ohm in the kit's typical rppd model with its contacts (451.4 ohm at res_bcs, 547.9 ohm at res_wcs; ngspice at 27 C). By hand, the model's 260 ohm per square over 1.86 squares (the width taken as w + 6 nm) and 8.75 ohm per contacted end give 500.4 ohm.
 
+## Supply clamps
+
+isr_clamp_rc_hv holds vdd33 and isr_clamp_rc_lv holds vdd during a pulse. Both are RC-triggered clamps from one generator (magic/isr_clamp_rc.tcl, ISR_VARIANT hv or lv). An rhigh from the supply charges a cap_cmim, and while that RC node is still low an inverter drives the clamp FET's gate to the supply. The RC time is about 1 us, so the clamp holds through the human-body pulse (about 600 ns) and stays off on the slowest power-up ramp we allow.
+
+| Part | isr_clamp_rc_hv | isr_clamp_rc_lv |
+|---|---|---|
+| Clamp FET | sg13_hv_nmos, 12,000 um, l 0.45 um, 240 fingers of 50 um in 3 rows | sg13_lv_nmos, 4,500 um, l 0.13 um, 180 fingers of 25 um in 2 rows |
+| Inverter | sg13_hv_pmos 1,008 um (28 x 36 um), sg13_hv_nmos 288 um (8 x 36 um), l 0.45 um | sg13_lv_pmos 900 um (36 x 25 um), sg13_lv_nmos 250 um (10 x 25 um), l 0.13 um |
+| Trigger | rhigh w 0.5 um, l 63.29 um; cap_cmim 71.13 x 54.0 um (5.81 pF) | rhigh w 0.5 um, l 47.56 um; cap_cmim 50.63 x 101.02 um (7.73 pF) |
+| Supply to gate | two cap_cmim of 71.13 x 79.08 um (about 17 pF) | none |
+| Gate to iovss | rhigh w 0.5 um, l 7.4 um (about 20 kohm) | none |
+| Tap rings | one ptap1 ring on iovss around every NMOS and the rhighs, one ntap1 ring on vdd33 around the PMOS | the same on vdd |
+
+The hv clamp carries the capacitors from vdd33 to its gate because the chain's gate peak at ss came at the pulse's first 0.2 ns, before the inverter had charged the gate. With them the peak moves to the current maximum at about 3 ns. They also couple the gate up on a slow power-up ramp while the inverter is still below its threshold, which drew 19 mA on the 10 us ramp at ss in our schematic-level run, so the 20 kohm pull-down holds the gate there. The pull-down draws nothing once the gate is low and does not slow the pulse's edge, which reaches the gate through the capacitors.
+
+The lv clamp's width is set by two rows against each other. Two instances in parallel must stay under 2.0 V at 6 A at ss, and must leak under 50 uA at 125 C at every corner. In the kit's model the leakage per um of sg13_lv_nmos rises with the gate length (5.1, 8.2 and 14.2 nA per um at 0.13, 0.15 and 0.18 um, tt, 125 C, 1.32 V), so a longer gate does not buy width, and 4,500 um at 0.13 um per instance is close to the leakage row.
+
+| Pin | Layer | Role |
+|---|---|---|
+| vdd33 (hv) or vdd (lv) | Metal4 | plane over the whole cell; the pin is at the middle of the rows |
+| iovss | Metal3 | plane over the whole cell; the pin is at the middle of the rows |
+
+### Layout
+
+The clamp rows share their buses: source bus, a row with its gates up, drain bus, a row with its gates down, and so on. Each finger's source and drain strip is Metal1 and Metal2 together, 0.5 um wide (hv) or 0.30 and 0.28 um (lv), with one column of Via1 along its length. Source strips run to the source bus past the row's foot, drain strips cross the Metal1 gate bus on Metal2 to the drain bus. The buses are Metal1 and Metal2, 3 um high. Every source bus joins the iovss plane through Via2 along its whole length, every drain bus the supply plane through Via2 and Via3 islands of 3 um every 5 um, where the iovss plane gives way. A gate riser on the left joins every row's gate bus to the inverter's output. The MIMs stand over the rows on Metal5 and TopMetal1. Their top plates come down in the left column, the trigger's to iovss and the coupling capacitors' to the gate riser, and the trigger's bottom plate comes down beside the rhigh in the right column. The planes carry 1 um openings on a grid of about 12 by 18 um, because Slt.c allows no metal wider than 30 um without a slit.
+
+The pins are where Magic's resistance network starts, and signoff extracts both cells with resistance. We put them at the middle of the rows. With the pins at the bottom edge, the chain's gate peak at ss was 5.50 V instead of 5.16 V.
+
+### Drop at 6 A
+
+By hand, from the sheet and via resistances in Magic's extraction rules for the kit (Metal1 110, Metal2 to Metal4 88 mohm per square, 9 ohm per Via1 to Via4 cut, 17 ohm per diffusion contact), with the current shared evenly by the fingers:
+
+| Piece | hv | lv (one instance, 3 A) |
+|---|---|---|
+| Source and drain strips, 0.5 to 0.75 of I R along a finger | 50 mA through 4.9 ohm, 0.12 to 0.18 V | 33 mA through 4.2 ohm, 0.07 to 0.10 V |
+| Diffusion contacts and Via1 along a strip | about 10 mV | about 10 mV |
+| Via2 and Via3 islands of a drain bus (64 cuts of each per island) | 0.09 V on the lower bus (4 A), 0.04 V on the upper (2 A) | 0.09 V (3 A) |
+| Via2 of a source bus (828 cuts hv, 576 lv) | 0.04 V (middle bus, 4 A) | 0.02 V (1.5 A each) |
+| Supply and iovss planes from the pins | about 0.1 V | about 0.05 V |
+| Sum | about 0.4 V | about 0.27 V |
+
+The extraction gives more. The tlp bench on the schematic netlists, with no wiring, puts the hv clamp at 3.09 V (tt) and 3.58 V (ss) at 6 A, and the lv pair at 1.35 V and 1.63 V. On the rc-extracted cells the same bench gives 3.78 V and 4.36 V for hv, and 1.68 V and 1.96 V for lv, so the wiring adds 0.70 to 0.78 V (hv) and 0.33 V (lv). In a DC run of one extracted lv instance at 3 A, the supply net's node voltages step twice by about 0.15 V, between the plane and the drain bus and between the bus and the fingers' drains. The first step sits on resistors of 1.2 to 1.5 ohm that join the plane's nodes to the bus's, where our count of an island's cuts gives 0.28 ohm for its Via2 and Via3 together.
+
+### Clamp figures
+
+From `signoff run signoff/isr.toml` on the rc-extracted cells:
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| hv clamp at 6 A (tlp_hv_6a) | 3.78 V | 4.36 V | 5.3 V |
+| lv pair at 6 A (tlp_lv_6a) | 1.68 V | 1.96 V | 2.0 V |
+| hv leakage at 3.6 V (clamp_hv_leak) | 0.0009 uA | 0.093 uA | 10 uA |
+| lv pair leakage at 1.32 V (clamp_lv_leak) | 0.90 uA | 6.97 uA | 20 uA |
+| The same at 125 C (clamp_lv_leak_hot) | 46.8 uA | 6.97 uA | 50 uA |
+| hv peak current on a 10 us ramp to 3.6 V (clamp_hv_ramp) | 0.028 mA | 0.13 mA | 10 mA |
+| lv pair peak current on a 10 us ramp to 1.32 V (clamp_lv_ramp) | 0.012 mA | 0.023 mA | 10 mA |
+| hv peak current on a 1 us ramp | 5.09 A | 4.22 A | none |
+| lv pair peak current on a 1 us ramp | 3.63 A | 2.89 A | none |
+
+The hv clamp meets the rule the protection study set for it: 4.36 V at 6 A at ss, against the 4.36 V that the 20,000 um stand-in held. The lv pair meets tlp_lv_6a with 40 mV to spare at ss and clamp_lv_leak_hot with 3.2 uA, less margin than we want on either. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
+
 ## Receiver
 
 isr_rx_lvds takes the TIA/EIA-644 input range, so that a driver whose ground sits apart from ours across a board still reaches it.
@@ -238,12 +299,6 @@ A Gray-coded count of the forwarded clock crosses as well, and the core reads a 
 
 A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. Neither is built yet, and their cases stand on the pending list.
 
-## Parts not built yet
-
-This rule holds for a part of the lane that is not drawn yet. The cases behind it stand on the pending list until the part is built.
-
-- isr_clamp_rc_hv holds vdd33 at or under 4.36 V during the textbook pulse at ss, as the 20,000 um stand-in clamp of the chain bench does, so that the receiver's gate stays under 5.3 V behind the secondaries (Protection study, section Candidates).
-
 ## Area
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
@@ -252,3 +307,12 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 |---|---|---|---|
 | isr_esd_dual | 80.00 x 141.00 um | 11,280.0 um2 | 26.1% |
 | isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
+| isr_clamp_rc_hv | 79.16 x 220.26 um | 17,436.0 um2 | 40.4% |
+| isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
+
+Neither clamp fits where the plan puts it.
+
+- isr_clamp_rc_hv is 220.26 um high against the clamp slice's 180 um, and 17,436 um2 against its 14,400 um2 (121%). Its 240 fingers fill the slice's width in three rows of 80, and the inverter, the rhigh column and the rings add the rest.
+- Each isr_clamp_rc_lv needs 6,055 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.2 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
+
+The lane's floor plan therefore changes before the lane is drawn (review finding OF-3).
