@@ -29,12 +29,12 @@ Findings of the first review
      - Pulse budget measured on schematic decks; 3% of runs fail to converge.
      - medium
      - Clamp fingers of at least 50 um, 1 pF at the zap node, a fixed solver ladder, a step-count bound, a worker pool sized from the core count.
-     - benches/lib/pulse.tcl, used by the chain bench: 1 pF at the zap node, relaxed gear then relaxed trap with the method printed per case, ``stop after`` 200,000 points, a pool of ``nproc`` workers with one ngspice thread each. tests/pulse.test holds gear and trap within 0.1 V (4.978 and 4.970 V on the gate) and shows a stalling deck stopped at the count on both rungs. Eight chain cases run in 3 to 5 s per corner. The clamp's rc-extracted fingers wait for isr_clamp_rc_hv. Open for the clamp.
+     - benches/lib/pulse.tcl, used by the chain, tlp and clamp benches: 1 pF at the zap node, relaxed gear then relaxed trap with the method printed per case, ``stop after`` 200,000 points, a pool of ``nproc`` workers with one ngspice thread each. tests/pulse.test holds gear and trap within 0.1 V and shows a stalling deck stopped at the count on both rungs. The clamps are extracted with resistance, hv as 240 fingers of 50 um and lv as 180 of 25 um. On the rc-extracted hv clamp a chain case took 292 s with a 50 ps largest step and 31 s with 0.5 ns, for a gate peak 0.015 V apart, so the pulse benches take 0.5 ns. ``signoff run signoff/isr.toml`` took 11.3 minutes on 8 cores (50 CPU-minutes), faults included. Closed for the cells; the lane's sweep is open.
    * - DR-4
      - A clamp that meets 5.3 V at ss does not fit in two positions.
      - high
      - A lane of three positions; each cell's area recorded in doc/spec.md, section Area.
-     - isr_esd_dual recorded (11,280.0 um2, 26.1% of the lane, four up and three down diodes). Open for the other cells.
+     - doc/spec.md, section Area: isr_esd_dual 11,280.0 um2, isr_esd_sec 1,957.7 um2, isr_clamp_rc_hv 17,436.0 um2 (79.16 x 220.26 um, 121% of the clamp slice and taller than it), isr_clamp_rc_lv 6,054.9 um2 (each of two, against 1,162 um2 left in a signal slice). The hv clamp is 12,000 um. Open, with finding OF-3.
    * - DR-5
      - The pad capacitance row measured the termination.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - The RC-node fault is invisible to the pulse rows.
      - medium
      - Powered clamp bench with leakage and ramp rows; rc_node_open fault with a leakage entry.
-     - Clamp issue. Open.
+     - benches/clamp.tcl: leakage at 3.6 V and 1.32 V (rows clamp_hv_leak, clamp_lv_leak, clamp_lv_leak_hot) and the peak current on a 10 us ramp (clamp_hv_ramp, clamp_lv_ramp), with the 1 us ramp printed. [[fault]] clamp_rc_node_open is caught by lvs and clamp_rc_node_open_leak by clamp_hv_leak (the cut RC node leaves the clamp on: 21.9 mA at tt and 16.8 mA at ss against 10 uA). The leakage is taken at ngspice's operating point, which it finds by stepping when the cut leaves a node on a capacitor alone. Closed.
    * - DR-9
      - Demonstrator fill pushes Metal3 to Metal5 over their maximum.
      - medium
@@ -94,7 +94,7 @@ The four cases were each run on the shortest deck or model that shows them (``ma
      - A vdd zap with no 1.2 V clamp passes every hv row. Our run (three sg13_lv inverters, textbook pulse with a 2 ns rise, tt) put 204.6 V across an sg13_lv device with no clamp and 4.67 V with a 1000 um RC-triggered clamp.
      - high
      - The lane holds two isr_clamp_rc_lv sized for the full pulse; locked rows lane_lv_peak (2.0 V, BVDSSN013) and tlp_lv_6a.
-     - Pending rows isr:spec:lane_lv_peak, isr:spec:tlp_lv_6a and plan:cell:isr_clamp_rc_lv. Not built yet.
+     - isr_clamp_rc_lv is built: two in parallel hold 1.96 V at 6 A at ss on their rc-extracted netlists (tlp_lv_6a, 2.0 V). The lane's own row lane_lv_peak waits for the lane (pending row isr:spec:lane_lv_peak). The 2 ns rise is held by tests/pulse.test against 2.2 L/R for both networks (2.04 and 2.09 ns against V/R, with the print step as the largest step). Open for the lane.
    * - SR-2
      - A two-flop synchroniser on asynchronous PRBS-7 data. Our model: 152 errors in 20,000 bits at 100 ppm (edge window of 0.01 bit), 7520 at 0 ppm with the edge-aligned phase, none at 0 ppm centred.
      - high
@@ -132,7 +132,7 @@ Findings of the review of the changed plan
      - The lv clamp's margin is lost in its finger strips.
      - high
      - Both clamps rc-extracted, fingers of about 25 um, two instances per lane.
-     - Clamp issue. Open.
+     - Both clamps are rc-extracted in signoff; the lv clamp has fingers of 25 um and the lane holds two. On the extracted pair the wiring adds 0.33 V at 6 A (1.63 V on the schematic, 1.96 V extracted, ss), leaving 40 mV under 2.0 V. The width cannot grow because of clamp_lv_leak_hot (46.8 uA of 50 uA). Open: the margin is thin, and the drop sits in the Via2 and Via3 islands to the drain buses and in the planes (doc/spec.md, section Supply clamps).
    * - CR-3
      - A dead forwarded-clock lane freezes every checker as locked.
      - high
@@ -147,7 +147,7 @@ Findings of the review of the changed plan
      - The lv clamp's leakage row ran hot only at ss.
      - medium
      - Locked row clamp_lv_leak_hot at 125 C at every corner.
-     - Pending row isr:spec:clamp_lv_leak_hot. Open.
+     - clamp_lv_leak_hot runs the clamp bench at 125 C at both corners: 46.8 uA at tt and 6.97 uA at ss for the pair, under 50 uA. In the kit's model a longer gate leaks more per um (doc/spec.md, section Supply clamps), so the gate stays at 0.13 um. Closed, with little margin.
 
 Our own findings
 ----------------
@@ -172,15 +172,25 @@ Our own findings
      - None in the layout. The rings are drawn with the kit's marker and label. The schematic holds no ptap1 for them, because the deck then reports a mismatch with either wiring of the instance (both terminals on iovss, or the substrate terminal on a net of its own). The closed-ring rule for them needs our own KLayout rule script (the latch-up check of the plan), which is not written yet.
      - Pending row plan:check:tap_rings. Open.
    * - OF-3
-     - The chain study needs a 20,000 um stand-in clamp to hold the gate at 5.15 V at ss (10,000 um gives 5.58 V, 15,000 um 5.34 V). With four up and three down primaries per pad, two isr_esd_dual (22,560 um2), two isr_esd_sec (3,915 um2) and such a clamp (about 19,200 um2) exceed the lane's 43,200 um2 before the termination, receiver, bias and vdd clamps.
+     - The chain study needed a 20,000 um stand-in clamp to hold the gate at 5.15 V at ss (10,000 um gave 5.58 V, 15,000 um 5.34 V). With four up and three down primaries per pad, two isr_esd_dual (22,560 um2) and two isr_esd_sec (3,915 um2) take 61% of the lane's 43,200 um2. The drawn isr_clamp_rc_hv (17,436 um2) is taller than the clamp slice, and each isr_clamp_rc_lv (6,055 um2) is five times what a signal slice has left.
      - high
-     - None yet. The lane's floor plan is revisited before the lane is drawn, and isr_clamp_rc_hv is sized to hold vdd33 at or under 4.36 V in the textbook pulse at ss.
-     - doc/protection.md, sections Candidates and Area (``tclsh study/chain/sweep.tcl``). Open.
+     - isr_clamp_rc_hv holds the gate with 12,000 um, coupling capacitors to its gate and its pins at the middle of its planes (5.16 V at ss on the extracted cell). None yet for the area: the lane's floor plan is revisited before the lane is drawn.
+     - doc/protection.md, sections Candidates and Area; doc/spec.md, section Area (``signoff run signoff/isr.toml``). Open.
    * - OF-4
      - The pad capacitance of the chain is 648 fF (tt) and 655 fF (ss) against the 500 fF bound. The kit diode cells carry 135 fF of their own metal on the pad besides about 300 fF of junction, so no wiring change reaches the bound with four up and three down. Three up and two down reach 499 and 503 fF, with the down diodes conducting 0.17 mA in breakdown before the metal drop.
      - high
      - None that keeps the reverse-current margin. pad_cap stands on the pending list with its figure.
      - Pending row isr:spec:pad_cap; doc/protection.md. Open.
+   * - OF-5
+     - The coupling capacitors from vdd33 to the hv clamp's gate lift the gate with vdd33 on a slow power-up while the inverter is still below its threshold. On the extracted cell without a pull-down the 10 us ramp drew 17.5 mA at ss against the 10 mA of clamp_hv_ramp.
+     - medium
+     - A 20 kohm rhigh from the gate to iovss, which draws nothing with the gate low and leaves the pulse's edge to the capacitors: 0.13 mA at ss.
+     - clamp_hv_ramp in ``signoff run signoff/isr.toml``. Closed.
+   * - OF-6
+     - Magic's resistance network starts at each pin's label, a point. With the hv clamp's pins at its bottom bus, the planes' spread put the chain's gate at 5.50 V at ss (textbook, positive, against iovss), over the 5.3 V limit.
+     - medium
+     - The pins sit at the middle of the rows (5.16 V). The lane's own extraction will carry the clamp through the same two points, although the lane feeds its planes from above.
+     - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

@@ -50,19 +50,19 @@ set ring_gap 0.5
 set riser 1.0
 set bus 3.0
 set bus_gap 0.3
-set pitch [expr {$length + $clamp::sd_inner}]
 proc row_length {nf} {
     expr {2 * $clamp::sd_outer + $nf * $::length + ($nf - 1) * $clamp::sd_inner}
 }
 set row_width [row_length [tcl::mathfunc::max {*}$rows]]
 
-# x: edge, ring, gap, riser, gap, rows, and the same mirrored
+# x: edge, ring, gap, gate riser, gap, rows, gap, resistor column, gap, ring, edge
 set ring_x0 $edge
 set riser_l [expr {$ring_x0 + $ring_width + $ring_gap}]
 set x0 [expr {$riser_l + $riser + 1.0}]
 set x1 [expr {$x0 + $row_width}]
-set riser_r [expr {$x1 + 1.0}]
-set ring_x1 [expr {$riser_r + $riser + $ring_gap + $ring_width}]
+set col_x0 [expr {$x1 + 1.0}]
+set col_x1 [expr {$col_x0 + 1.0}]
+set ring_x1 [expr {$col_x1 + $ring_gap + $ring_width}]
 set width [expr {$ring_x1 + $edge}]
 
 load $cell
@@ -154,13 +154,14 @@ isr::tap_ring ntap $p_ring_x0 $well_y0 $p_ring_x1 $well_y1 $ring_width
 isr::rect nwell $p_ring_x0 $well_y0 $p_ring_x1 $well_y1
 set taps [list well [expr {$p_ring_x0 + $ring_width / 2.0}] [expr {($well_y0 + $well_y1) / 2.0}]]
 
-# clamp gate: both drain buses, and the left riser down to every row
-# Metal2 alone where the bar crosses the ntap1 ring
+# CLAMP GATE
+# Both drain buses, on Metal2 alone where the bar crosses the ntap1 ring, and
+# the riser on the left down to every row. The riser runs the cell's full
+# height, so that a coupling capacitor's top plate can land anywhere on it.
 isr::rect metal2 $riser_l [lindex $gate_net 0] $n_x1 [lindex $gate_net 1]
 foreach {bx0 bx1} [list $p_x0 $p_x1 $n_x0 $n_x1] {
     isr::rect metal1 $bx0 [lindex $gate_net 0] $bx1 [lindex $gate_net 1]
 }
-# the riser runs the cell's full height, so a coupling capacitor's top plate can land anywhere on it
 set riser_y0 [expr {$ring_y0 + $ring_width + $ring_gap}]
 isr::rect metal1 $riser_l $riser_y0 [expr {$riser_l + $riser}] [lindex $gate_net 1]
 isr::rect metal2 $riser_l $riser_y0 [expr {$riser_l + $riser}] [lindex $gate_net 1]
@@ -168,10 +169,9 @@ foreach span $gate_buses {
     clamp::via via1 $riser_l [lindex $span 0] [expr {$riser_l + $riser}] [lindex $span 1] 0.1
 }
 
-# RC node: the two gate buses joined across the ring on Metal2, then a riser
-# on the right up to the resistor and the trigger capacitor
-set col_x0 [expr {$x1 + 1.0}]
-set col_x1 [expr {$x1 + 2.0}]
+# RC NODE
+# The two gate buses joined across the ring on Metal2, then out to the
+# resistor column on the right
 isr::rect metal1 $p_x1 [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1]
 clamp::via via1 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1] 0.1
 isr::rect metal2 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1]
@@ -179,7 +179,6 @@ isr::rect metal1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] $n_x0 [lindex $rc_bus 1
 clamp::via via1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1] 0.1
 isr::rect metal1 $n_x1 [lindex $rc_bus 0] $col_x1 [lindex $rc_bus 1]
 
-set driver_top $well_y1
 set top [expr {$well_y1 + 1.0}]
 set ring_y1 [expr {$top + $ring_width}]
 set height [expr {$ring_y1 + $margin}]

@@ -238,7 +238,7 @@ The lv clamp's width is set by two rows against each other. Two instances in par
 
 ### Layout
 
-The clamp rows share their buses: source bus, a row with its gates up, drain bus, a row with its gates down, and so on. Each finger's source and drain strip is Metal1 and Metal2 together, 0.5 um wide (hv) or 0.30 and 0.28 um (lv), with one column of Via1 along its length. Source strips run to the source bus past the row's foot, drain strips cross the Metal1 gate bus on Metal2 to the drain bus. The buses are Metal1 and Metal2, 3 um high. Every source bus joins the iovss plane through Via2 along its whole length, every drain bus the supply plane through Via2 and Via3 islands of 3 um every 5 um, where the iovss plane gives way. A gate riser on the left joins every row's gate bus to the inverter's output. The MIMs stand over the rows on Metal5 and TopMetal1. Their top plates come down in the left column, the trigger's to iovss and the coupling capacitors' to the gate riser, and the trigger's bottom plate comes down beside the rhigh in the right column. The planes carry 1 um openings on a grid of about 12 by 18 um, because Slt.c allows no metal wider than 30 um without a slit.
+The clamp rows share their buses: source bus, a row with its gates up, drain bus, a row with its gates down, and so on. Each finger's source and drain strip is Metal1 and Metal2 together, 0.5 um wide (hv) or 0.30 and 0.28 um (lv), with one column of Via1 along its length. Source strips run to the source bus past the row's foot, drain strips cross the Metal1 gate bus on Metal2 to the drain bus. The buses are Metal1 and Metal2, 3 um high. Every source bus joins the iovss plane through Via2 along its whole length, every drain bus the supply plane through Via2 and Via3 islands of 3 um every 5 um, where the iovss plane gives way. A gate riser on the left joins every row's gate bus to the inverter's output. The MIMs stand over the rows on Metal5 and TopMetal1, over most of the cell rather than in the regions reserved in section Capacitor regions, which the lane's floor plan takes up again. Their top plates come down in the left column, the trigger's to iovss and the coupling capacitors' to the gate riser, and the trigger's bottom plate comes down beside the rhigh in the right column. The planes carry 1 um openings on a grid of about 12 by 18 um, because Slt.c allows no metal wider than 30 um without a slit.
 
 The pins are where Magic's resistance network starts, and signoff extracts both cells with resistance. We put them at the middle of the rows. With the pins at the bottom edge, the chain's gate peak at ss was 5.50 V instead of 5.16 V.
 

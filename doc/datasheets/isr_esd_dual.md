@@ -18,7 +18,7 @@ Primary ESD protection of one pad for IHP SG13G2: the kit's diodevdd_4kv from pa
 | Area | 11,280.0 um2 | the same run (isr_esd_dual.area_um2) |
 | Wiring capacitance | 402.6 fF over all three nets (pad to vdd33 123.1 fF, pad to iovss 103.9 fF, vdd33 to iovss 175.5 fF) | the same run (isr_esd_dual.wiring_fF, our abstract-view extraction) |
 | Pad capacitance of the chain at 1 GHz, pad at 1.2 V, with isr_esd_sec and the receiver's input pair | 647.65 fF (tt), 655.0 fF (ss), over the 500 fF bound | `signoff run signoff/isr.toml`, padcap bench (pad_cap, pending) |
-| Pad peak under the human-body pulse, with the 20,000 um stand-in clamp | 9.707 V (tt), 9.928 V (ss) | the same run, chain bench |
+| Pad peak under the human-body pulse, with isr_esd_sec and the rc-extracted isr_clamp_rc_hv | 10.748 V (tt), 11.250 V (ss) | the same run, chain bench |
 | Largest current through a reverse-biased ESD junction | 0 mA (tt), 6 nA (ss), limit 1 mA | the same run, chain bench (chain_reverse) |
 
 Snapback, second breakdown and It2 are outside what the kit's diode models describe and are not checked.

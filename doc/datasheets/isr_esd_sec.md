@@ -20,8 +20,8 @@ Secondary ESD protection of one pad for IHP SG13G2: an rppd isolation resistor f
 | Wiring capacitance | 76.58 fF over all four nets | the same run (isr_esd_sec.wiring_fF, our abstract-view extraction) |
 | Isolation resistor | rppd, w 4.0 um, l 7.44 um, b 0 | magic/isr_esd_sec.tcl defaults, equal to the schematic |
 | Its resistance, contacts included | 499.7 ohm typical, 451.4 ohm (res_bcs) to 547.9 ohm (res_wcs) | ngspice on the kit's rppd model at 27 C, 10 mV |
-| Gate peak under the human-body pulse, with isr_esd_dual and the 20,000 um stand-in clamp | 4.453 V (tt), 5.146 V (ss), limit 5.3 V | `signoff run signoff/isr.toml`, chain bench (chain_gate_peak) |
-| Largest voltage across the resistor | 6.01 V, about 12 mA or 3.0 mA per um of width (IMRPPD 1.2 mA per um is a DC limit) | the same run, chain bench at tt |
+| Gate peak under the human-body pulse, with isr_esd_dual and the rc-extracted isr_clamp_rc_hv | 4.710 V (tt), 5.158 V (ss), limit 5.3 V | `signoff run signoff/isr.toml`, chain bench (chain_gate_peak) |
+| Largest voltage across the resistor | 6.05 V, about 12 mA or 3.0 mA per um of width (IMRPPD 1.2 mA per um is a DC limit) | the same run, chain bench at tt |
 
 Snapback, second breakdown and It2 are outside what the kit's diode models describe and are not checked. The rppd's own capacitance to the substrate is in the kit's model; our extraction drops the capacitors of its body node so that it is not counted twice.
 
