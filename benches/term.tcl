@@ -1,0 +1,148 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib pulse.tcl]
+source [file join $here lib netlist.tcl]
+
+namespace eval term {
+    variable frequency 1e9
+    variable cap_frequency 1e6
+    variable dc_volts 0.1
+    # A leg that opens must still give a figure, so the differential decks
+    # hold this resistor across the pads; it lowers 100 ohm by 0.01%.
+    variable parallel 1e6
+    variable names {rdiff_ohm rdiff_1ghz_ohm ct_cap_pf cm_impedance_1ghz_ohm}
+}
+
+# OPTIONS
+proc term::options {argv} {
+    set options [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
+    }
+    foreach {flag value} $argv {
+        switch -- $flag {
+            --header - --netlist - --dir {
+                dict set options [string range $flag 2 end] $value
+            }
+            default {error "term: unknown option $flag"}
+        }
+    }
+    foreach key {header netlist dir} {
+        if {![dict exists $options $key]} {error "term: no $key given"}
+        dict set options $key [file normalize [dict get $options $key]]
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $options $key]]} {
+            error "term: cannot read [dict get $options $key]"
+        }
+    }
+    return $options
+}
+
+# DECKS
+# dc: padp against padn at 0.1 V, padn and iovss at 0 V.
+# diff: padp and padn driven in antiphase at 1 GHz. The figure is the
+# differential voltage over the differential current, half the difference
+# of the two pad currents, so that unequal legs read the same either way.
+# common: padp and padn driven together against iovss at 1 GHz.
+# cap: ct driven at 1 MHz with both pads left on 1 Gohm to ground.
+proc term::deck {options cells kind} {
+    variable frequency
+    variable cap_frequency
+    variable dc_volts
+    variable parallel
+    set lines [list "* term $kind" ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        [netlist::instance $cells isr_term100 xdut {padp padp padn padn ct ct iovss iovss}] "Viovss iovss 0 0"]
+    switch -- $kind {
+        dc {
+            lappend lines "Vdiff padp padn $dc_volts" "Rparallel padp padn $parallel" "Vpadn padn 0 0" \
+                ".control" "set num_threads=1" "op" \
+                "let rdiff_ohm = $dc_volts / -i(vdiff)" "echo \"rdiff_ohm = \$&rdiff_ohm\""
+        }
+        diff {
+            lappend lines "Vpadp padp 0 dc 0 ac 0.5 0" "Vpadn padn 0 dc 0 ac 0.5 180" \
+                "Rparallel padp padn $parallel" "Rct ct 0 1e9" \
+                ".control" "set num_threads=1" "ac lin 1 $frequency $frequency" \
+                "let rdiff_1ghz_ohm = mag(2 / (i(vpadn) - i(vpadp)))" "echo \"rdiff_1ghz_ohm = \$&rdiff_1ghz_ohm\""
+        }
+        common {
+            lappend lines "Vcommon padp 0 dc 0 ac 1" "Vtie padp padn 0" "Rct ct 0 1e9" \
+                ".control" "set num_threads=1" "ac lin 1 $frequency $frequency" \
+                "let cm_impedance_1ghz_ohm = mag(1 / -i(vcommon))" \
+                "echo \"cm_impedance_1ghz_ohm = \$&cm_impedance_1ghz_ohm\""
+        }
+        cap {
+            lappend lines "Vct ct 0 dc 0 ac 1" "Rpadp padp 0 1e9" "Rpadn padn 0 1e9" \
+                ".control" "set num_threads=1" "ac lin 1 $cap_frequency $cap_frequency" \
+                "let ct_cap_pf = -imag(i(vct)) / (2 * pi * $cap_frequency) * 1e12" \
+                "echo \"ct_cap_pf = \$&ct_cap_pf\""
+        }
+        default {error "term: unknown deck '$kind'"}
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# MEASURE
+# Returns each figure as {value reason}, the value empty where its run failed.
+proc term::measure {options} {
+    set cells [netlist::read [dict get $options netlist]]
+    set folder [dict get $options dir]
+    file mkdir $folder
+    pulse::spiceinit $folder
+    set decks {dc rdiff_ohm diff rdiff_1ghz_ohm cap ct_cap_pf common cm_impedance_1ghz_ohm}
+    set work {}
+    foreach {kind name} $decks {
+        set path [file join $folder term_$kind.cir]
+        set channel [open $path w]
+        puts -nonewline $channel [deck $options $cells $kind]
+        close $channel
+        lappend work $kind $path
+    }
+    set results [pulse::run_all $work [pulse::cores]]
+    set figures [dict create]
+    foreach {kind name} $decks {
+        lassign [dict get $results $kind] status text
+        set channel [open [file join $folder term_$kind.log] w]
+        puts -nonewline $channel $text
+        close $channel
+        set reason [pulse::fault $status $text]
+        if {$reason eq "" && [catch {dict get [pulse::parse $text $name] $name} value]} {
+            set reason $value
+        }
+        if {$reason eq "" && (![string is double -strict $value] || $value <= 0)} {
+            set reason "not a positive figure: $value"
+        }
+        dict set figures $name [expr {$reason eq "" ? [list $value ""] : [list "" $reason]}]
+    }
+    return $figures
+}
+
+# REPORT
+proc term::report {out figures} {
+    variable names
+    variable parallel
+    set misses {}
+    foreach name $names {
+        lassign [dict get $figures $name] value reason
+        if {$value eq ""} {
+            puts $out "$name: no figure, $reason"
+            lappend misses $name
+        } else {
+            puts $out "$name = [format %.6g $value]"
+        }
+    }
+    puts $out "rdiff_ohm at DC and rdiff_1ghz_ohm with [format %g $parallel] ohm across the pads; the 1 GHz figures are magnitudes"
+    if {[llength $misses]} {
+        puts $out "listed misses: [join $misses {, }]"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {term::report stdout [term::measure [term::options $argv]]} code]} {
+        puts stderr $code
+        exit 2
+    }
+    exit $code
+}

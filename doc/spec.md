@@ -275,6 +275,46 @@ From `signoff run signoff/isr.toml` on the rc-extracted cells:
 
 The hv clamp meets the rule the protection study set for it: 4.36 V at 6 A at ss, against the 4.36 V that the 20,000 um stand-in held. The lv pair meets tlp_lv_6a with 40 mV to spare at ss and clamp_lv_leak_hot with 3.2 uA, less margin than we want on either. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
 
+## Termination
+
+isr_term100 is the split LVDS termination of one lane: an rppd leg of about 50 ohm from padp to ct and another from padn to ct, and a capacitor from ct to iovss. Between the pads the legs give the 100 ohm of the locked row term_rdiff (85 to 115 ohm). The capacitor holds ct at iovss for the common mode, so that common-mode noise on the pair sees about 25 ohm to ground instead of an open centre.
+
+| Pin | Layer | Role |
+|---|---|---|
+| padp | Metal3 | bar under the padp leg, along the bottom edge |
+| padn | Metal3 | bar under the padn leg, along the bottom edge |
+| ct | Metal2 | bus across the legs' upper ends, under the capacitors |
+| iovss | Metal1 | column between the legs, which joins their guard rings and the capacitors' top plates |
+
+### Legs
+
+Each leg is an rppd of w 20 um and l 3.46 um from the kit's Magic generator, with bar 0 and the generator's p+ guard ring tied to iovss. By hand, the kit's typical model gives 260 ohm per square over 3.46 / 20.006 squares (the width taken as w + 6 nm) and 35 ohm um of contact resistance at each end, so 44.97 + 2 x 1.75 = 48.47 ohm per leg and 96.93 ohm between the pads. The width is set by current. The LVDS driver's 3.5 mA is 0.18 mA per um, well under IMRPPD (1.2 mA per um, SG13G2 Process Specification, section 2.8). A pulse between padp and padn crosses both legs, and 10 V across them drives 100 mA, about 5 mA per um, which is the same caveat as for the isolation resistor because IMRPPD is a DC limit.
+
+Each upper end joins the ct bus in Metal2 as wide as its contact strip. Each lower end comes down in Metal2 and joins its pad bar through one Via2 array of 246 cuts. The generator's own Via1 strip at each end has 48 cuts.
+
+### Capacitor
+
+The centre tap carries two cap_cmim of 70 x 70 um side by side, 4,900 um2 each, under the 5,625 um2 of MIM.g. The kit's model gives 1.5 fF per um2 and 40 aF per um of perimeter, so 7.36 pF each and 14.72 pF together. At 1 GHz, the fundamental of a 2 Gb/s pattern, that is 1 / (2 pi f C) = 10.8 ohm, about a fifth of one leg, so ct stays a common-mode ground across the band that matters. One capacitor alone would give 21.6 ohm, nearly half a leg, and a third would add 4,900 um2 for 3.6 ohm less. The bottom plates (Metal5) are ct, reached by a via stack from the ct bus under a Metal5 skirt below each MIM. The top plates meet on a TopMetal1 tab over the gap between the capacitors, which comes down through 18 TopVia1 cuts and an island of every metal into the iovss column.
+
+The capacitor regions reserved in section Capacitor regions hold far less. The rows at y 119 to 126 um in both signal slices give about 2 x 76 x 7 um = 1,064 um2, or 1.6 pF, which is 100 ohm at 1 GHz, twice a leg. The termination is therefore drawn as a block of its own size, and its place joins the lane's floor plan change (review finding OF-3).
+
+### Termination figures
+
+The term bench (benches/term.tcl) drives the cell from ngspice: rdiff_ohm at DC with 0.1 V between the pads, rdiff_1ghz_ohm with the pads in antiphase at 1 GHz, cm_impedance_1ghz_ohm with both pads driven together against iovss at 1 GHz, and ct_cap_pf from ct driven at 1 MHz. Only rdiff_ohm has a limit. The DC and differential decks hold 1 Mohm across the pads, so that an open leg still reads as a figure (1 Mohm), which lowers 100 ohm by 0.01%.
+
+From `signoff sim signoff/isr.toml term` on the rc-extracted cell, and by hand from the schematic sizes:
+
+| Figure | tt | ss | Hand, tt | Limit |
+|---|---|---|---|---|
+| rdiff_ohm (term_rdiff) | 100.31 ohm | 110.78 ohm | 96.93 ohm | 85 to 115 ohm |
+| rdiff_1ghz_ohm | 100.31 ohm | 110.78 ohm | | none |
+| ct_cap_pf | 14.87 pF | 16.35 pF | 14.72 pF | none |
+| cm_impedance_1ghz_ohm | 28.69 ohm | 30.82 ohm | | none |
+
+The schematic netlist gives 96.88 ohm (tt) and 107.26 ohm (ss) in the same bench. The extraction adds about 1 ohm of Via2 and pad bar on each pad and 1.7 ohm of ct bus between the legs' upper ends, and the kit's model takes its contact part down when it is told the netlist is extracted. The ss corner is res_wcs (286 ohm per square) at 125 C. The kit's res_bcs (234 ohm per square) is no sign-off corner and would give about 89 ohm, so the row holds on both sides with about 4 ohm to spare at the extremes.
+
+The cell is extracted with resistance (parasitics = "rc"), which Magic handled cleanly here: lvs and pex pass, and the legs extract as the kit's rppd. The fault term_leg_open drops the Via2 array under the padp leg in the generator. In our run on a patched copy, lvs failed (port padp lacks one rppd end) and the bench read 1 Mohm at both corners, so term_rdiff fails.
+
 ## Receiver
 
 isr_rx_lvds takes the TIA/EIA-644 input range, so that a driver whose ground sits apart from ours across a board still reaches it.
@@ -309,10 +349,12 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 | isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
 | isr_clamp_rc_hv | 79.16 x 220.26 um | 17,436.0 um2 | 40.4% |
 | isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
+| isr_term100 | 149.40 x 88.70 um | 13,251.8 um2 | 30.7% |
 
-Neither clamp fits where the plan puts it.
+Neither clamp nor the termination fits where the plan puts it.
 
 - isr_clamp_rc_hv is 220.26 um high against the clamp slice's 180 um, and 17,436 um2 against its 14,400 um2 (121%). Its 240 fingers fill the slice's width in three rows of 80, and the inverter, the rhigh column and the rings add the rest.
 - Each isr_clamp_rc_lv needs 6,055 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.2 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
+- isr_term100 is 149.40 um wide against a slice's 80 um, because its two 70 x 70 um capacitors stand side by side. It needs 13,252 um2, more than eleven times the 1,162 um2 that a signal slice has left, and the reserved capacitor rows hold only about a tenth of its capacitance (section Termination).
 
 The lane's floor plan therefore changes before the lane is drawn (review finding OF-3).
