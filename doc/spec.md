@@ -311,9 +311,9 @@ From `signoff sim signoff/isr.toml term` on the rc-extracted cell, and by hand f
 | ct_cap_pf | 14.87 pF | 16.35 pF | 14.72 pF | none |
 | cm_impedance_1ghz_ohm | 28.69 ohm | 30.82 ohm | | none |
 
-The schematic netlist gives 96.88 ohm (tt) and 107.26 ohm (ss) in the same bench. The extraction adds about 1 ohm of Via2 and pad bar on each pad and 1.7 ohm of ct bus between the legs' upper ends, and the kit's model takes its contact part down when it is told the netlist is extracted. The ss corner is res_wcs (286 ohm per square) at 125 C. The kit's res_bcs (234 ohm per square) is no sign-off corner and would give about 89 ohm, so the row holds on both sides with about 4 ohm to spare at the extremes.
+The schematic netlist gives 96.88 ohm (tt) and 107.26 ohm (ss) in the same bench. The extraction adds about 1 ohm of Via2 and pad bar on each pad and 1.7 ohm of ct bus between the legs' upper ends, and the kit's model takes its contact part down when it is told the netlist is extracted. The ss corner is res_wcs (286 ohm per square) at 125 C. The kit's res_bcs (234 ohm per square) is no sign-off corner. By hand, with the same 4.3 ohm of wiring, it would give about 91 ohm at 25 C, so the row holds on both sides, with 4.2 ohm to spare at ss and about 6 ohm at res_bcs.
 
-The cell is extracted with resistance (parasitics = "rc"), which Magic handled cleanly here: lvs and pex pass, and the legs extract as the kit's rppd. The fault term_leg_open drops the Via2 array under the padp leg in the generator. In our run on a patched copy, lvs failed (port padp lacks one rppd end) and the bench read 1 Mohm at both corners, so term_rdiff fails.
+The cell is extracted with resistance (parasitics = "rc"), which Magic handled cleanly here: lvs and pex pass, and the legs extract as the kit's rppd. The fault term_leg_open drops the Via2 array under the padp leg in the generator. In `signoff run signoff/isr.toml` both of its entries were caught: lvs found port padp lacking one rppd end, and the bench read 1 Mohm at both corners, so term_rdiff failed. The same run met term_rdiff with 110.78 ohm at ss.
 
 ## Receiver
 

@@ -15,8 +15,9 @@ Split LVDS termination for IHP SG13G2: an rppd leg of about 50 ohm from padp to 
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 149.40 x 88.70 um | `signoff run signoff/isr.toml --only drc,lvs,pex,lef,original,rebuilt` |
+| Size | 149.40 x 88.70 um | `signoff run signoff/isr.toml` (lef, size) |
 | Area | 13,251.8 um2 | the same run (isr_term100.area_um2) |
+| Wiring capacitance | 162.4 fF over all four nets, with 15 resistors | the same run (isr_term100.wiring_fF, rc extraction) |
 | Legs | rppd, w 20 um, l 3.46 um, b 0, 48.47 ohm each by hand | magic/isr_term100.tcl, equal to the schematic |
 | Capacitors | two cap_cmim of 70 x 70 um, 14.72 pF together by hand | the same |
 | Differential resistance at DC | 100.31 ohm (tt), 110.78 ohm (ss), limit 85 to 115 ohm | `signoff sim signoff/isr.toml term`, rc-extracted |
