@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv
+CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_bias
 ESD_CELLS := isr_esd_dual isr_esd_sec
 CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
@@ -43,6 +43,9 @@ endef
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
 	$(call magic_views,$*,,magic/$*.tcl)
+
+# the bias cell draws its FETs with the clamps' row generator
+$(BUILD)/gds/isr_bias.gds $(BUILD)/lef/isr_bias.lef: magic/lib/clamp.tcl
 
 # both clamps come from one generator
 $(BUILD)/gds/isr_clamp_rc_%.gds $(BUILD)/lef/isr_clamp_rc_%.lef: magic/isr_clamp_rc.tcl magic/lib/isr.tcl magic/lib/clamp.tcl tools/tap_labels.py tools/ext_block.py

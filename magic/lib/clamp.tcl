@@ -55,7 +55,9 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
         lassign [span $yt [expr {$yt + 0.07}] $flip $pivot] n0 n1
         isr::rect poly $xg $n0 [expr {$xg + $l}] $n1
         lassign [span [expr {$yt + 0.07}] [expr {$yt + 0.37}] $flip $pivot] h0 h1
-        isr::rect poly [expr {$xc - $head / 2.0}] $h0 [expr {$xc + $head / 2.0}] $h1
+        # a gate longer than the head keeps its full length to the end cap (Gat.c)
+        set reach [expr {max($head, $l) / 2.0}]
+        isr::rect poly [expr {$xc - $reach}] $h0 [expr {$xc + $reach}] $h1
         set cw [expr {$head > 0.4 ? 0.23 : 0.16}]
         lassign [span [expr {$yt + 0.14}] [expr {$yt + 0.30}] $flip $pivot] c0 c1
         isr::rect polycont [expr {$xc - $cw / 2.0}] $c0 [expr {$xc + $cw / 2.0}] $c1

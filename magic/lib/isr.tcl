@@ -145,13 +145,23 @@ proc isr::count {name value low high} {
 # nSD and EXTBlock that the kit's LVS deck needs; tools/ext_block.py adds
 # both. Returns the outer ends of its two heads.
 proc isr::rhigh {name x y w l} {
+    return [bare_resistor rhigh $name $x $y $w $l]
+}
+
+# The same for an rppd with no guard ring, where a tap ring of our own is
+# the only substrate tie; tools/ext_block.py adds its EXTBlock.
+proc isr::rppd_bare {name x y w l} {
+    return [bare_resistor rppd $name $x $y $w $l]
+}
+
+proc isr::bare_resistor {kind name x y w l} {
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::rhigh $name w $w l $l guard 0 bar 0 vias 0
+    magic::gencell sg13g2::$kind $name w $w l $l guard 0 bar 0 vias 0
     set child [instance list celldef $name]
     set drawn [cellname list property $child parameters]
     foreach key {w l} {
         if {abs([dict get $drawn $key] - [set $key]) > 1e-6} {
-            error "the rhigh generator drew $key = [dict get $drawn $key] um, not [set $key] um"
+            error "the $kind generator drew $key = [dict get $drawn $key] um, not [set $key] um"
         }
     }
     select cell $name

@@ -1,0 +1,264 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib pulse.tcl]
+source [file join $here lib netlist.tcl]
+
+namespace eval bias {
+    variable cell isr_bias
+    # the receiver's NMOS diode holds ibias near 1 V
+    variable load_volts 1.0
+    variable sweep {3.0 3.6 0.05}
+    # ramp time, figure name and the run's length as a multiple of the ramp
+    variable ramps {10e-6 start_10us 1e-3 start_1ms}
+    variable run_length 2.0
+    variable ramp_points 4000
+    # Under this the reference counts as never started: 5% of the 20 uA target
+    variable floor_ua 1.0
+}
+
+# OPTIONS
+proc bias::options {argv} {
+    set options [dict create steps ""]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR vdd33 SIGNOFF_VDD33} {
+        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
+    }
+    foreach {flag value} $argv {
+        switch -- $flag {
+            --header - --netlist - --dir - --vdd33 - --steps {
+                dict set options [string range $flag 2 end] $value
+            }
+            default {error "bias: unknown option $flag"}
+        }
+    }
+    foreach key {header netlist dir vdd33} {
+        if {![dict exists $options $key]} {error "bias: no $key given"}
+    }
+    foreach key {header netlist dir} {
+        dict set options $key [file normalize [dict get $options $key]]
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $options $key]]} {
+            error "bias: cannot read [dict get $options $key]"
+        }
+    }
+    set volts [pulse::number [dict get $options vdd33]]
+    if {$volts <= 0 || $volts > 3.6} {error "bias: vdd33 of $volts V is outside 0 to 3.6 V"}
+    dict set options vdd33 $volts
+    return $options
+}
+
+# CIRCUIT
+# ibias sources its current into a voltage source held at the load voltage,
+# which reads it as the current into its positive node.
+proc bias::body {cells supply} {
+    variable cell
+    variable load_volts
+    return [join [list "Vsupply vdd33 0 $supply" "Vload ibias 0 $load_volts" \
+        [netlist::instance $cells $cell xbias {ibias ibias vdd33 vdd33 iovss 0}]] \n]
+}
+
+proc bias::dc_deck {options cells} {
+    variable sweep
+    lassign $sweep from to step
+    set lines [list "* bias: operating point and supply sweep" \
+        ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        [body $cells [dict get $options vdd33]] \
+        ".control" "set num_threads=1" "op" \
+        "let ibias_ua = i(vload) * 1e6" "echo \"ibias_ua = \$&ibias_ua\"" \
+        "dc vsupply $from $to $step" \
+        "let ibias_min_ua = vecmin(i(vload)) * 1e6" "let ibias_max_ua = vecmax(i(vload)) * 1e6" \
+        "let sweep_points = length(i(vload))" \
+        "echo \"ibias_min_ua = \$&ibias_min_ua\"" "echo \"ibias_max_ua = \$&ibias_max_ua\"" \
+        "echo \"sweep_points = \$&sweep_points\"" \
+        "quit" ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
+# The supply ramps from 0 V with every node at 0 (uic) and then holds. The
+# waveform goes to a file named after the deck, which start_time reads.
+proc bias::ramp_deck {options cells ramp method steps} {
+    variable ramp_points
+    variable run_length
+    if {$steps eq ""} {set steps $pulse::step_limit}
+    set stop [expr {$ramp * $run_length}]
+    set tstep [expr {$ramp / $ramp_points}]
+    set lines [list "* bias: supply ramp of $ramp s" \
+        ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        [body $cells "pwl(0 0 $ramp [dict get $options vdd33])"] [pulse::options $method] \
+        ".control" "set num_threads=1" "save i(vload)" "stop after $steps" \
+        "tran $tstep $stop 0 $tstep uic" \
+        "let pulse_points = length(time)" \
+        "let pulse_end = time\[pulse_points - 1\]" \
+        "echo \"pulse_end = \$&pulse_end\"" \
+        "echo \"pulse_points = \$&pulse_points\"" \
+        "let final_ua = i(vload)\[pulse_points - 1\] * 1e6" \
+        "echo \"final_ua = \$&final_ua\"" \
+        "set wr_singlescale" \
+        "wrdata current.$method.txt i(vload)" \
+        "quit" ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
+# START TIME
+# Reads a waveform of time and current, one pair a line.
+proc bias::waveform {path} {
+    if {![file readable $path]} {error "bias: cannot read the waveform $path"}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set times {}
+    set currents {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+            || ![string is double -strict [lindex $words 1]]} {
+            error "bias: $path:$number: unreadable line '$line'"
+        }
+        if {[llength $times] && [lindex $words 0] <= [lindex $times end]} {
+            error "bias: $path:$number: time does not advance"
+        }
+        lappend times [lindex $words 0]
+        lappend currents [lindex $words 1]
+    }
+    if {[llength $times] < 2} {error "bias: $path holds fewer than two points"}
+    return [list $times $currents]
+}
+
+# The last upward crossing of 90% of the final current, interpolated, as
+# {microseconds note}. A reference that never starts reads as the run's
+# length, which no bound allows.
+proc bias::start_time {times currents} {
+    variable floor_ua
+    set final [lindex $currents end]
+    set stop [lindex $times end]
+    if {$final * 1e6 < $floor_ua} {
+        return [list [expr {$stop * 1e6}] "the current ends at [format %.3g [expr {$final * 1e6}]] uA,\
+            under $floor_ua uA: not started by the run's end"]
+    }
+    set target [expr {0.9 * $final}]
+    set found ""
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set a [lindex $currents [expr {$i - 1}]]
+        set b [lindex $currents $i]
+        if {$a < $target && $b >= $target} {
+            set ta [lindex $times [expr {$i - 1}]]
+            set tb [lindex $times $i]
+            set found [expr {$ta + ($target - $a) / ($b - $a) * ($tb - $ta)}]
+        }
+    }
+    if {$found eq ""} {
+        if {[lindex $currents 0] >= $target} {error "bias: the current starts above 90% of its final value"}
+        error "bias: no crossing of 90% of the final current"
+    }
+    return [list [expr {$found * 1e6}] ""]
+}
+
+# MEASURE
+# Figures in the order printed: name -> {value note} or {"" reason}.
+proc bias::measure {options} {
+    variable cell
+    variable ramps
+    variable run_length
+    variable sweep
+    set cells [netlist::read [dict get $options netlist]]
+    netlist::check_values $cells
+    if {![dict exists $cells $cell]} {error "bias: no subcircuit $cell in [dict get $options netlist]"}
+    set folder [dict get $options dir]
+
+    set figures [dict create]
+    set case dc
+    file mkdir [file join $folder $case]
+    pulse::spiceinit [file join $folder $case]
+    set path [file join $folder $case $case.cir]
+    set channel [open $path w]
+    puts -nonewline $channel [dc_deck $options $cells]
+    close $channel
+
+    set cases [dict create]
+    foreach {ramp name} $ramps {
+        dict set cases $name [list [file join $folder $name] [list bias::ramp_deck $options $cells $ramp] \
+            final_ua [expr {$ramp * $run_length}]]
+    }
+
+    lassign [dict get [pulse::run_all [list $case $path] [pulse::cores]] $case] status text
+    set channel [open [file join $folder $case $case.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set names {ibias_ua ibias_min_ua ibias_max_ua}
+    set reason [pulse::fault $status $text]
+    if {$reason eq "" && [catch {pulse::parse $text [concat $names sweep_points]} values]} {
+        set reason $values
+    }
+    lassign $sweep from to step
+    set expected [expr {int(round(($to - $from) / $step)) + 1}]
+    if {$reason eq "" && [dict get $values sweep_points] != $expected} {
+        set reason "the sweep has [dict get $values sweep_points] points, not $expected"
+    }
+    foreach name $names {
+        if {$reason eq ""} {
+            dict set figures $name [list [dict get $values $name] ""]
+        } else {
+            dict set figures $name [list "" $reason]
+        }
+    }
+
+    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
+    foreach {ramp name} $ramps {
+        lassign [dict get $results $name] verdict method values
+        if {$verdict eq "ok"} {
+            set path [file join $folder $name current.$method.txt]
+            if {[catch {start_time {*}[waveform $path]} start]} {
+                dict set figures ${name}_us [list "" $start]
+            } else {
+                lassign $start value note
+                dict set figures ${name}_us [list $value [string trim "$method $note"]]
+            }
+        } else {
+            dict set figures ${name}_us [list "" [join $values "; "]]
+        }
+    }
+    return $figures
+}
+
+# REPORT
+proc bias::report {out figures vdd33} {
+    variable load_volts
+    variable sweep
+    set misses {}
+    dict for {name figure} $figures {
+        lassign $figure value note
+        if {$value eq ""} {
+            lappend misses $name
+            puts $out "no figure $name: $note"
+            continue
+        }
+        puts $out "$name = [format %.6g $value]"
+        if {$note ne "" && $note ni {gear trap}} {puts $out "$name: $note"}
+    }
+    lassign $sweep from to step
+    puts $out "ibias sources its current into $load_volts V; ibias_ua at vdd33 $vdd33 V,\
+        the least and most over vdd33 from $from to $to V in $step V steps"
+    puts $out "start times from a linear vdd33 ramp from 0 V with every node at 0, to 90% of the current\
+        at the end of a run twice the ramp's length"
+    if {[llength $misses]} {
+        puts $out "listed misses: [join $misses {, }]"
+        return 1
+    }
+    return 0
+}
+
+# RUN
+proc bias::main {argv} {
+    set options [options $argv]
+    report stdout [measure $options] [dict get $options vdd33]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bias::main $argv} code]} {
+        puts stderr $code
+        exit 2
+    }
+    exit $code
+}

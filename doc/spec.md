@@ -275,6 +275,40 @@ From `signoff run signoff/isr.toml` on the rc-extracted cells:
 
 The hv clamp meets the rule the protection study set for it: 4.36 V at 6 A at ss, against the 4.36 V that the 20,000 um stand-in held. The lv pair meets tlp_lv_6a with 40 mV to spare at ss and clamp_lv_leak_hot with 3.2 uA, less margin than we want on either. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
 
+## Bias
+
+isr_bias gives the receiver its bias current. It is a beta multiplier on vdd33 built from sg13_hv devices and one rppd, and it sources its current out of ibias into the receiver, whose NMOS diode holds the pin near 1 V and mirrors the current into its NMOS and PMOS tails.
+
+| Pin | Layer | Role |
+|---|---|---|
+| ibias | Metal4 | sources the bias current into the receiver's NMOS diode |
+| vdd33 | Metal4 | the lane's 3.3 V supply |
+| iovss | Metal4 | the lane's ground, which taps the substrate |
+
+| Part | Devices |
+|---|---|
+| Loop NMOS | M1 sg13_hv_nmos 4 um (2 x 2 um), l 1 um, diode; M2 16 um (8 x 2 um), l 1 um, four times M1 |
+| Resistor | rppd w 1 um, l 25.5 um, in the source of M2 |
+| Mirror and output | M3, M4 and M5 sg13_hv_pmos 8 um (2 x 4 um), l 2 um; M5 drives ibias |
+| Start-up | M6 sg13_hv_pmos 1 um (2 x 0.5 um), l 20 um, gate on iovss; M7 and M8 sg13_hv_nmos 4 um (2 x 2 um), l 1 um |
+| Tap rings | one ptap1 ring on iovss around every NMOS and the rppd, one ntap1 ring on vdd33 around the PMOS |
+
+The current is 20 uA at tt and 3.3 V, and it must stay within 30% of that (14 to 26 uA) at both corners and over vdd33 from 3.0 to 3.6 V, because the receiver's tails and so its gain follow it. The bench holds ibias at 1.0 V with a voltage source, which stands for the receiver's diode.
+
+A beta multiplier also holds still with no current at all. The start-up must bring it to its running point on every power-up, so the current reaches 90% of its final value before the vdd33 ramp ends, on a 1 ms ramp and on a 10 us ramp, the fastest the specification allows. While n1 sits at iovss, M6 holds the node s high and M8 pulls the PMOS gates down, which pushes current into M1. Once the loop runs, M7 holds s low and M8 is off. M6 then draws about 4.6 uA from vdd33 at tt in our schematic-level run.
+
+From `signoff sim signoff/isr.toml bias` on the extracted netlist:
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| ibias at the corner's vdd33 (bias_current) | 20.87 uA | 23.83 uA | 14 to 26 uA |
+| Least over 3.0 to 3.6 V (bias_supply_low) | 20.35 uA | 23.83 uA | at least 14 uA |
+| Most over 3.0 to 3.6 V (bias_supply_high) | 21.37 uA | 24.81 uA | at most 26 uA |
+| 90% of the final current on a 1 ms ramp (bias_start) | 668 us | 646 us | at most 1000 us |
+| The same on a 10 us ramp (bias_start_fast) | 6.64 us | 6.44 us | at most 10 us |
+
+Both ramps start from 0 V with every node at 0. From that state the loop starts even without M8, because the PMOS gates start low, so the start-up fault is not yet caught and stands on the pending list.
+
 ## Receiver
 
 isr_rx_lvds takes the TIA/EIA-644 input range, so that a driver whose ground sits apart from ours across a board still reaches it.
@@ -309,6 +343,7 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 | isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
 | isr_clamp_rc_hv | 79.16 x 220.26 um | 17,436.0 um2 | 40.4% |
 | isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
+| isr_bias | 82.04 x 36.98 um | 3,033.8 um2 | 7.0% |
 
 Neither clamp fits where the plan puts it.
 
