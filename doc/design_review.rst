@@ -39,7 +39,7 @@ Findings of the first review
      - The pad capacitance row measured the termination.
      - high
      - Pad capacitance with padp and padn in antiphase; the single-ended figure printed without a limit.
-     - benches/padcap.tcl measures the chain at 1 GHz with the pad at 1.2 V; the chain has no termination, so its single pad is the figure. tests/chain.test holds it to the junction sum of the model cards (297.4 against 297.6 fF). pad_cap is 648 fF (tt) and 655 fF (ss), over the bound, and stands on the pending list (finding OF-4). Antiphase drive waits for the lane.
+     - benches/padcap.tcl measures the chain at 1 GHz with the pad at 1.2 V; the chain has no termination, so its single pad is the figure. tests/chain.test holds it to the junction sum of the model cards (297.4 against 297.6 fF). pad_cap is 648 fF (tt) and 655 fF (ss), over the bound, and stands on the pending list (finding OF-4). Antiphase drive waits for the lane. isr_term100 holds its centre tap with 14.9 pF (tt), 28.7 ohm of common-mode impedance at 1 GHz (doc/spec.md, section Termination), which the antiphase drive relies on.
    * - DR-6
      - iovss and the core's vss short in block LVS through the substrate.
      - medium
@@ -191,6 +191,11 @@ Our own findings
      - medium
      - The pins sit at the middle of the rows (5.16 V). The lane's own extraction will carry the clamp through the same two points, although the lane feeds its planes from above.
      - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane.
+   * - OF-7
+     - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.
+     - medium
+     - None yet. The bias bench needs a power-up that leaves the loop at zero (the PMOS gates charged to vdd33) before the fault can fail bias_start.
+     - [[fault]] bias_startup_removed and the pending row isr:faults:bias_startup_removed. Open.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium
