@@ -194,7 +194,7 @@ Our own findings
    * - OF-7
      - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.
      - medium
-     - None yet. The bias bench needs a power-up that leaves the loop at zero (the PMOS gates charged to vdd33) before the fault can fail bias_start.
+     - None yet. We also started the schematic without M8 from its zero state (PMOS gates at vdd33 and NMOS gates at iovss by .ic, vdd33 held at 3.3 V, tt): it reached 20.87 uA within 1 ms, and an operating point from the same nodeset landed on the running point with and without M8. The kit's models hold no stable zero state for this loop, so no simulation of ours has caught the fault yet.
      - [[fault]] bias_startup_removed and the pending row isr:faults:bias_startup_removed. Open.
    * - Template
      - A kit update that moves a band or a track would go unseen.
