@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval bias {
     variable cell isr_bias
@@ -17,29 +18,7 @@ namespace eval bias {
 
 # OPTIONS
 proc bias::options {argv} {
-    set options [dict create steps ""]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR vdd33 SIGNOFF_VDD33} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir - --vdd33 - --steps {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "bias: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir vdd33} {
-        if {![dict exists $options $key]} {error "bias: no $key given"}
-    }
-    foreach key {header netlist dir} {
-        dict set options $key [file normalize [dict get $options $key]]
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $options $key]]} {
-            error "bias: cannot read [dict get $options $key]"
-        }
-    }
+    set options [options::parse bias $argv [dict create steps ""] {vdd33 SIGNOFF_VDD33}]
     set volts [pulse::number [dict get $options vdd33]]
     if {$volts <= 0 || $volts > 3.6} {error "bias: vdd33 of $volts V is outside 0 to 3.6 V"}
     dict set options vdd33 $volts

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 source [file join $here lib fixtures.tcl]
 
 namespace eval chain {
@@ -14,35 +15,10 @@ namespace eval chain {
 # Without --clamp the chain uses the netlist's isr_clamp_rc_hv; --clamp WIDTH
 # draws the stand-in of that width in um in the deck instead.
 proc chain::options {argv} {
-    set options [dict create]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    dict set options esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
-    dict set options steps ""
-    dict set options only ""
-    dict set options clamp ""
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir - --esd - --steps - --only - --clamp {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "chain: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir} {
-        if {![dict exists $options $key]} {error "chain: no $key given"}
-    }
-    foreach key {header netlist dir esd} {
-        dict set options $key [file normalize [dict get $options $key]]
-    }
+    set esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
+    set options [options::parse chain $argv [dict create esd $esd steps "" only "" clamp ""] {} esd]
     if {[dict get $options clamp] ne ""} {
         pulse::number [dict get $options clamp]
-    }
-    foreach key {header netlist esd} {
-        if {![file readable [dict get $options $key]]} {
-            error "chain: cannot read [dict get $options $key]"
-        }
     }
     return $options
 }

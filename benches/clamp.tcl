@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval clamp {
     # the supplies' highest DC values, not the corner's
@@ -16,31 +17,7 @@ namespace eval clamp {
 # OPTIONS
 proc clamp::options {argv} {
     variable sides
-    set options [dict create]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    dict set options steps ""
-    dict set options only [dict keys $sides]
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir - --steps - --only {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "clamp: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir} {
-        if {![dict exists $options $key]} {error "clamp: no $key given"}
-    }
-    foreach key {header netlist dir} {
-        dict set options $key [file normalize [dict get $options $key]]
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $options $key]]} {
-            error "clamp: cannot read [dict get $options $key]"
-        }
-    }
+    set options [options::parse clamp $argv [dict create steps "" only [dict keys $sides]]]
     foreach side [dict get $options only] {
         if {![dict exists $sides $side]} {error "clamp: unknown side '$side'"}
     }

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 source [file join $here lib fixtures.tcl]
 
 namespace eval padcap {
@@ -10,31 +11,8 @@ namespace eval padcap {
 
 # OPTIONS
 proc padcap::options {argv} {
-    set options [dict create]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR vdd33 SIGNOFF_VDD33} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    dict set options cells {isr_esd_dual isr_esd_sec}
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir - --vdd33 - --cells {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "padcap: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir vdd33} {
-        if {![dict exists $options $key]} {error "padcap: no $key given"}
-    }
+    set options [options::parse padcap $argv [dict create cells {isr_esd_dual isr_esd_sec}] {vdd33 SIGNOFF_VDD33}]
     pulse::number [dict get $options vdd33]
-    foreach key {header netlist dir} {
-        dict set options $key [file normalize [dict get $options $key]]
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $options $key]]} {
-            error "padcap: cannot read [dict get $options $key]"
-        }
-    }
     return $options
 }
 

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval term {
     variable frequency 1e9
@@ -14,28 +15,7 @@ namespace eval term {
 
 # OPTIONS
 proc term::options {argv} {
-    set options [dict create]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "term: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir} {
-        if {![dict exists $options $key]} {error "term: no $key given"}
-        dict set options $key [file normalize [dict get $options $key]]
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $options $key]]} {
-            error "term: cannot read [dict get $options $key]"
-        }
-    }
-    return $options
+    options::parse term $argv {}
 }
 
 # DECKS

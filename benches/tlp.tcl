@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval tlp {
     # charge of the line in volts, the open-circuit amplitude of the 50 ohm source
@@ -25,32 +26,7 @@ namespace eval tlp {
 proc tlp::options {argv} {
     variable levels
     variable sides
-    set options [dict create]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
-        if {[info exists ::env($name)]} {dict set options $key $::env($name)}
-    }
-    dict set options levels $levels
-    dict set options steps ""
-    dict set options only [dict keys $sides]
-    foreach {flag value} $argv {
-        switch -- $flag {
-            --header - --netlist - --dir - --levels - --steps - --only {
-                dict set options [string range $flag 2 end] $value
-            }
-            default {error "tlp: unknown option $flag"}
-        }
-    }
-    foreach key {header netlist dir} {
-        if {![dict exists $options $key]} {error "tlp: no $key given"}
-    }
-    foreach key {header netlist dir} {
-        dict set options $key [file normalize [dict get $options $key]]
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $options $key]]} {
-            error "tlp: cannot read [dict get $options $key]"
-        }
-    }
+    set options [options::parse tlp $argv [dict create levels $levels steps "" only [dict keys $sides]]]
     if {![llength [dict get $options levels]]} {error "tlp: no charge level given"}
     foreach level [dict get $options levels] {
         if {[pulse::number $level] <= 0} {error "tlp: charge level $level is not above 0 V"}
