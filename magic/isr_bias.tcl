@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib isr.tcl]
 source [file join [file dirname [info script]] lib clamp.tcl]
+source [file join [file dirname [info script]] lib channel.tcl]
 
 # PARAMETERS
 # Each device: name, kind, fingers, finger width, length and its nets as
@@ -26,59 +27,8 @@ set tracks {iovss ns n1 s n2 ibias vdd33}
 set margin 0.5
 set ring_width 1.3
 set inner_gap 1.2
-set bus 1.0
-set gate_bus 0.8
-set tab 0.8
-set track_width 0.8
 set track_pitch 1.6
-set riser_width 0.8
-
-# DEVICES
-# A row with a source bus below it, a drain bus above its gate bus and a gate
-# tab on the left, all on Metal1 and Metal2. Returns the spans that the
-# risers start from.
-proc device {kind x0 base nf w l} {
-    set ya [expr {$base + $::bus + 0.3}]
-    set yt [expr {$ya + $w}]
-    set g0 [expr {$yt + 0.14}]
-    set g1 [expr {$g0 + $::gate_bus}]
-    set d0 [expr {$g1 + 0.4}]
-    set d1 [expr {$d0 + $::bus}]
-    lassign [clamp::fet_row $kind $x0 $ya $nf $w $l 0 $::gate_bus [expr {$base + $::bus - 0.5}] [expr {$d0 + 0.5}]] x0 x1
-    foreach {y0 y1} [list $base [expr {$base + $::bus}] $d0 $d1] {
-        isr::rect metal1 $x0 $y0 $x1 $y1
-        isr::rect metal2 $x0 $y0 $x1 $y1
-    }
-    set tx0 [expr {$x0 - 1.0 - $::tab}]
-    isr::rect metal1 $tx0 $g0 $x0 $g1
-    clamp::stack metal1 metal3 $tx0 $g0 [expr {$tx0 + $::tab}] $g1
-    set s0 [expr {$x0 + 0.1}]
-    set r1 [expr {$x1 - 0.1}]
-    clamp::via via2 $s0 $base [expr {$s0 + $::riser_width}] [expr {$base + $::bus}] 0.1
-    clamp::via via2 [expr {$r1 - $::riser_width}] $d0 $r1 $d1 0.1
-    return [dict create x0 $x0 x1 $x1 top $d1 \
-        gate [list $tx0 $g0 [expr {$tx0 + $::tab}] $g1] \
-        source [list $s0 $base [expr {$s0 + $::riser_width}] [expr {$base + $::bus}]] \
-        drain [list [expr {$r1 - $::riser_width}] $d0 $r1 $d1]]
-}
-
-proc width_of {nf l} {
-    expr {2 * $clamp::sd_outer + $nf * $l + ($nf - 1) * $clamp::sd_inner}
-}
-
-# RISERS
-# A Metal3 riser from a terminal's box to its net's track, where a Via3
-# joins it. Every riser is kept for the clearance check at the end.
-set risers {}
-proc riser {net box} {
-    lassign $box x0 y0 x1 y1
-    set ty [dict get $::track_y $net]
-    set r0 [expr {min($y0, $ty)}]
-    set r1 [expr {max($y1, $ty + $::track_width)}]
-    isr::rect metal3 $x0 $r0 $x1 $r1
-    clamp::via via3 $x0 $ty $x1 [expr {$ty + $::track_width}] 0.1
-    lappend ::risers [list $net $x0 $r0 $x1 $r1]
-}
+foreach name {bus gate_bus tab track_width riser_width} {set $name [set channel::$name]}
 
 # COLUMNS
 # x: edge, ptap1 ring, gap, resistor, gap, ntap1 ring, PMOS row, ring, gap,
@@ -91,7 +41,7 @@ set p_x [expr {$well_x0 + $ring_width + $inner_gap + 1.0 + $tab}]
 set p_starts {}
 foreach {name kind nf w l nets} $pmos {
     lappend p_starts $p_x
-    set p_x [expr {$p_x + [width_of $nf $l] + 1.0 + 1.0 + $tab}]
+    set p_x [expr {$p_x + [channel::width_of $nf $l] + 1.0 + 1.0 + $tab}]
 }
 set p_x1 [expr {$p_x - 1.0 - 1.0 - $tab}]
 set well_x1 [expr {$p_x1 + $inner_gap + $ring_width}]
@@ -101,7 +51,7 @@ set width [expr {$ring_x1 + $margin}]
 set n_width 0
 set n_finger 0
 foreach {name kind nf w l nets} $nmos {
-    set n_width [expr {$n_width + [width_of $nf $l] + 1.0 + 1.0 + $tab}]
+    set n_width [expr {$n_width + [channel::width_of $nf $l] + 1.0 + 1.0 + $tab}]
     set n_finger [expr {max($n_finger, $w)}]
 }
 set long_x0 [lindex $p_starts end]
@@ -116,10 +66,10 @@ if {$n_x + $n_width > $p_x1 - 1.5} {
 set ring_y0 $margin
 set n_base [expr {$ring_y0 + $ring_width + $inner_gap}]
 set n_top [expr {$n_base + 2 * $bus + 0.3 + $n_finger + 0.14 + $gate_bus + 0.4}]
-set track_y [dict create]
+set channel::track_y [dict create]
 set y [expr {$n_top + 1.0}]
 foreach net $tracks {
-    dict set track_y $net $y
+    dict set channel::track_y $net $y
     set y [expr {$y + $track_pitch}]
 }
 set channel_top [expr {$y - $track_pitch + $track_width}]
@@ -130,13 +80,13 @@ load $cell
 
 set terminals {}
 foreach {name kind nf w l nets} $nmos {
-    set facts [device $kind $n_x $n_base $nf $w $l]
+    set facts [channel::device $kind $n_x $n_base $nf $w $l]
     lappend terminals $nets $facts
     set n_x [expr {[dict get $facts x1] + 1.0 + 1.0 + $tab}]
 }
 set p_top 0
 foreach {name kind nf w l nets} $pmos start $p_starts {
-    set facts [device $kind $start $p_base $nf $w $l]
+    set facts [channel::device $kind $start $p_base $nf $w $l]
     lappend terminals $nets $facts
     set p_top [expr {max($p_top, [dict get $facts top])}]
 }
@@ -144,7 +94,7 @@ set well_y1 [expr {$p_top + $inner_gap + $ring_width}]
 
 foreach {nets facts} $terminals {
     foreach net $nets terminal {drain gate source} {
-        riser $net [dict get $facts $terminal]
+        channel::riser $net [dict get $facts $terminal]
     }
 }
 
@@ -157,7 +107,7 @@ lassign [isr::rppd_bare R1 $resistor_x $r_y0 $resistor_w $resistor_l] r_bottom r
 isr::rect metal1 $resistor_x [expr {$ring_y0 + 0.3}] [expr {$resistor_x + $resistor_w}] [expr {$r_bottom + 0.3}]
 set head [list $resistor_x [expr {$r_top - 0.8}] [expr {$resistor_x + $resistor_w}] $r_top]
 clamp::stack metal1 metal3 {*}$head
-riser ns $head
+channel::riser ns $head
 
 # TAP RINGS
 set ring_y1 [expr {max($well_y1, $r_top) + 1.5 + $ring_width}]
@@ -172,36 +122,25 @@ lappend taps sub! [expr {$ring_x0 + $ring_width / 2.0}] [expr {($ring_y0 + $ring
 set tie_x [expr {$well_x1 - 0.55 - $riser_width}]
 set tie_y0 [expr {$well_y0 + 0.35}]
 clamp::stack metal1 metal3 $tie_x $tie_y0 [expr {$tie_x + $riser_width}] [expr {$well_y0 + $ring_width - 0.35}]
-riser vdd33 [list $tie_x $tie_y0 [expr {$tie_x + $riser_width}] [expr {$well_y0 + $ring_width - 0.35}]]
+channel::riser vdd33 [list $tie_x $tie_y0 [expr {$tie_x + $riser_width}] [expr {$well_y0 + $ring_width - 0.35}]]
 
 # TRACKS
 # Metal4 across the channel; iovss reaches over the ptap1 ring's left side,
 # where a stack joins the two.
 set track_x1 [expr {$well_x1 - $ring_width}]
-dict for {net ty} $track_y {
+dict for {net ty} $channel::track_y {
     set tx0 [expr {$net eq "iovss" ? $ring_x0 : $resistor_x - 0.3}]
     isr::rect metal4 $tx0 $ty $track_x1 [expr {$ty + $track_width}]
 }
-set iy [dict get $track_y iovss]
+set iy [dict get $channel::track_y iovss]
 clamp::stack metal1 metal4 [expr {$ring_x0 + 0.2}] $iy [expr {$ring_x0 + $ring_width - 0.2}] [expr {$iy + $track_width}]
 
-# CLEARANCE
-# Risers of different nets must stay apart on Metal3
-foreach a $risers {
-    foreach b $risers {
-        lassign $a net_a ax0 ay0 ax1 ay1
-        lassign $b net_b bx0 by0 bx1 by1
-        if {$net_a eq $net_b} continue
-        if {$ax0 < $bx1 + 0.3 && $bx0 < $ax1 + 0.3 && $ay0 < $by1 + 0.3 && $by0 < $ay1 + 0.3} {
-            error "$cell: the $net_a and $net_b risers meet near x [format %.2f $ax0] um"
-        }
-    }
-}
+channel::check_risers $cell
 
 # PINS
 set pin_x [expr {$track_x1 - 3.0}]
 foreach net {ibias vdd33 iovss} index {1 2 3} {
-    set ty [dict get $track_y $net]
+    set ty [dict get $channel::track_y $net]
     isr::pin $net metal4 $pin_x $ty [expr {$pin_x + 2.0}] [expr {$ty + $track_width}] $index
 }
 
