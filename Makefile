@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_term100 isr_bias
+CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_term100 isr_bias isr_rx_lvds
 ESD_CELLS := isr_esd_dual isr_esd_sec
 CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
@@ -44,8 +44,9 @@ endef
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: magic/%.tcl magic/lib/isr.tcl tools/tap_labels.py tools/ext_block.py
 	$(call magic_views,$*,,magic/$*.tcl)
 
-# the bias cell draws its FETs with the clamps' row generator
-$(BUILD)/gds/isr_bias.gds $(BUILD)/lef/isr_bias.lef: magic/lib/clamp.tcl
+# the bias and the receiver draw their FETs with the clamps' row generator
+# and route them through one channel
+$(BUILD)/gds/isr_bias.gds $(BUILD)/lef/isr_bias.lef $(BUILD)/gds/isr_rx_lvds.gds $(BUILD)/lef/isr_rx_lvds.lef: magic/lib/clamp.tcl magic/lib/channel.tcl
 
 # both clamps come from one generator
 $(BUILD)/gds/isr_clamp_rc_%.gds $(BUILD)/lef/isr_clamp_rc_%.lef: magic/isr_clamp_rc.tcl magic/lib/isr.tcl magic/lib/clamp.tcl tools/tap_labels.py tools/ext_block.py
