@@ -102,7 +102,7 @@ proc clamp::measure {options} {
         set channel [open [file join $folder $case $case.log] w]
         puts -nonewline $channel $text
         close $channel
-        set reason [op_fault $status $text]
+        set reason [pulse::op_fault $status $text]
         if {$reason eq "" && [catch {dict get [pulse::parse $text leak_ua] leak_ua} value]} {
             set reason $value
         }
@@ -127,20 +127,6 @@ proc clamp::measure {options} {
         }
     }
     return $figures
-}
-
-# OPERATING POINT
-# A node joined to nothing but a capacitor, as in a cell whose RC node is cut,
-# makes the first Newton solve singular; ngspice then finds the operating
-# point by stepping, which it reports as finished. Such a point is accepted,
-# and any other failure is not.
-proc clamp::op_fault {status text} {
-    set reason [pulse::fault $status $text]
-    if {[string match "ngspice: *singular matrix*" $reason] &&
-        [regexp -line {^Note: (Transient op|Source stepping|True gmin stepping|Dynamic gmin stepping)( finished| completed)} $text]} {
-        return [pulse::fault $status [regsub -all -line {^.*singular matrix.*$} $text ""]]
-    }
-    return $reason
 }
 
 # REPORT

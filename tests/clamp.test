@@ -101,21 +101,6 @@ test clamp-2d {the drawn lv pair's leakage against twice 180 clamp fingers and 3
         [expr {2 * (180 * [dict get $off nmos_ua] + 36 * [dict get $off pmos_ua])}] 0.2
 } -result 1
 
-test clamp-op-1 {an operating point that ngspice found by stepping after a singular matrix is accepted, and said so} -body {
-    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nNote: Transient op finished successfully\nleak_ua = 21844\n"
-    clamp::op_fault 0 $text
-} -result {}
-
-test clamp-op-2 {a singular matrix with no finished stepping fails} -body {
-    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nleak_ua = 21844\n"
-    clamp::op_fault 0 $text
-} -result {ngspice: Warning: singular matrix:  check node x.n1}
-
-test clamp-op-3 {a finished stepping does not hide an error or a non-zero exit} -body {
-    set text "Warning: singular matrix:  check node x.n1\nNote: Transient op finished successfully\nError: no such vector leak_ua\n"
-    list [clamp::op_fault 0 $text] [clamp::op_fault 1 "Note: Transient op finished successfully\n"]
-} -result {{ngspice: Error: no such vector leak_ua} {ngspice exited with 1}}
-
 test clamp-3 {every figure of the provisional cells is there and positive} -body {
     set signs {}
     dict for {name figure} $provisional {

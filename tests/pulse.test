@@ -275,4 +275,20 @@ test pulse-14 {an unknown network or polarity fails} -body {
     list [catch {pulse::source nonesuch pos zap 0} one] $one [catch {pulse::source textbook up zap 0} two] $two
 } -result {1 {pulse: unknown network 'nonesuch'} 1 {pulse: unknown polarity 'up'}}
 
+# OPERATING POINT
+test pulse-op-1 {an operating point that ngspice found by stepping after a singular matrix is accepted, and said so} -body {
+    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nNote: Transient op finished successfully\nleak_ua = 21844\n"
+    pulse::op_fault 0 $text
+} -result {}
+
+test pulse-op-2 {a singular matrix with no finished stepping fails} -body {
+    set text "Warning: singular matrix:  check node x.n1\nWarning: True gmin stepping failed\nleak_ua = 21844\n"
+    pulse::op_fault 0 $text
+} -result {ngspice: Warning: singular matrix:  check node x.n1}
+
+test pulse-op-3 {a finished stepping does not hide an error or a non-zero exit} -body {
+    set text "Warning: singular matrix:  check node x.n1\nNote: Transient op finished successfully\nError: no such vector leak_ua\n"
+    list [pulse::op_fault 0 $text] [pulse::op_fault 1 "Note: Transient op finished successfully\n"]
+} -result {{ngspice: Error: no such vector leak_ua} {ngspice exited with 1}}
+
 cleanupTests

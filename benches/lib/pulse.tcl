@@ -124,13 +124,28 @@ proc pulse::fault {status text} {
     return ""
 }
 
+# OPERATING POINT
+# A node joined to nothing but a capacitor, as in a cell whose RC node is cut,
+# makes the first Newton solve singular; ngspice then finds the operating
+# point by stepping, which it reports as finished. Such a point is accepted,
+# and any other failure is not.
+proc pulse::op_fault {status text} {
+    set reason [fault $status $text]
+    if {[string match "ngspice: *singular matrix*" $reason] &&
+        [regexp -line {^Note: (Transient op|Source stepping|True gmin stepping|Dynamic gmin stepping)( finished| completed)} $text]} {
+        return [fault $status [regsub -all -line {^.*singular matrix.*$} $text ""]]
+    }
+    return $reason
+}
+
 # Judges one finished ngspice run: its exit, its messages and whether the
 # transient reached its stop time (the deck's own, or tstop) within the
-# step count.
+# step count. A transient without uic starts from an operating point, which
+# may have been found by stepping.
 proc pulse::outcome {status text names {stop ""}} {
     variable tstop
     if {$stop eq ""} {set stop $tstop}
-    set reason [fault $status $text]
+    set reason [op_fault $status $text]
     if {$reason ne ""} {
         return [list fail $reason]
     }
