@@ -74,7 +74,7 @@ Findings of the first review
      - The receiver rows hold the common mode at 1.2 V only.
      - not ranked
      - The rx bench covers 0 to 2.4 V at ss (rows rx_vic_low and rx_vic_high).
-     - The specification, section Receiver, states the range. Pending rows isr:spec:rx_vic_low and isr:spec:rx_vic_high. Open.
+     - The rx bench runs 100 mV at 0.05 V and 2.35 V common mode at both corners, and rx_vic_low and rx_vic_high pass (finding SR-3). Closed.
 
 Cases of the second review
 --------------------------
@@ -104,12 +104,12 @@ The four cases were each run on the shortest deck or model that shows them (``ma
      - A plain sg13_hv NMOS pair (w 10 um, l 0.45 um, 200 uA mirror tail) loses its gain at low common mode. Our run: unity gain at 500 MHz at 0.75 V common mode at tt and 0.88 V at ss; at 0.2 V the tail carries 0.28 nA (tt) and 4.9 nA (ss).
      - high
      - Complementary input stage; locked rows rx_vic_low and rx_vic_high at 100 mV, 0.05 V and 2.35 V common mode.
-     - The specification, section Receiver, states the input range. Pending rows isr:spec:rx_vic_low, isr:spec:rx_vic_high, plan:cell:isr_rx_lvds and plan:case:rx_common_mode. Not built yet.
+     - isr_rx_lvds has an NMOS pair and a PMOS pair (bulks on its tail, twice the NMOS tail current) folded into one pair of load resistors, with common-mode feedback (doc/spec.md, section Receiver). The rx bench recovers PRBS-7 at 100 mV on the extracted netlist up to 1.5 Gb/s at ss at both ends of the range and 2.0 Gb/s at tt, the top of its rate list; rx_vic_low and rx_vic_high pass at 1.0 Gb/s (``signoff run signoff/isr.toml``). Closed for the cell; the lane's receiver sits behind isr_esd_sec and waits for the lane.
    * - SR-4
      - A lane stuck low reads as locked with no errors. Our model: the usual checker ends locked with 0 errors on stuck-0; the project's lock definition ends unlocked. Both give the same errors on the good pattern (0), one flipped bit (3), the inverted pattern and stuck-1 (2025 each).
      - high
      - Lock needs 127 correct predictions with a non-zero history and drops on seven zeros; the bias-open lane fault must fail prbs_locked.
-     - The specification, section Demonstrator and checker, defines lock. Pending rows isr:spec:prbs_locked, plan:case:stuck_low_lock and plan:fault:rx_bias_open. Not built yet.
+     - benches/lib/prbs.tcl holds the checker that the rx bench and the prbs bench use. tests/prbs.test holds its results on 400 bits: the good pattern 0 errors and locked, one flipped bit 3 errors and locked again, the inverted pattern and stuck-1 393 errors and never locked, stuck-0 0 errors and never locked, 126 correct predictions unlocked and 127 locked, and seven planted zeros dropping a lock. The RTL checker, the prbs bench and the bias-open fault wait for the lane and the demonstrator (pending rows isr:spec:prbs_locked, plan:case:stuck_low_lock and plan:fault:rx_bias_open). Open.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -196,6 +196,16 @@ Our own findings
      - medium
      - None yet. We also started the schematic without M8 from its zero state (PMOS gates at vdd33 and NMOS gates at iovss by .ic, vdd33 held at 3.3 V, tt): it reached 20.87 uA within 1 ms, and an operating point from the same nodeset landed on the running point with and without M8. The kit's models hold no stable zero state for this loop, so no simulation of ours has caught the fault yet.
      - [[fault]] bias_startup_removed and the pending row isr:faults:bias_startup_removed. Open.
+   * - OF-8
+     - The first drawn isr_rx_lvds was three times slower after extraction than its wiring-free netlist suggested. On the extracted netlist at ss the delay at 100 mV and 0.05 V common mode was 1061 ps, and a probe run with the extracted netlist's wiring capacitors left out gave 477 ps. Leaving out only the comparator's nets (y1, y2, pz, z, zb, out, about 17 to 22 fF each) gave 652 ps. The load nodes of the first stage saw only 0.18 V of swing for 100 mV there, too little to steer the second stage fully.
+     - medium
+     - The PMOS input pair and its sinks doubled (tail 400 uA), the comparator's mirrors doubled, and the first output inverter doubled: 788 ps at the same point, and rx_vic_low at ss went from 1.0 to 1.5 Gb/s.
+     - rx_vic_low and rx_vic_high in ``signoff run signoff/isr.toml``. The comparator's wiring is still most of its delay. Open for a tighter placement of the sg13_lv devices.
+   * - OF-9
+     - signoff runs each command bench with OMP_NUM_THREADS=1, which GNU nproc reports as the core count, so our benches' worker pools run one ngspice at a time there. The clamp bench then took 5.5 minutes at tt on one core, past its 5-minute time-out, and every clamp row gave no value.
+     - medium
+     - The pools keep to signoff's allotment of one core per command. The clamp bench's time-out is 15 minutes and the rx bench's 20, each stated beside the bench with the time it took on one core.
+     - clamp rows in ``signoff run signoff/isr.toml``. Closed.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

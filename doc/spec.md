@@ -359,7 +359,55 @@ isr_rx_lvds takes the TIA/EIA-644 input range, so that a driver whose ground sit
 | Each input | 0 to 2.4 V |
 | Common mode at 100 mV differential | 0.05 to 2.35 V |
 
-It recovers PRBS-7 at 1.0 Gb/s with no error at 100 mV differential and common modes of 0.05 V and 2.35 V, at every corner. The receiver is not built yet, and its cases stand on the pending list.
+The input stage is rail-to-rail on vdd33. An sg13_hv NMOS pair works from about 1 V of common mode up, and an sg13_hv PMOS pair from 0 V to about 1.7 V, so at least one of them carries the signal over the whole range. The NMOS pair folds through PMOS cascodes and the PMOS pair through NMOS cascodes, and both drive the same pair of rppd load resistors. The PMOS pair has its bulks on its tail and stands in an NWell of its own, which keeps its threshold down at the low end. A common-mode loop holds the centre of the load resistors at the voltage of the receiver's ibias diode (about 1 V) by setting the current of the NMOS sinks under the cascodes. The load nodes drive a second sg13_hv PMOS pair, whose tail current is steered into two sg13_lv NMOS diodes on iovss. sg13_lv mirrors compare the two diode currents at a node on vdd, and two sg13_lv inverters buffer it to out. The sg13_lv gates therefore see only the voltage of an NMOS diode, never a node of the 3.3 V stages.
+
+The gain of the input stage is not constant over the common mode, because only one pair works at each end of the range. The PMOS pair carries twice the tail current of the NMOS pair, since the low end was the slowest case at ss. The delay therefore depends on the common mode (table below).
+
+| Pin | Direction | Layer | Role |
+|---|---|---|---|
+| inp, inn | input | Metal4, left edge | the gates of both input pairs, from isr_esd_sec's gate |
+| out | output | Metal4, right edge | 1.2 V CMOS, follows inp while inp and inn differ |
+| ibias | inout | Metal4, left edge | takes the current of isr_bias into an sg13_hv NMOS diode |
+| vdd33 | inout, power | Metal4, left edge | the 3.3 V stages |
+| vdd | inout, power | Metal4, right edge | the sg13_lv comparator and output buffer |
+| iovss | inout, ground | Metal4, left edge | the ground, which taps the substrate |
+
+| Part | Devices (sg13_hv unless stated, l 0.45 um in the signal path, 1 um in the mirrors) |
+|---|---|
+| Input pairs | MN1, MN2 NMOS 20 um (4 x 5 um), tail MTN 40 um (200 uA); MP1, MP2 PMOS 64 um (8 x 8 um), tail MTP 160 um (400 uA) |
+| Folding | PMOS sources MS1, MS2 80 um (200 uA), cascodes MC1, MC2 10 um; NMOS sinks MK1, MK2 80 um, cascodes MC3, MC4 5 um |
+| Load | RL1, RL2 rppd w 1 um, l 15 um |
+| Common-mode loop | MF0 PMOS tail 16 um, MF1, MF2 PMOS 8 um (sensing the load centre against ibias), MF3 NMOS diode 4 um to the sinks |
+| Bias | MB1 NMOS diode on ibias, mirrors MB2, MB7 and MB3, cascode bias diodes MB4 (NMOS 1 um, l 2 um) and MB6 (PMOS 1 um, l 2 um) |
+| Second stage | M21, M22 PMOS 16 um, tail MT2 80 um (200 uA) |
+| Comparator | ML1, ML2 sg13_lv_nmos diodes 2 um; MM1, MM2 sg13_lv_nmos 4 um; MP3, MP4 sg13_lv_pmos 8 um; l 0.13 um |
+| Output | two inverters, each sg13_lv_nmos 2 um and sg13_lv_pmos 4 um, l 0.13 um |
+| Tap rings | one ptap1 ring on iovss around the cell, every NMOS and both rppd; ntap1 rings on vdd33 (the PMOS of the 3.3 V stages), on the PMOS pair's tail, and on vdd (the sg13_lv PMOS) |
+
+Every device is drawn by the clamps' row generator and routed through one channel of Metal4 tracks between a row of devices under it and a row over it. Risers from the upper row come down on Metal3 and those from the lower row go up on Metal5, so the two never meet. The cell uses Metal1 to Metal5 and no TopMetal.
+
+The receiver is judged with its bias cell and a core load of 20 fF on out. The rx bench drives inp and inn in antiphase, each through 50 ohm, with linear edges of 150 ps. It reads PRBS-7 from tests/cases/prbs7_good.txt at 1.0, 1.5, 2.0 and 2.5 Gb/s and samples out at the centre of each bit, one measured delay after it. A rate counts when the sampled bits equal the sent ones and the checker of section Demonstrator and checker ends locked with no error, and the figure is the highest rate of the list that passes with every rate below it. The first four bits are dropped while the receiver settles.
+
+The input offset must stay under 25 mV in every mismatch sample, a quarter of the smallest differential input, so that a 100 mV input still leaves 75 mV to resolve. It is the differential input at which out crosses vdd/2 in a DC sweep at 1.2 V common mode, over 30 samples of the kit's mismatch models at tt.
+
+From `signoff run signoff/isr.toml` on the extracted netlist, with isr_bias:
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Highest PRBS-7 rate at 350 mV, 1.2 V common mode (rx_max_rate) | 2.0 Gb/s | 2.0 Gb/s | at least 1.0 Gb/s |
+| The same at 100 mV, 0.05 V common mode (rx_vic_low) | 2.0 Gb/s | 1.5 Gb/s | at least 1.0 Gb/s |
+| The same at 100 mV, 2.35 V common mode (rx_vic_high) | 2.0 Gb/s | 1.5 Gb/s | at least 1.0 Gb/s |
+| Input offset, largest of 30 mismatch samples (rx_offset) | 8.85 mV | | at most 25 mV |
+| Delay, 350 mV at 1.2 V | 544 ps | 657 ps | |
+| Delay, 100 mV at 0.05 V | 637 ps | 788 ps | |
+| Delay, 100 mV at 2.35 V | 640 ps | 898 ps | |
+| Output swing | 1.20 V | 1.08 V | |
+| Current from vdd33 | 1.22 mA | 1.35 mA | |
+| Current from vdd | 0.38 mA | 0.36 mA | |
+| Input capacitance per pin at 1 GHz, inp high | 125.4 fF | 122.9 fF | |
+| The same with inp and inn equal | 130.5 fF | 124.8 fF | |
+
+2.0 Gb/s is the top of the bench's list, so at tt the rates are bounds, not the receiver's limit. The delay is taken from the input's crossing to out crossing vdd/2 on a slow square wave, the mean of the rising and falling edge. The currents are the receiver's own, without isr_bias's. With inp high the NMOS pair's tail follows inp, which hides part of its gate capacitance, so the pin capacitance is given at both points. The offset samples spread from 0.13 to 8.85 mV, or -3.36 to +8.85 mV with their sign (sigma 3.42 mV).
 
 ## Lane
 
@@ -371,7 +419,7 @@ The demonstrator is source-synchronous. Lane 0 receives a forwarded clock at hal
 
 A Gray-coded count of the forwarded clock crosses as well, and the core reads a lane as locked only while that count advances. A forwarded clock that stops after lock, or never starts after power-up, drops every lock.
 
-A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. Neither is built yet, and their cases stand on the pending list.
+A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. The Tcl checker is benches/lib/prbs.tcl, which the rx bench uses already. The RTL checker is not built yet, and its cases stand on the pending list.
 
 ## Area
 
@@ -385,11 +433,13 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 | isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
 | isr_term100 | 149.40 x 88.70 um | 13,251.8 um2 | 30.7% |
 | isr_bias | 82.04 x 36.98 um | 3,033.8 um2 | 7.0% |
+| isr_rx_lvds | 166.52 x 62.54 um | 10,414.2 um2 | 24.1% |
 
 Neither clamp nor the termination fits where the plan puts it.
 
 - isr_clamp_rc_hv is 220.26 um high against the clamp slice's 180 um, and 17,436 um2 against its 14,400 um2 (121%). Its 240 fingers fill the slice's width in three rows of 80, and the inverter, the rhigh column and the rings add the rest.
 - Each isr_clamp_rc_lv needs 6,055 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.2 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
 - isr_term100 is 149.40 um wide against a slice's 80 um, because its two 70 x 70 um capacitors stand side by side. It needs 13,252 um2, more than eleven times the 1,162 um2 that a signal slice has left, and the reserved capacitor rows hold only about a tenth of its capacitance (section Termination).
+- isr_rx_lvds is 166.52 um wide and fits the width of the lane's body row (240 um). With isr_clamp_rc_hv, two isr_clamp_rc_lv, isr_term100 and isr_bias as drawn, the body row would hold 56,245.6 um2 against its 43,200 um2 (240 x 180 um), 130%, before any MIM is stacked over devices.
 
 The lane's floor plan therefore changes before the lane is drawn (review finding OF-3).
