@@ -66,15 +66,15 @@ set top_row {
     {well vdd33 {MTP MB3 MB5 MB6 MF0 MF1 MF2 MS1 MC1 MC2 MS2 MT2 M21 M22}}
     {well vdd {MP3 MP4 MI2 MI4}}
 }
-# pins on the cell's left or right edge, with their LEF use
+# pins on the cell's left or right edge, with their LEF use and direction
 set pins {
-    inp left signal
-    inn left signal
-    out right signal
-    ibias left signal
-    vdd33 left power
-    vdd right power
-    iovss left ground
+    inp left signal input
+    inn left signal input
+    out right signal output
+    ibias left signal inout
+    vdd33 left power inout
+    vdd right power inout
+    iovss left ground inout
 }
 
 set margin 0.5
@@ -180,7 +180,7 @@ foreach group [concat $bottom $top] {
         }
     }
 }
-foreach {net side use} $pins {
+foreach {net side use class} $pins {
     lassign [dict get $spans $net] x0 x1
     if {$side eq "left"} {set x0 0} else {set x1 $width}
     dict set spans $net [list $x0 $x1]
@@ -338,10 +338,10 @@ channel::check_risers $cell
 
 # PINS
 set index 0
-foreach {net side use} $pins {
+foreach {net side use class} $pins {
     set ty [dict get $channel::track_y $net]
     set x0 [expr {$side eq "left" ? 0 : $width - 2.0}]
-    isr::pin $net metal4 $x0 $ty [expr {$x0 + 2.0}] [expr {$ty + $track_width}] [incr index] $use
+    isr::pin $net metal4 $x0 $ty [expr {$x0 + 2.0}] [expr {$ty + $track_width}] [incr index] $use $class
 }
 
 box 0 0 [isr::um $width] [isr::um $height]

@@ -64,13 +64,14 @@ proc isr::via1 {x0 y0 x1 y1} {
     rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
 }
 
-# use: signal, power or ground, written into the LEF; "" leaves Magic's default
-proc isr::pin {name layer x0 y0 x1 y1 index {use ""}} {
+# use (signal, power or ground) and class (input, output or inout) are
+# written into the LEF; an empty use leaves Magic's default
+proc isr::pin {name layer x0 y0 x1 y1 index {use ""} {class inout}} {
     rect $layer $x0 $y0 $x1 $y1
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
-    port class inout
+    port class $class
     if {$use ne ""} {port use $use}
 }
 
