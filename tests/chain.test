@@ -123,6 +123,15 @@ test chain-13 {a garbled worker count fails} -body {
     set message
 } -result {pulse: not a number: 'four'}
 
+test chain-13b {the worker count is the machine's, whatever OMP_NUM_THREADS says} -body {
+    set saved [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+    set count [pulse::cores]
+    unset env(OMP_NUM_THREADS)
+    array set env $saved
+    expr {$count == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -result 1
+
 test chain-14 {a corner with no model sections fails} -body {
     corners::header [file join $work ff.spice] ff
 } -returnCodes error -result {corners: unknown corner 'ff'}

@@ -171,11 +171,16 @@ proc pulse::spiceinit {folder} {
 }
 
 # WORKER POOL
+# signoff starts each command with OMP_NUM_THREADS=1, which nproc would
+# report as the count, leaving the pool one ngspice at a time and the longer
+# benches past their time-outs. The count is therefore read without it;
+# every ngspice still runs one thread.
 proc pulse::cores {} {
     if {[info exists ::env(ISR_JOBS)]} {
         return [number $::env(ISR_JOBS)]
     }
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     error "pulse: cannot read the core count"
