@@ -125,10 +125,11 @@ proc pulse::fault {status text} {
 }
 
 # OPERATING POINT
-# A node joined to nothing but a capacitor, as in a cell whose RC node is cut,
-# makes the first Newton solve singular; ngspice then finds the operating
-# point by stepping, which it reports as finished. Such a point is accepted,
-# and any other failure is not.
+# The first Newton solve can be singular, for a node joined to nothing but a
+# capacitor (a clamp whose RC node is cut) or for the receiver's load centre
+# at 2.35 V of common mode. ngspice then finds the operating point by
+# stepping, which it reports as finished. Such a point is accepted, and any
+# other failure is not.
 proc pulse::op_fault {status text} {
     set reason [fault $status $text]
     if {[string match "ngspice: *singular matrix*" $reason] &&
