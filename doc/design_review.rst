@@ -202,10 +202,10 @@ Our own findings
      - The PMOS input pair and its sinks doubled (tail 400 uA), the comparator's mirrors doubled, and the first output inverter doubled: 788 ps at the same point, and rx_vic_low at ss went from 1.0 to 1.5 Gb/s.
      - rx_vic_low and rx_vic_high in ``signoff run signoff/isr.toml``. The comparator's wiring is still most of its delay. Open for a tighter placement of the sg13_lv devices.
    * - OF-9
-     - signoff runs each command bench with OMP_NUM_THREADS=1, which GNU nproc reports as the core count, so our benches' worker pools ran one ngspice at a time there. On one core the chain bench took 7.4 minutes at tt and the clamp bench 5.5, and with the rx and offset benches beside them the chain (10-minute time-out) and the clamp (5 minutes) gave no value in a whole run.
+     - signoff runs each command bench with OMP_NUM_THREADS=1, which GNU nproc reports as the core count, so our benches' worker pools ran one ngspice at a time there. On one core the chain bench took 7.4 minutes at tt, the clamp bench 5.5, the rx bench 5.4 and the tlp bench 4.9. With the rx and offset benches beside them, the chain (10-minute time-out) and the clamp (5 minutes) gave no value in a whole run. Pools of the whole machine in every command were no better: signoff starts as many commands as it has cores, the load rose to about 88 on 8 cores, and tlp and clamp timed out at tt.
      - medium
-     - The pools read the machine's core count with OMP_NUM_THREADS unset, and every ngspice still runs one thread. The time-outs of the chain, clamp and rx benches are 20, 15 and 20 minutes, each stated beside its bench with its time on one core.
-     - tests/chain.test (the count ignores OMP_NUM_THREADS); the chain and clamp rows in ``signoff run signoff/isr.toml``. Closed.
+     - The pools read the core count with OMP_NUM_THREADS unset and take a quarter of it under signoff (SIGNOFF_DIR set), the whole of it elsewhere. Every ngspice still runs one thread. The time-outs of the chain, tlp, clamp and rx benches are 20, 15, 15 and 20 minutes, each stated beside its bench with its time on one core.
+     - tests/chain.test (the count, alone and under signoff); the chain, tlp and clamp rows in the clean-clone run of .ci/run. Closed.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

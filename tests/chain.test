@@ -123,14 +123,20 @@ test chain-13 {a garbled worker count fails} -body {
     set message
 } -result {pulse: not a number: 'four'}
 
-test chain-13b {the worker count is the machine's, whatever OMP_NUM_THREADS says} -body {
-    set saved [array get env OMP_NUM_THREADS]
+test chain-13b {the worker count is the machine's whatever OMP_NUM_THREADS says, and a quarter of it under signoff} -body {
+    set saved [array get env]
+    array unset env ISR_JOBS
+    array unset env SIGNOFF_DIR
     set env(OMP_NUM_THREADS) 1
-    set count [pulse::cores]
-    unset env(OMP_NUM_THREADS)
+    set alone [pulse::cores]
+    set env(SIGNOFF_DIR) [file join $work signoff]
+    set under [pulse::cores]
+    array unset env OMP_NUM_THREADS
+    array unset env SIGNOFF_DIR
     array set env $saved
-    expr {$count == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
-} -result 1
+    set machine [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    list [expr {$alone == $machine}] [expr {$under == max(1, $machine / 4)}]
+} -result {1 1}
 
 test chain-14 {a corner with no model sections fails} -body {
     corners::header [file join $work ff.spice] ff

@@ -173,18 +173,23 @@ proc pulse::spiceinit {folder} {
 
 # WORKER POOL
 # signoff starts each command with OMP_NUM_THREADS=1, which nproc would
-# report as the count, leaving the pool one ngspice at a time and the longer
-# benches past their time-outs. The count is therefore read without it;
-# every ngspice still runs one thread.
+# report as the count, so the count is read without it. signoff also starts
+# as many commands side by side as it has cores, so under signoff (with
+# SIGNOFF_DIR set) a bench takes a quarter of them: a full machine then
+# holds twice as many runs as cores, and a bench left alone still has
+# several. Every ngspice runs one thread.
 proc pulse::cores {} {
     if {[info exists ::env(ISR_JOBS)]} {
         return [number $::env(ISR_JOBS)]
     }
-    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
-        && [string is integer -strict $count] && $count > 0} {
-        return $count
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count] || $count <= 0} {
+        error "pulse: cannot read the core count"
     }
-    error "pulse: cannot read the core count"
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [expr {max(1, $count / 4)}]
+    }
+    return $count
 }
 
 # Runs ngspice on each {key deck_file} job, at most 'jobs' at a time, and
