@@ -57,9 +57,19 @@ $(BUILD)/abstract/kit_pins.txt: tools/kit_pins.py
 	mkdir -p $(BUILD)/abstract
 	$(PYTHON_EXE) tools/kit_pins.py > $@.tmp && mv $@.tmp $@
 
-$(BUILD)/abstract/%.spice: $(BUILD)/gds/%.gds $(BUILD)/abstract/kit_pins.txt magic/extract_esd.tcl
+# Magic's resistance extraction leaves every kit device on its net's first
+# node, so tools/pulse_paths.py adds the wiring's resistance from the layout.
+$(BUILD)/abstract/%.c.spice: $(BUILD)/gds/%.gds $(BUILD)/abstract/kit_pins.txt magic/extract_esd.tcl
 	ISR_CELL=$* ISR_GDS=$(BUILD)/gds/$*.gds ISR_PINS=$(BUILD)/abstract/kit_pins.txt ISR_OUT=$@ \
 	    $(MAGIC) magic/extract_esd.tcl > $(BUILD)/log/extract_$*.txt 2>&1 || { tail -n 20 $(BUILD)/log/extract_$*.txt; exit 1; }
+
+.SECONDARY: $(ESD_CELLS:%=$(BUILD)/abstract/%.c.spice)
+
+$(BUILD)/abstract/%.spice: $(BUILD)/abstract/%.c.spice tools/pulse_paths.py
+	$(PYTHON_EXE) tools/pulse_paths.py $(BUILD)/gds/$*.gds $* --pins $(BUILD)/abstract/kit_pins.txt \
+	    --netlist $< --out $@.tmp --report $(BUILD)/abstract/$*.paths.txt > $(BUILD)/log/paths_$*.txt 2>&1 \
+	    || { tail -n 20 $(BUILD)/log/paths_$*.txt; exit 1; }
+	mv $@.tmp $@
 
 # SIGNOFF
 # the verdict is the last line; only SIGNOFF PASS is signed off, OPEN means every failure is pending

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib isr.tcl]
 set up_count [expr {[info exists ::env(ISR_UP)] ? $::env(ISR_UP) : 4}]
 set down_count [expr {[info exists ::env(ISR_DOWN)] ? $::env(ISR_DOWN) : 3}]
 set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}]
-isr::count ISR_UP $up_count 2 5
+isr::count ISR_UP $up_count 2 4
 isr::count ISR_DOWN $down_count 2 4
 
 # diode core 14.32 x 37.05 um; its Metal2 pins stick out 2.3 um left and 1.19 um right
@@ -31,22 +31,28 @@ set down_pitch $ring_outer
 set wide_space 0.6
 set margin 0.5
 set pin_margin 0.6
-set pad_height 2.0
-set pad_space 1.5
 set vdd33_height 18.0
 set trunk_width 20.0
 set trunk_gap 1.6
 set iovss_height 12.0
 set cross_width 1.2
-set column_width 1.0
+
+# SLICE FEEDS
+# The cell stands 3.5 um above the slice's pad pin. Its pins are where the
+# slice feeds it, in slice coordinates: the pad riser's vias in the free row
+# over the trunk, the vdd33 track's vias in the free row under the vdd band,
+# and Via2 up into the iovss band. The pad riser spans the pad pin's x range.
+set slice_y 3.5
+set pad_feed {5.0 75.0 60.0 66.0}
+set vdd33_feed {134.0 140.0}
+set iovss_feed {7.0 32.5}
 
 # ROWS
-# The up diodes fill the row above the vdd33 bus and spill into a row below
-# it. The down diodes stand above the pad trunk, which runs between the two
+# Drawn with vdd33 at the bottom and turned over at the end, so that iovss
+# faces the pad and vdd33 the slice's inner edge. The up diodes stand on the
+# vdd33 bus and the down diodes on the pad trunk, which runs between the two
 # rows clear of both rows' rings.
-set upper_ups [expr {min($up_count, $row_limit)}]
-set lower_ups [expr {$up_count - $upper_ups}]
-set slots [expr {max($upper_ups, $down_count)}]
+set slots [expr {max($up_count, $down_count)}]
 set width [expr {2 * $edge + $slots * $ring_outer + ($slots - 1) * $ring_space}]
 
 # the down row is centred under the wider up row
@@ -58,14 +64,7 @@ proc down_x {slot} {
     expr {$::edge + $::ring_reach + ($::slots - 1) * $::ring_space / 2.0 + $slot * $::down_pitch}
 }
 
-set pad_bottom $margin
-set pad_top [expr {$pad_bottom + $pad_height}]
-if {$lower_ups > 0} {
-    set lower_y [expr {$pad_top + $wide_space + $ring_reach}]
-    set vdd33_bottom [expr {$lower_y + $core_height + $ring_reach + $wide_space}]
-} else {
-    set vdd33_bottom [expr {$pad_top + $pad_space}]
-}
+set vdd33_bottom $margin
 set vdd33_top [expr {$vdd33_bottom + $vdd33_height}]
 set up_y [expr {$vdd33_top + $wide_space + $ring_reach}]
 set up_ring_top [expr {$up_y + $core_height + $ring_reach}]
@@ -89,8 +88,7 @@ load isr_esd_dual
 # diodevdd inside an NWell hole for an isolated diode, so it cannot have an
 # NWell ring around it.
 set placements {}
-for {set slot 0} {$slot < $upper_ups} {incr slot} {lappend placements diodevdd_4kv $slot $up_y}
-for {set slot 0} {$slot < $lower_ups} {incr slot} {lappend placements diodevdd_4kv $slot $lower_y}
+for {set slot 0} {$slot < $up_count} {incr slot} {lappend placements diodevdd_4kv $slot $up_y}
 for {set slot 0} {$slot < $down_count} {incr slot} {lappend placements diodevss_4kv $slot $down_y}
 
 set index 0
@@ -131,19 +129,11 @@ foreach {device slot y} $placements {
 # PAD
 # The trunk is Metal2 alone, and each diode's PAD pin reaches it with a
 # Metal2 strap that widens only past the ends of the rail combs.
-# One narrow column joins the bottom bus at the left edge, outside the rings.
-isr::rect metal2 $left $pad_bottom $right $pad_top
-isr::rect metal2 $left $pad_bottom [expr {$left + $column_width}] [expr {$trunk_bottom + 0.5}]
 isr::rect metal2 $left $trunk_bottom $right $trunk_top
-for {set slot 0} {$slot < $upper_ups} {incr slot} {
+for {set slot 0} {$slot < $up_count} {incr slot} {
     set x [up_x $slot]
     isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 28.5}] [expr {$x + 1.7}] [expr {$up_y + 33.315 + $wide_space}]
     isr::rect metal2 [expr {$x - 3.195}] [expr {$up_y + 33.315 + $wide_space}] [expr {$x + 5.805}] [expr {$trunk_bottom + 0.5}]
-}
-for {set slot 0} {$slot < $lower_ups} {incr slot} {
-    set x [up_x $slot]
-    isr::rect metal2 [expr {$x - 2.3}] [expr {$pad_top - 0.5}] [expr {$x + 1.305}] [expr {$lower_y + 8.5}]
-    isr::rect metal2 [expr {$x - 3.195}] [expr {$pad_top - 0.5}] [expr {$x + 1.7}] [expr {$lower_y + 3.715 - $wide_space}]
 }
 for {set slot 0} {$slot < $down_count} {incr slot} {
     set x [down_x $slot]
@@ -152,28 +142,15 @@ for {set slot 0} {$slot < $down_count} {incr slot} {
 }
 
 # VDD33
-# Metal1 runs across the cell. Metal2 reaches up into the bottom rail bar of
-# each up diode, and down into the top rail bar of a lower up diode, and keeps
-# clear of the pad column. A lower up diode's ring reaches iovss through the
-# ring of the up diode above it.
-isr::rect metal1 $left $vdd33_bottom $right $vdd33_top
+# Metal1 and Metal2 run across the cell, so that the track's vias can land
+# anywhere along it. Metal2 reaches up into the bottom rail bar of each up
+# diode.
+isr::via1 $left $vdd33_bottom $right $vdd33_top
 for {set slot 0} {$slot < $slots} {incr slot} {
     set x [up_x $slot]
     set x0 [expr {$x + 4.0}]
     set x1 [expr {$slot == $slots - 1 ? $right : $x + 15.145}]
-    set y0 $vdd33_bottom
-    if {$slot < $lower_ups} {
-        set x1 [expr {$x + 13.3}]
-        set y0 [expr {$lower_y + 30.715}]
-        set cross_x [expr {$x + 13.9}]
-        isr::rect metal2 $cross_x [expr {$lower_y + $core_height + $gap}] \
-            [expr {$cross_x + $cross_width}] [expr {$up_y - $gap}]
-        isr::via1 $cross_x [expr {$lower_y + $core_height + $gap}] \
-            [expr {$cross_x + $cross_width}] [expr {$lower_y + $core_height + $ring_reach}]
-        isr::via1 $cross_x [expr {$up_y - $ring_reach}] [expr {$cross_x + $cross_width}] [expr {$up_y - $gap}]
-    }
-    isr::rect metal2 $x0 $y0 $x1 [expr {$up_y + 6.315}]
-    isr::via1 $x0 $vdd33_bottom $x1 $vdd33_top
+    isr::rect metal2 $x0 $vdd33_top $x1 [expr {$up_y + 6.315}]
 }
 
 # RING CROSSINGS
@@ -206,11 +183,29 @@ for {set slot 0} {$slot < $down_count} {incr slot} {
     isr::rect metal2 [expr {$x + 1.96}] [expr {$down_y + 30.72}] [expr {$x + 15.46}] [expr {$down_y + 33.33}]
 }
 
+# TURN OVER
+box 0 0 [isr::um $width] [isr::um $height]
+select area
+upsidedown
+select clear
+set turned {}
+foreach {text x y} $taps {lappend turned $text $x [expr {$height - $y}]}
+set taps $turned
+
 # PINS
-isr::pin pad metal2 $left $pad_bottom $right $pad_top 1
-isr::pin pad metal2 $left $trunk_bottom $right $trunk_top 1
-isr::pin vdd33 metal1 $left $vdd33_bottom $right $vdd33_top 2
-isr::pin iovss metal2 $left $iovss_bottom $right $iovss_top 3
+# Each pin is the part of its bus that the slice's vias reach.
+proc feed {name layer x0 x1 y0 y1 bus_y0 bus_y1 index use} {
+    set y0 [expr {max($y0 - $::slice_y, $bus_y0)}]
+    set y1 [expr {min($y1 - $::slice_y, $bus_y1)}]
+    set x0 [expr {max($x0, $::left)}]
+    set x1 [expr {min($x1, $::right)}]
+    if {$y1 - $y0 < 1.0 || $x1 - $x0 < 1.0} {error "the slice's $name feed misses the $name bus"}
+    isr::pin $name metal2 $x0 $y0 $x1 $y1 $index $use
+}
+lassign $pad_feed px0 px1 py0 py1
+feed pad metal2 $px0 $px1 $py0 $py1 [expr {$height - $trunk_top}] [expr {$height - $trunk_bottom}] 1 ""
+feed vdd33 metal2 $left $right {*}$vdd33_feed [expr {$height - $vdd33_top}] [expr {$height - $vdd33_bottom}] 2 power
+feed iovss metal2 $left $right {*}$iovss_feed [expr {$height - $iovss_top}] [expr {$height - $iovss_bottom}] 3 ground
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]

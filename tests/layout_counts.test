@@ -22,17 +22,17 @@ proc generate {up down} {
     return $summary
 }
 
-test counts-1 {the largest counts build in three rows} -body {
-    generate 5 4
-} -result {isr_esd_dual 5 up, 4 down, 80.000 x 181.750 um}
+test counts-1 {the largest counts build in two rows} -body {
+    generate 4 4
+} -result {isr_esd_dual 4 up, 4 down, 80.000 x 137.500 um}
 
-test counts-2 {six up diodes are refused} -body {
-    generate 6 3
-} -returnCodes error -result {isr: ISR_UP must be a count from 2 to 5, not '6'}
+test counts-2 {five up diodes are refused} -body {
+    generate 5 3
+} -returnCodes error -result {isr: ISR_UP must be a count from 2 to 4, not '5'}
 
 test counts-3 {one up diode is refused} -body {
     generate 1 3
-} -returnCodes error -result {isr: ISR_UP must be a count from 2 to 5, not '1'}
+} -returnCodes error -result {isr: ISR_UP must be a count from 2 to 4, not '1'}
 
 test counts-4 {five down diodes are refused} -body {
     generate 4 5
