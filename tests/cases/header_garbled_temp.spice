@@ -1,0 +1,2 @@
+* a model header whose temperature is not a number
+.temp 125C
