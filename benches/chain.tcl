@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib wiring.tcl]
 source [file join $here lib fixtures.tcl]
 
 namespace eval chain {
@@ -20,6 +21,7 @@ proc chain::options {argv} {
     if {[dict get $options clamp] ne ""} {
         pulse::number [dict get $options clamp]
     }
+    dict set options wiring [wiring::prepare $options]
     return $options
 }
 
@@ -97,7 +99,7 @@ proc chain::measures {junctions} {
 
 proc chain::deck {options cells case reference polarity network saves lets method steps} {
     return [pulse::deck "* chain: $case" \
-        [list [dict get $options header] [dict get $options netlist]] \
+        [list [dict get $options header] [dict get $options wiring path]] \
         [body $cells [dict get $options clamp] $reference $polarity $network] $saves $lets $method $steps]
 }
 
@@ -131,6 +133,7 @@ proc chain::main {argv} {
 
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
     puts stdout "vdd33 clamp: $clamp"
+    puts stdout [wiring::describe [dict get $options wiring]]
     report stdout $results $oxide $reverse $junctions
 }
 

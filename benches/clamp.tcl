@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib wiring.tcl]
 
 namespace eval clamp {
     # the supplies' highest DC values, not the corner's
@@ -21,6 +22,7 @@ proc clamp::options {argv} {
     foreach side [dict get $options only] {
         if {![dict exists $sides $side]} {error "clamp: unknown side '$side'"}
     }
+    dict set options wiring [wiring::prepare $options]
     return $options
 }
 
@@ -38,7 +40,7 @@ proc clamp::body {cells side source} {
 proc clamp::leak_deck {options cells side} {
     variable sides
     set lines [list "* clamp: $side leakage" \
-        ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        ".include [dict get $options header]" ".include [dict get $options wiring path]" \
         [body $cells $side [dict get $sides $side volts]] \
         ".control" "set num_threads=1" "op" \
         "let leak_ua = -i(vsupply) * 1e6" \
@@ -55,7 +57,7 @@ proc clamp::ramp_deck {options cells side ramp method steps} {
     if {$steps eq ""} {set steps $pulse::step_limit}
     set tstep [expr {$ramp / $ramp_points}]
     set lines [list "* clamp: $side ramp of $ramp s" \
-        ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        ".include [dict get $options header]" ".include [dict get $options wiring path]" \
         [body $cells $side "pwl(0 0 $ramp [dict get $sides $side volts])"] [pulse::options $method] \
         ".control" "set num_threads=1" "save i(vsupply)" "stop after $steps" \
         "tran $tstep $ramp 0 $tstep uic" \
@@ -160,7 +162,9 @@ proc clamp::report {out figures run} {
 # RUN
 proc clamp::main {argv} {
     set options [options $argv]
-    report stdout [measure $options] [dict get $options only]
+    set figures [measure $options]
+    puts stdout [wiring::describe [dict get $options wiring]]
+    report stdout $figures [dict get $options only]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib wiring.tcl]
 
 namespace eval term {
     variable frequency 1e9
@@ -15,7 +16,9 @@ namespace eval term {
 
 # OPTIONS
 proc term::options {argv} {
-    options::parse term $argv {}
+    set options [options::parse term $argv {}]
+    dict set options wiring [wiring::prepare $options]
+    return $options
 }
 
 # DECKS
@@ -30,7 +33,7 @@ proc term::deck {options cells kind} {
     variable cap_frequency
     variable dc_volts
     variable parallel
-    set lines [list "* term $kind" ".include [dict get $options header]" ".include [dict get $options netlist]" \
+    set lines [list "* term $kind" ".include [dict get $options header]" ".include [dict get $options wiring path]" \
         [netlist::instance $cells isr_term100 xdut {padp padp padn padn ct ct iovss iovss}] "Viovss iovss 0 0"]
     switch -- $kind {
         dc {
@@ -119,8 +122,16 @@ proc term::report {out figures} {
     return 0
 }
 
+# RUN
+proc term::main {argv} {
+    set options [options $argv]
+    set figures [measure $options]
+    puts stdout [wiring::describe [dict get $options wiring]]
+    report stdout $figures
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {term::report stdout [term::measure [term::options $argv]]} code]} {
+    if {[catch {term::main $argv} code]} {
         puts stderr $code
         exit 2
     }

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib wiring.tcl]
 
 namespace eval tlp {
     # charge of the line in volts, the open-circuit amplitude of the 50 ohm source
@@ -34,6 +35,7 @@ proc tlp::options {argv} {
     foreach side [dict get $options only] {
         if {![dict exists $sides $side]} {error "tlp: unknown side '$side'"}
     }
+    dict set options wiring [wiring::prepare $options]
     return $options
 }
 
@@ -67,7 +69,7 @@ proc tlp::deck {options cells side level method steps} {
     if {$steps eq ""} {set steps $pulse::step_limit}
     lassign $window from to
     set lines [list "* tlp: $side at $level V" \
-        ".include [dict get $options header]" ".include [dict get $options netlist]" \
+        ".include [dict get $options header]" ".include [dict get $options wiring path]" \
         [body $cells $side $level] [pulse::options $method] \
         ".control" "set num_threads=1" "save v(zap) i(vsense)" "stop after $steps" \
         "tran $tstep $width 0 $tmax uic" \
@@ -187,7 +189,9 @@ proc tlp::report {out results sides} {
 # RUN
 proc tlp::main {argv} {
     set options [options $argv]
-    report stdout [sweep $options] [dict get $options only]
+    set results [sweep $options]
+    puts stdout [wiring::describe [dict get $options wiring]]
+    report stdout $results [dict get $options only]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -45,6 +45,16 @@ proc outside_signoff {body {environment {}}} {
     return -code $code $result
 }
 
+# The term bench as signoff runs it: {exit output}.
+proc bench {environment args} {
+    set code [catch {exec env {*}$environment tclsh [file join $::root benches term.tcl] {*}$args 2>@1} output options]
+    if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] 2] $output]
+    }
+    return [list $code $output]
+}
+
 # HAND VALUES
 # R(T) = R25 (1 + 3800e-6 (T - 25))
 test wiring-1 {2.0 ohm of wire reads 2.76 ohm at 125 C, 2 ohm at 25 C and 1.506 ohm at -40 C} -body {
@@ -152,5 +162,19 @@ test wiring-18 {the report line is one line with the count, the factor and the t
         [string first \n $line] [regexp {^\s*[A-Za-z_]\w*\s*=} $line] \
         [string match "wiring: 1 resistor scaled by 1.000 for 25 C *" [wiring::describe {path p temperature 25 count 1 factor 1.0}]]
 } -result {1 -1 0 1}
+
+# BENCH
+# Stand-in legs of 40 and 60 ohm with the bench's 1 Mohm across the pads:
+# 100 ohm x 1.38 = 138 ohm, 137.981 ohm with the 1 Mohm.
+test wiring-19 {the term bench under signoff at 125 C reads its legs heated and prints the report line} -body {
+    lassign [bench [list SIGNOFF_HEADER=$hot SIGNOFF_TEMP=125 SIGNOFF_DIR=[file join $work term] \
+        SIGNOFF_NETLIST=[case_file term_unequal]]] code output
+    list $code [regexp -inline -line {^rdiff_ohm = \S+$} $output] [regexp -all -line {^wiring: 2 resistors scaled by 1.380 for 125 C } $output] \
+        [regexp -inline -line {^R1 .*$} [read_file [file join $work term wiring.spice]]]
+} -result {0 {{rdiff_ohm = 137.981}} 1 {{R1 padp ct 55.2}}}
+
+test wiring-20 {a bench with no temperature from signoff or the header fails} -body {
+    bench {} --header [case_file header_no_temp] --dir [file join $work no_temp] --netlist [case_file term_unequal]
+} -match glob -result {2 {wiring: */header_no_temp.spice has no .temp line}}
 
 cleanupTests
