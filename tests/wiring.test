@@ -22,7 +22,7 @@ proc read_file {path} {
     return $text
 }
 
-# Heats a case into the work folder: {facts text}.
+# {facts text}
 proc heated {name temperature} {
     set path [file join $::work $name.$temperature.spice]
     set facts [wiring::heat [case_file $name] $path $temperature]
@@ -34,7 +34,7 @@ proc value_of {text name} {
     return $value
 }
 
-# Runs with no signoff variables, or with those given: {name value ...}.
+# body run with only the given signoff variables
 proc outside_signoff {body {environment {}}} {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}

@@ -18,8 +18,7 @@ proc wiring::number {text what} {
     error "wiring: $what '$text' is not a number"
 }
 
-# An R element's value in ohms, with SPICE's scale suffixes and an optional
-# ohm, or "" when it is anything else.
+# ohms, or empty if unreadable
 proc wiring::ohms {text} {
     variable scales
     set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|mil|m|u|n|p|f)?(?:ohms?)?$}
@@ -44,7 +43,7 @@ proc wiring::factor {temperature} {
 }
 
 # TEMPERATURE
-# The .temp of a model header; none, two or a garbled one fails.
+# exactly one .temp
 proc wiring::header_temperature {path} {
     set found [temp_lines $path]
     if {![llength $found]} {error "wiring: $path has no .temp line"}
@@ -81,9 +80,6 @@ proc wiring::run_temperature {header} {
 }
 
 # COPY
-# Writes source to target with every R element's value multiplied by the
-# factor for the temperature, and returns {count N factor F}. Lines other
-# than R elements are copied as they are.
 proc wiring::heat {source target temperature} {
     set factor [factor $temperature]
     if {[file normalize $source] eq [file normalize $target]} {
@@ -93,9 +89,8 @@ proc wiring::heat {source target temperature} {
     set text [read $channel]
     close $channel
 
-    # statements with their continuations
-    # ngspice joins a + line to the statement before it across comment and
-    # blank lines, so those are held apart and the statement found again.
+    # ngspice joins a + line to the last statement across comment and blank
+    # lines, so a continuation goes to that statement, not the line above.
     set groups {}
     set statement -1
     set number 0
@@ -113,7 +108,8 @@ proc wiring::heat {source target temperature} {
         }
     }
 
-    # scaled values
+    # Control blocks hold commands such as reset, not elements. An R line with
+    # more than its value is refused, since a tc1 there would scale it twice.
     set lines {}
     set count 0
     set control 0
@@ -121,7 +117,7 @@ proc wiring::heat {source target temperature} {
         lassign $group first physical
         set joined [string trim [join [lmap line $physical {string trimleft [string trim $line] +}]]]
         set tokens [regexp -all -inline {\S+} $joined]
-        switch -glob -nocase -- [lindex $tokens 0] {
+        switch -nocase -- [lindex $tokens 0] {
             .control {set control 1}
             .endc {set control 0}
         }
@@ -144,8 +140,7 @@ proc wiring::heat {source target temperature} {
 }
 
 # BENCHES
-# Writes the copy into the bench's run folder for its decks to include:
-# {path P temperature T count N factor F}.
+# copy in the run folder
 proc wiring::prepare {options} {
     variable copy
     set temperature [run_temperature [dict get $options header]]
