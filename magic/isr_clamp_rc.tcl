@@ -9,7 +9,10 @@ set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}
 # and NMOS; trigger: height of the RC capacitor's MIM (0 fills the cell);
 # couplings: MIMs from the supply to the clamp gate, which share what the
 # trigger leaves; pulldown: rhigh length from the clamp gate to iovss (0 for
-# none), which holds the gate while the inverter is still off on a slow ramp
+# none), which holds the gate while the inverter is still off on a slow ramp;
+# drain_reach: how far a drain bus's Metal2 and its islands reach past the bus
+# over the gate bus on each side (0 for none)
+set drain_reach 0.0
 switch -- $variant {
     hv {
         set supply vdd33
@@ -38,6 +41,7 @@ switch -- $variant {
         set trigger 0
         set couplings 0
         set pulldown 0
+        set drain_reach 1.0
     }
     default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
 }
@@ -267,8 +271,16 @@ proc islands {x0 x1 y0 y1} {
 foreach span $source_buses {
     clamp::via via2 $x0 [lindex $span 0] $x1 [lindex $span 1] 0.2
 }
+# Over a gate bus a drain bus's Metal2 meets only the drain strips, so with
+# drain_reach its islands grow to cover both gate buses. Magic spaces the cuts
+# of a via region 1.42 um or more across at 0.29 um (V2.b1, V3.b1), so that a
+# region of 2.8 x 2.6 um holds 36 cuts and one of 2.8 x 4.6 um holds 60.
 foreach span $drain_buses {
-    islands $x0 $x1 [expr {[lindex $span 0] + 0.1}] [expr {[lindex $span 1] - 0.1}]
+    lassign $span d0 d1
+    set d0 [expr {$d0 - $drain_reach}]
+    set d1 [expr {$d1 + $drain_reach}]
+    isr::rect metal2 $x0 $d0 $x1 $d1
+    islands $x0 $x1 [expr {$d0 + 0.1}] [expr {$d1 - 0.1}]
 }
 clamp::via via2 $n_x0 [lindex $low_bus 0] $n_x1 [lindex $low_bus 1] 0.2
 islands $p_x0 $p_x1 [expr {[lindex $low_bus 0] + 0.1}] [expr {[lindex $low_bus 1] - 0.1}]
