@@ -11,8 +11,10 @@ set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}
 # trigger leaves; pulldown: rhigh length from the clamp gate to iovss (0 for
 # none), which holds the gate while the inverter is still off on a slow ramp;
 # drain_reach: how far a drain bus's Metal2 and its islands reach past the bus
-# over the gate bus on each side (0 for none)
+# over the gate bus on each side (0 for none); source_cuts: 1 to join each
+# source strip to the iovss plane along its finger
 set drain_reach 0.0
+set source_cuts 0
 switch -- $variant {
     hv {
         set supply vdd33
@@ -42,6 +44,7 @@ switch -- $variant {
         set couplings 0
         set pulldown 0
         set drain_reach 1.0
+        set source_cuts 1
     }
     default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
 }
@@ -379,6 +382,40 @@ foreach body $bodies {
 slots metal3 $ys
 # Metal3 is already broken there by the islands of the ring's lower side
 slots metal4 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}]]]
+
+# SOURCE CUTS
+# Single Via2 cuts along each source strip up to the iovss plane, clear of the
+# slots. They stand 0.29 um apart so that Magic extracts each on its own: at
+# 0.22 um it reads a column back as one via region, joined at its middle only.
+proc source_cuts {x0 nf ya yt} {
+    set pitch [expr {$::length + $clamp::sd_inner}]
+    set x1 [expr {$x0 + [row_length $nf]}]
+    for {set j 0} {$j <= $nf} {incr j 2} {
+        if {$j == 0} {
+            set xc [expr {$x0 + 0.15}]
+        } elseif {$j == $nf} {
+            set xc [expr {$x1 - 0.15}]
+        } else {
+            set xc [expr {$x0 + $clamp::sd_outer + $j * $pitch - $clamp::sd_inner / 2.0}]
+        }
+        for {set yc [expr {$ya + 0.4}]} {$yc <= $yt - 0.4} {set yc [expr {$yc + 0.48}]} {
+            set clear 1
+            foreach sy $::ys {
+                foreach sx $::slot_xs {
+                    if {abs($xc - $sx) < 0.75 && abs($yc - $sy) < 0.75} {set clear 0}
+                }
+            }
+            if {$clear} {
+                isr::rect via2 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+            }
+        }
+    }
+}
+if {$source_cuts} {
+    foreach nf $rows body $row_bodies {
+        source_cuts [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}] $nf {*}$body
+    }
+}
 
 # PINS
 # Both pins sit at the middle of the rows, where Magic's resistance network
