@@ -9,7 +9,10 @@ set out_dir [expr {[info exists ::env(ISR_BUILD)] ? $::env(ISR_BUILD) : "build"}
 # and NMOS; trigger: height of the RC capacitor's MIM (0 fills the cell);
 # couplings: MIMs from the supply to the clamp gate, which share what the
 # trigger leaves; pulldown: rhigh length from the clamp gate to iovss (0 for
-# none), which holds the gate while the inverter is still off on a slow ramp
+# none), which holds the gate while the inverter is still off on a slow ramp;
+# feed: where the next level connects, edge (the bottom edge) or middle;
+# resistor: where the trigger's rhigh stands, column (beside the rows) or
+# driver (lying beside the inverter)
 switch -- $variant {
     hv {
         set supply vdd33
@@ -17,13 +20,15 @@ switch -- $variant {
         set p hvp
         set length 0.45
         set finger 50.0
-        set rows {80 80 80}
+        set rows {240}
         set driver_p {28 36.0}
         set driver_n {8 36.0}
         set gate_bus 1.0
-        set trigger 54.0
+        set trigger 18.7
         set couplings 2
         set pulldown 7.4
+        set feed edge
+        set resistor driver
     }
     lv {
         set supply vdd
@@ -38,10 +43,13 @@ switch -- $variant {
         set trigger 0
         set couplings 0
         set pulldown 0
+        set feed middle
+        set resistor column
     }
     default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
 }
 set cell isr_clamp_rc_$variant
+if {$feed eq "edge" && [llength $rows] != 1} {error "$cell: the edge feed reaches the drain bus of one row only"}
 
 set edge 2.43
 set margin 0.5
@@ -171,13 +179,17 @@ foreach span $gate_buses {
 
 # RC NODE
 # The two gate buses joined across the ring on Metal2, then out to the
-# resistor column on the right
+# resistor: in the column on the right, or lying right of the NMOS with its
+# lead 1 um wide at its left end
+set lead_x0 [expr {$n_x1 + 2.3}]
+set lead_x1 [expr {$lead_x0 + 1.0}]
+set rc_x1 [expr {$resistor eq "driver" ? $lead_x1 : $col_x1}]
 isr::rect metal1 $p_x1 [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1]
 clamp::via via1 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$p_x1 + 0.6}] [lindex $rc_bus 1] 0.1
 isr::rect metal2 [expr {$p_x1 + 0.1}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1]
 isr::rect metal1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] $n_x0 [lindex $rc_bus 1]
 clamp::via via1 [expr {$n_x0 - 0.6}] [lindex $rc_bus 0] [expr {$n_x0 - 0.1}] [lindex $rc_bus 1] 0.1
-isr::rect metal1 $n_x1 [lindex $rc_bus 0] $col_x1 [lindex $rc_bus 1]
+isr::rect metal1 $n_x1 [lindex $rc_bus 0] $rc_x1 [lindex $rc_bus 1]
 
 set top [expr {$well_y1 + 1.0}]
 set ring_y1 [expr {$top + $ring_width}]
@@ -196,31 +208,83 @@ if {$trigger == 0} {set trigger [expr {$available - 1.2}]}
 set trigger_l [expr {min($trigger, 5625.0 / $mim_w)}]
 set trigger_y0 [expr {$mim_y1 - $trigger_l - 1.2}]
 clamp::mim $mim_x0 $trigger_y0 $mim_w $trigger_l
+
+# The couplings share the bands that the trigger leaves, all of one size.
+# Fed from the edge, the MIMs leave a gap over the drain bus, where the
+# supply comes down from TopMetal2.
+if {$feed eq "edge"} {
+    lassign [lindex $drain_buses 0] d0 d1
+    set gap [list [expr {$d0 - 3.0}] $d1]
+    set bands [list [list $mim_y0 [expr {[lindex $gap 0] - $mim_space}]] \
+        [list [expr {[lindex $gap 1] + $mim_space}] [expr {$trigger_y0 - $mim_space}]]]
+} else {
+    set bands [list [list $mim_y0 [expr {$trigger_y0 - $mim_space}]]]
+}
 set couplings_l {}
 set coupling_spans {}
 if {$couplings} {
-    set each [expr {($trigger_y0 - $mim_space - $mim_y0) / $couplings - 1.2 - $mim_space}]
-    set each [expr {floor(min($each, 5625.0 / $mim_w) * 100) / 100.0}]
-    set y $mim_y0
-    for {set i 0} {$i < $couplings} {incr i} {
-        clamp::mim $mim_x0 $y $mim_w $each
-        lappend couplings_l [list $y [expr {$y + $each + 1.2}]]
-        set y [expr {$y + $each + 1.2 + $mim_space}]
+    if {$couplings % [llength $bands]} {error "$cell: $couplings couplings do not share [llength $bands] bands evenly"}
+    set per_band [expr {$couplings / [llength $bands]}]
+    set each [expr {5625.0 / $mim_w}]
+    foreach band $bands {
+        lassign $band b0 b1
+        set each [expr {min($each, ($b1 - $b0 + $mim_space) / $per_band - $mim_space - 1.2)}]
+    }
+    set each [expr {floor($each * 100) / 100.0}]
+    foreach band $bands {
+        set y [lindex $band 0]
+        for {set i 0} {$i < $per_band} {incr i} {
+            clamp::mim $mim_x0 $y $mim_w $each
+            lappend couplings_l [list $y [expr {$y + $each + 1.2}]]
+            set y [expr {$y + $each + 1.2 + $mim_space}]
+        }
     }
 }
 
 # RESISTOR
-# The rhigh stands in the right column beside the rows, its upper end on the
-# RC node and its lower end on the supply. Its length sets 1 us with the
-# trigger capacitor (1.5 fF/um2 and 0.19 fF/um, 1360 ohm per square).
+# Its length sets 1 us with the trigger capacitor (1.5 fF/um2 and 0.19 fF/um,
+# 1360 ohm per square). In the right column the rhigh stands beside the rows,
+# its upper end on the RC node and its lower end on the supply. Beside the
+# driver it lies right of the NMOS, its left end on the RC node's lead and
+# its right end on the supply.
 set trigger_c [expr {1.5e-15 * $mim_w * $trigger_l + 0.19e-15 * 2 * ($mim_w + $trigger_l)}]
 set r_length [expr {round(1e-6 / $trigger_c / 1360.0 * 0.5 * 100) / 100.0}]
-set r_y1 [expr {$rows_top - 1.0}]
-set r_y0 [expr {$r_y1 - $r_length - 0.86}]
-if {$r_y0 < $ring_y0 + $ring_width + 3.0} {error "$cell: an rhigh of $r_length um does not fit beside the rows"}
-lassign [isr::rhigh R1 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $r_y0 0.5 $r_length] r_bottom r_top
-isr::rect metal1 $col_x0 [expr {$r_top - 0.3}] $col_x1 [lindex $rc_bus 1]
-isr::rect metal1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom + 0.3}]
+
+# An rhigh as isr::rhigh draws it, turned to lie along x with its lower
+# left corner at x y; returns the outer ends of its two heads.
+proc lying_rhigh {name x y w l} {
+    box [isr::um $x] [isr::um $y] [isr::um $x] [isr::um $y]
+    magic::gencell sg13g2::rhigh $name w $w l $l guard 0 bar 0 vias 0
+    set drawn [cellname list property [instance list celldef $name] parameters]
+    foreach key {w l} {
+        if {abs([dict get $drawn $key] - [set $key]) > 1e-6} {
+            error "the rhigh generator drew $key = [dict get $drawn $key] um, not [set $key] um"
+        }
+    }
+    select cell $name
+    clockwise 90
+    set bounds [box values]
+    flatten -doinplace $name
+    select clear
+    box [isr::um [expr {$x - 1.0}]] [isr::um [expr {$y - 1.0}]] [isr::um [expr {[lindex $bounds 2] + 1.0}]] [isr::um [expr {$y + $w + 1.0}]]
+    erase labels
+    return [list [lindex $bounds 0] [lindex $bounds 2]]
+}
+
+if {$resistor eq "column"} {
+    set r_y1 [expr {$rows_top - 1.0}]
+    set r_y0 [expr {$r_y1 - $r_length - 0.86}]
+    if {$r_y0 < $ring_y0 + $ring_width + 3.0} {error "$cell: an rhigh of $r_length um does not fit beside the rows"}
+    lassign [isr::rhigh R1 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $r_y0 0.5 $r_length] r_bottom r_top
+    isr::rect metal1 $col_x0 [expr {$r_top - 0.3}] $col_x1 [lindex $rc_bus 1]
+    isr::rect metal1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom + 0.3}]
+} else {
+    set r_y [expr {(max($p_ya, $n_ya) + $yt) / 2.0}]
+    lassign [lying_rhigh R1 [expr {$lead_x0 + 0.7}] [expr {$r_y - 0.25}] 0.5 $r_length] r_left r_right
+    if {$r_right + 3.5 > $x1} {error "$cell: an rhigh of $r_length um does not fit beside the driver"}
+    isr::rect metal1 $lead_x0 [expr {$r_y - 0.5}] $lead_x1 [lindex $rc_bus 1]
+    isr::rect metal1 [expr {$r_right - 0.3}] [expr {$r_y - 0.5}] [expr {$r_right + 3.0}] [expr {$r_y + 0.5}]
+}
 
 # the gate pull-down in the same column, between the first source bus and
 # the first row's gate bus
@@ -228,7 +292,7 @@ if {$pulldown > 0} {
     lassign [lindex $source_buses 0] s0 s1
     lassign [lindex $gate_buses 0] g0 g1
     set p_y0 [expr {($s1 + $g0) / 2.0 - ($pulldown + 0.86) / 2.0}]
-    if {$p_y0 + $pulldown + 0.86 + 1.0 > $r_bottom - 3.5} {error "$cell: the gate pull-down meets the rhigh's lead"}
+    if {$resistor eq "column" && $p_y0 + $pulldown + 0.86 + 1.0 > $r_bottom - 3.5} {error "$cell: the gate pull-down meets the rhigh's lead"}
     lassign [isr::rhigh R4 [expr {($col_x0 + $col_x1) / 2.0 - 0.25}] $p_y0 0.5 $pulldown] p_bottom p_top
     isr::rect metal1 $col_x0 [expr {$p_top - 0.3}] $col_x1 $g1
     isr::rect metal1 $x1 $g0 $col_x1 $g1
@@ -264,8 +328,25 @@ proc islands {x0 x1 y0 y1} {
     }
 }
 
+# A via region in segments of about 10 um, each of which Magic's resistance
+# extraction takes as a contact of its own. One region along a whole bus
+# joins the two metals at a single point of its network.
+proc segmented_via {layer x0 y0 x1 y1 inset} {
+    set segments [expr {int(ceil(($x1 - $x0) / 10.0))}]
+    set pitch [expr {($x1 - $x0) / $segments}]
+    for {set i 0} {$i < $segments} {incr i} {
+        clamp::via $layer [expr {$x0 + $i * $pitch}] $y0 [expr {$x0 + ($i + 1) * $pitch}] $y1 $inset
+    }
+}
+
+# Fed from the edge, iovss spreads from the middle of the edge over the
+# Metal3 plane, which the segments let the extraction see.
 foreach span $source_buses {
-    clamp::via via2 $x0 [lindex $span 0] $x1 [lindex $span 1] 0.2
+    if {$feed eq "edge"} {
+        segmented_via via2 $x0 [lindex $span 0] $x1 [lindex $span 1] 0.2
+    } else {
+        clamp::via via2 $x0 [lindex $span 0] $x1 [lindex $span 1] 0.2
+    }
 }
 foreach span $drain_buses {
     islands $x0 $x1 [expr {[lindex $span 0] + 0.1}] [expr {[lindex $span 1] - 0.1}]
@@ -273,12 +354,17 @@ foreach span $drain_buses {
 clamp::via via2 $n_x0 [lindex $low_bus 0] $n_x1 [lindex $low_bus 1] 0.2
 islands $p_x0 $p_x1 [expr {[lindex $low_bus 0] + 0.1}] [expr {[lindex $low_bus 1] - 0.1}]
 
-# the ntap1 ring's lower side and the rhigh's lower end up to the supply
+# the ntap1 ring's lower side and the rhigh's supply end up to the supply
 clamp::via via1 [expr {$p_ring_x0 + 0.3}] [expr {$well_y0 + 0.45}] [expr {$p_ring_x1 - 0.3}] [expr {$well_y0 + $ring_width - 0.45}] 0.1
 islands [expr {$p_ring_x0 + 0.3}] [expr {$p_ring_x1 - 0.3}] [expr {$well_y0 + 0.45}] [expr {$well_y0 + $ring_width - 0.45}]
-clamp::via via1 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}] 0.1
-hole metal3 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}]
-clamp::stack metal2 metal4 $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}]
+if {$resistor eq "column"} {
+    set supply_end [list $col_x0 [expr {$r_bottom - 3.0}] $col_x1 [expr {$r_bottom - 1.0}]]
+} else {
+    set supply_end [list [expr {$r_right + 1.0}] [expr {$r_y - 0.5}] [expr {$r_right + 3.0}] [expr {$r_y + 0.5}]]
+}
+clamp::via via1 {*}$supply_end 0.1
+hole metal3 {*}$supply_end
+clamp::stack metal2 metal4 {*}$supply_end
 
 # the ptap1 ring's lower and upper sides down to iovss
 foreach ry [list $ring_y0 [expr {$ring_y1 - $ring_width}]] {
@@ -287,16 +373,25 @@ foreach ry [list $ring_y0 [expr {$ring_y1 - $ring_width}]] {
 }
 
 # RC NODE TO THE TRIGGER
-# on the resistor's lead in the right column, under the trigger capacitor
-set e_y0 [expr {$rows_top + 1.0}]
+# on the resistor's lead, in the right column or beside the driver, under
+# the trigger capacitor
+if {$resistor eq "column"} {
+    set e_x0 $col_x0
+    set e_x1 $col_x1
+    set e_y0 [expr {$rows_top + 1.0}]
+} else {
+    set e_x0 $lead_x0
+    set e_x1 $lead_x1
+    set e_y0 [expr {[lindex $rc_bus 0] - 4.5}]
+}
 set e_y1 [expr {$e_y0 + 4.0}]
 if {$e_y0 < $trigger_y0 + 1.5 || $e_y1 > [lindex $rc_bus 0] - 0.5} {
     error "$cell: the RC node's stack does not fit under the trigger capacitor"
 }
-clamp::via via1 $col_x0 $e_y0 $col_x1 $e_y1 0.1
-hole metal3 $col_x0 $e_y0 $col_x1 $e_y1
-hole metal4 $col_x0 $e_y0 $col_x1 $e_y1
-clamp::stack metal2 metal5 $col_x0 $e_y0 $col_x1 $e_y1
+clamp::via via1 $e_x0 $e_y0 $e_x1 $e_y1 0.1
+hole metal3 $e_x0 $e_y0 $e_x1 $e_y1
+hole metal4 $e_x0 $e_y0 $e_x1 $e_y1
+clamp::stack metal2 metal5 $e_x0 $e_y0 $e_x1 $e_y1
 
 # TOP PLATES
 # Each top plate reaches the column on the left with a TopMetal1 tab.
@@ -334,13 +429,11 @@ set slot_step [expr {($x1 - $x0 - 16.0) / ($slot_columns - 1)}]
 set slot_xs {}
 for {set i 0} {$i < $slot_columns} {incr i} {lappend slot_xs [expr {$x0 + 8.0 + $i * $slot_step}]}
 
-# Each coupling capacitor's bottom plate joins the supply plane through
-# Via4 strips between the slot columns, so that the two spread the supply
-# current together.
 # Each coupling capacitor's bottom plate joins the supply plane over the
-# buses, where the plane has no slots.
+# buses, where the plane has no slots. A coupling over the driver finds the
+# inverter's source bus there.
 foreach span $coupling_spans {
-    foreach bus_span [concat $source_buses $drain_buses] {
+    foreach bus_span [concat $source_buses $drain_buses [list $low_bus]] {
         set v0 [expr {max([lindex $bus_span 0], [lindex $span 0] + 1.0)}]
         set v1 [expr {min([lindex $bus_span 1], [lindex $span 1] - 1.0)}]
         if {$v1 - $v0 < 1.0} continue
@@ -368,14 +461,96 @@ slots metal3 $ys
 # Metal3 is already broken there by the islands of the ring's lower side
 slots metal4 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}]]]
 
+# EDGE FEED
+# The supply comes in on TopMetal2 from the bottom edge, runs up over the
+# lower MIMs and comes down in their gap through a TopMetal1 and a Metal5
+# island onto the Metal4 plane over the drain bus's islands. iovss comes in
+# on Metal2, which joins the edge to the first source bus.
+if {$feed eq "edge"} {
+    lassign [lindex $drain_buses 0] d0 d1
+    lassign $gap m0 m1
+    set feed_x0 1.0
+    set feed_x1 [expr {$width - 1.0}]
+    isr::rect metal7 $feed_x0 0 $feed_x1 [expr {$d1 + 1.0}]
+
+    # The TopMetal1 island stops 0.3 um under the Metal5 island, so that it
+    # keeps 1.7 um from the upper coupling's top plate (TM1.b).
+    set t1 [expr {$m1 - 0.3}]
+    isr::rect metal5 $x0 $m0 $x1 $m1
+    isr::rect metal6 $x0 $m0 $x1 $t1
+
+    # the vias in segments of about 10 um, as along the source bus
+    set segments [expr {int(ceil(($x1 - $x0) / 10.0))}]
+    set pitch [expr {($x1 - $x0) / $segments}]
+    for {set i 0} {$i < $segments} {incr i} {
+        set sx0 [expr {$x0 + $i * $pitch + 0.5}]
+        set sx1 [expr {$x0 + ($i + 1) * $pitch - 0.5}]
+        isr::rect via6 $sx0 $m0 $sx1 $t1
+        isr::rect via5 [expr {$sx0 + 0.32}] [expr {$m0 + 0.32}] [expr {$sx1 - 0.32}] [expr {$t1 - 0.32}]
+        isr::rect via4 $sx0 [expr {$d0 + 0.1}] $sx1 [expr {$d1 - 0.1}]
+    }
+
+    # TopMetal2 is wider than the 30 um that Slt.c allows without a slit,
+    # and no slit may stand over a MIM (Slt.e1), so the plate carries 3 um
+    # openings instead, on a grid of about 19 by 14 um below the gap.
+    set columns [expr {int(ceil(($feed_x1 - $feed_x0 - 20.0) / 20.0)) + 1}]
+    set step [expr {($feed_x1 - $feed_x0 - 20.0) / ($columns - 1)}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set ox [expr {$feed_x0 + 10.0 + $i * $step}]
+        foreach k {1 2 3} {
+            set oy [expr {$m0 * $k / 4.0}]
+            box [isr::um [expr {$ox - 1.5}]] [isr::um [expr {$oy - 1.5}]] [isr::um [expr {$ox + 1.5}]] [isr::um [expr {$oy + 1.5}]]
+            erase metal7
+        }
+    }
+
+    lassign [lindex $source_buses 0] s0 s1
+    isr::rect metal2 $x0 0 $x1 $s1
+
+    # Each source strip also goes up into the Metal3 plane along its length,
+    # in pieces between the slot rows, so that iovss spreads from the edge
+    # over the plane rather than along the source bus alone.
+    set nf [lindex $rows 0]
+    lassign [lindex $row_bodies 0] ya yt
+    set rx0 [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}]
+    set rx1 [expr {$rx0 + [row_length $nf]}]
+    set pieces [list [expr {$ya + 0.3}]]
+    foreach y [lsort -real $ys] {
+        if {$y > $ya && $y < $yt} {lappend pieces [expr {$y - 0.8}] [expr {$y + 0.8}]}
+    }
+    lappend pieces [expr {$yt - 0.3}]
+    for {set j 0} {$j <= $nf} {incr j 2} {
+        if {$j == 0} {
+            set xc [expr {$rx0 + 0.15}]
+        } elseif {$j == $nf} {
+            set xc [expr {$rx1 - 0.15}]
+        } else {
+            set xc [expr {$rx0 + $clamp::sd_outer + $j * ($length + $clamp::sd_inner) - $clamp::sd_inner / 2.0}]
+        }
+        foreach {v0 v1} $pieces {
+            isr::rect via2 [expr {$xc - 0.15}] $v0 [expr {$xc + 0.15}] $v1
+        }
+    }
+}
+
 # PINS
-# Both pins sit at the middle of the rows, where Magic's resistance network
-# starts, so that no row is fed across more than half the planes.
-set mid_x [expr {($x0 + $x1) / 2.0}]
-lassign [lindex $row_bodies [expr {[llength $row_bodies] / 2}]] b0 b1
-set mid_y [expr {($b0 + $b1) / 2.0}]
-isr::pin $supply metal4 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 1
-isr::pin iovss metal3 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 2
+# Fed from the edge, both labels sit at the middle of the bottom edge, where
+# the lane connects: under its vdd33 track on TopMetal2 and where its iovss
+# return arrives on Metal2. Magic's resistance network starts at the label,
+# so a label anywhere else would hide the path from the edge. Fed in the
+# middle, both sit at the middle of the rows, so that no row is fed across
+# more than half the planes.
+if {$feed eq "edge"} {
+    set mid_x [expr {$width / 2.0}]
+    isr::pin $supply metal7 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 1
+    isr::pin iovss metal2 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 2
+} else {
+    set mid_x [expr {($x0 + $x1) / 2.0}]
+    lassign [lindex $row_bodies [expr {[llength $row_bodies] / 2}]] b0 b1
+    set mid_y [expr {($b0 + $b1) / 2.0}]
+    isr::pin $supply metal4 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 1
+    isr::pin iovss metal3 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 2
+}
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]

@@ -9,7 +9,7 @@ C {iopin.sym} -320 -140 0 1 {name=p1 lab=vdd33}
 C {iopin.sym} -320 -100 0 1 {name=p2 lab=iovss}
 C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R1
 w=0.5e-6
-l=63.29e-6
+l=63.33e-6
 model=rhigh
 body=sub
 spiceprefix=X
@@ -21,8 +21,8 @@ C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C1
 model=cap_cmim
-w=71.13e-6
-l=54.0e-6
+w=203.93e-6
+l=18.7e-6
 m=1
 spiceprefix=X
 }
@@ -30,8 +30,8 @@ C {lab_pin.sym} -100 -130 0 0 {name=l3 sig_type=std_logic lab=iovss}
 C {lab_pin.sym} -100 -70 0 0 {name=l4 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C2
 model=cap_cmim
-w=71.13e-6
-l=79.08e-6
+w=203.93e-6
+l=27.58e-6
 m=1
 spiceprefix=X
 }
@@ -39,8 +39,8 @@ C {lab_pin.sym} 0 70 0 0 {name=l5 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 0 130 0 0 {name=l6 sig_type=std_logic lab=vdd33}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C3
 model=cap_cmim
-w=71.13e-6
-l=79.08e-6
+w=203.93e-6
+l=27.58e-6
 m=1
 spiceprefix=X
 }
@@ -94,8 +94,8 @@ C {lab_pin.sym} 400 -70 0 0 {name=l22 sig_type=std_logic lab=well}
 C {sg13g2_pr/ptap1.sym} 500 -100 0 0 {name=R3
 model=ptap1
 spiceprefix=X
-w=580.61708277e-6
-l=1.30291723e-6
+w=626.85729841e-6
+l=1.30270159e-6
 lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * ( @w + @l ) \} ] )"
 }
 C {lab_pin.sym} 500 -130 0 0 {name=l23 sig_type=std_logic lab=iovss}
