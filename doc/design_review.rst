@@ -132,7 +132,7 @@ Findings of the review of the changed plan
      - The lv clamp's margin is lost in its finger strips.
      - high
      - Both clamps rc-extracted, fingers of about 25 um, two instances per lane.
-     - Both clamps are rc-extracted in signoff; the lv clamp has fingers of 25 um and the lane holds two. On the extracted pair the wiring adds 0.33 V at 6 A (1.63 V on the schematic, 1.96 V extracted, ss), leaving 40 mV under 2.0 V. The width cannot grow because of clamp_lv_leak_hot (46.8 uA of 50 uA). Open: the margin is thin, and the drop sits in the Via2 and Via3 islands to the drain buses and in the planes (doc/spec.md, section Supply clamps).
+     - Both clamps are rc-extracted in signoff; the lv clamp has fingers of 25 um and the lane holds two. On the extracted pair the wiring adds 0.33 V at 6 A (1.63 V on the schematic, 1.96 V extracted, ss), leaving 40 mV under 2.0 V. The width cannot grow because of clamp_lv_leak_hot (46.8 uA of 50 uA). Since finding PR-1 the source strips join the iovss plane along their length: 1.84 V at ss with hot wiring, 0.16 V of margin. Closed.
    * - CR-3
      - A dead forwarded-clock lane freezes every checker as locked.
      - high
@@ -148,6 +148,79 @@ Findings of the review of the changed plan
      - medium
      - Locked row clamp_lv_leak_hot at 125 C at every corner.
      - clamp_lv_leak_hot runs the clamp bench at 125 C at both corners: 46.8 uA at tt and 6.97 uA at ss for the pair, under 50 uA. In the kit's model a longer gate leaks more per um (doc/spec.md, section Supply clamps), so the gate stays at 0.13 um. Closed, with little margin.
+
+Findings of the review after the six cells
+------------------------------------------
+
+LR-5 to LR-7 are carried by the issue of small repairs and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - LR-1
+     - isr_esd_dual's bottom pad bus reached the diodes' trunk through a 1 um Metal2 column of about 4.6 ohm, which the chain netlist did not show.
+     - high
+     - The column and the bottom bus are gone. The cell is turned over (iovss toward the pad, vdd33 toward the inner edge) and its pad pin is the strip of the trunk under the free row at y 60 to 66 um of the slice, where the slice's riser will land. The slice's riser for 6 A is built with isr_slice_in.
+     - magic/isr_esd_dual.tcl and build/abstract/isr_esd_dual.paths.txt: 0.23 to 0.25 ohm from the pad pin to each up diode at 25 C. drc, lvs and lef pass in ``signoff run signoff/isr.toml``. Fixed in the cell; the riser stands in pending row plan:cell:isr_slice_in.
+   * - LR-2
+     - The reverse-current row passed only because the up path had no metal.
+     - high
+     - The ESD cells' netlists carry the resistance of every pulse path (tools/pulse_paths.py), and vdd33's pin is on the bus at the inner edge, where the track's vias land.
+     - chain_reverse in ``signoff run signoff/isr.toml``: 0 mA (tt), 0.0161 mA (ss, hot wiring), where the old clamp with the primaries' metal and hot wiring gave 2.18 mA. Met, with a current 2,700 times the old 6 nA; the slice's study weighs five up diodes (finding PR-2). tests/pulse_paths.test holds a Metal2 strip to its hand value. Closed for the cells.
+   * - LR-3
+     - The hv clamp's figures came from pins in the middle of its planes, which the lane cannot reach.
+     - high
+     - isr_clamp_rc_hv reshaped for the body row (one row of 240 fingers, 211.96 x 110.58 um). vdd33 is a TopMetal2 pin at the middle of its bottom edge, on a plate that comes down through a gap in the MIMs over the drain bus. iovss is a Metal2 pin at the same place, and every source strip joins the Metal3 plane along its length.
+     - tlp_hv_6a 3.61 V (tt) and 4.36 V (ss, hot), chain_gate_peak 4.56 V and 5.21 V, clamp_hv_leak and clamp_hv_ramp in ``signoff run signoff/isr.toml``; all met. The pin is one point where the lane feeds a whole edge (finding PR-3). Closed for the cell.
+   * - LR-4
+     - The slow corner ran hot devices on cold metal.
+     - high
+     - The chain, tlp, clamp and term benches scale every wiring resistor of their netlist to the run's temperature with TopMetal2's 3800 ppm/K (doc/spec.md, section Hot wiring); vias take the same and stay at their target resistance.
+     - benches/lib/wiring.tcl; tests/wiring.test holds a resistor to its hand value at 125, 25 and -40 C. The benches print the count and factor (9,801 resistors at 1.380 in the chain at ss). Closed.
+
+Findings of the review of the lane floor plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - PR-1
+     - Hot metal took the signed-off clamps over their rows, and the lane's supply drops sat inside the gate's loop.
+     - high
+     - The lv clamp's plane-to-bus step is explained: an island of 3 x 3 um holds 36 cuts of each via, not 64, so 0.50 ohm, and the 1.2 to 1.5 ohm resistors are parallel pieces of it. Taller islands (60 cuts) and Via2 cuts along every source strip bring the lv pair to 1.84 V hot at ss with the same FET. The hv clamp was sized again on its edge-fed netlist (finding LR-3). The supply references that carry no pulse current wait for the slice and the lane.
+     - tlp_lv_6a 1.50 V (tt) and 1.84 V (ss, hot), clamp_lv_leak_hot 46.8 uA, in ``signoff run signoff/isr.toml``; doc/spec.md, section Drop at 6 A. Closed for the clamps; the references stand in pending row plan:case:quiet_references.
+   * - PR-2
+     - The 6 A loop between the rows had no legal low-resistance path.
+     - high
+     - The lane's pulse loop budgeted by hand in the spec before the slice is drawn, the track's vias where they are legal, and five up diodes if the budget fails.
+     - Carried by isr_slice_in. The primaries' pins now sit where that plan lands the riser, the track and the band. Pending row plan:budget:lane_loop.
+   * - PR-3
+     - A clamp with one pin per net cannot show how the lane feeds it.
+     - high
+     - The clamps' netlists fed at every via landing of the lane, compared with a flat extraction on one pulse case.
+     - Carried by the lane. The hv clamp's pins are at the middle of its feed edge and its long via regions are drawn in 10 um pieces, so that the extraction spreads the feed along the edge (4.93 V at 6 A at ss with single long regions, 4.43 V with pieces, cold). Pending row plan:case:clamp_feed_tiles.
+   * - PR-4
+     - The lane sweep's time was budgeted from a cheaper deck.
+     - high
+     - One lane pulse run and one prbs run timed on a stand-in lane before the sweep is sized.
+     - Carried by the lane and the small repairs. The reshaped hv clamp made one chain case take 64 s on one core at ss (31 s before); the whole run took 27.8 minutes on 8 cores (163 CPU-minutes). Pending row plan:cell:isr_lane_lvds.
+   * - PR-5
+     - The signal slice had no room at its inner edge.
+     - medium
+     - A depth budget for isr_slice_in, with the protection below the kit's core-side bars and a double-ring strip at the inner edge.
+     - Carried by isr_slice_in. isr_esd_dual is 137.5 um high and spans y 3.5 to 141.0 um of the slice, 6.7 um under the NWell bar at 147.73 um. Pending row plan:budget:slice_depth.
 
 Our own findings
 ----------------
@@ -189,8 +262,8 @@ Our own findings
    * - OF-6
      - Magic's resistance network starts at each pin's label, a point. With the hv clamp's pins at its bottom bus, the planes' spread put the chain's gate at 5.50 V at ss (textbook, positive, against iovss), over the 5.3 V limit.
      - medium
-     - The pins sit at the middle of the rows (5.16 V). The lane's own extraction will carry the clamp through the same two points, although the lane feeds its planes from above.
-     - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane.
+     - First the pins sat at the middle of the rows (5.16 V). Since finding LR-3 the reshaped clamp is fed at the middle of its bottom edge, where the lane feeds it, and reaches 5.21 V at ss with hot wiring.
+     - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane (finding PR-3).
    * - OF-7
      - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.
      - medium

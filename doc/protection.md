@@ -11,22 +11,24 @@ We sized three things against the 5.3 V gate limit (BVDSSNHV045 minimum, SG13G2 
 | Primaries | 4 diodevdd_4kv up, 3 diodevss_4kv down (isr_esd_dual defaults) |
 | Isolation resistor | rppd w 4.0 um, l 7.44 um, 499.7 ohm typical |
 | Secondaries | one diodevdd_2kv, one diodevss_2kv |
-| vdd33 clamp | isr_clamp_rc_hv: 12,000 um of sg13_hv_nmos, l 0.45 um, 240 fingers, with about 17 pF from vdd33 to its gate, extracted with resistance |
+| vdd33 clamp | isr_clamp_rc_hv: 12,000 um of sg13_hv_nmos, l 0.45 um, 240 fingers in one row, with about 17 pF from vdd33 to its gate, fed at its bottom edge and extracted with resistance |
 
-Figures of `signoff run signoff/isr.toml` (through `make test`), chain and padcap benches:
+Figures of `signoff run signoff/isr.toml`, chain and padcap benches. Since the review after the six cells (findings LR-1 to LR-4) the netlists of isr_esd_dual and isr_esd_sec carry the resistance of every pulse path, the hv clamp is fed at the edge where the lane feeds it, and every wiring resistor is scaled to 125 C at ss:
 
 | Corner | gate_peak_v | pad_peak_v | reverse_ma | pad_cap_ff |
 |---|---|---|---|---|
-| tt | 4.710 | 10.748 | 0.000000 | 647.65 |
-| ss | 5.158 | 11.250 | 0.000006 | 655.00 |
+| tt | 4.563 | 11.074 | 0.000000 | 632.50 |
+| ss | 5.212 | 11.945 | 0.016107 | 639.84 |
 
-At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum about 3 ns in. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.78 V (tt) and 4.36 V (ss) at 6 A, which meets the study's rule for it below (4.36 V at ss) with 12,000 um where the stand-in needed 20,000 um. The pad now reaches 11.25 V at ss, 1.3 V more than with the stand-in, and the down diodes' reverse current stays at 6 nA.
+The same bench before the metal went in (old cells, clamp pins at the middle of its rows, cold wiring) gave 4.711 and 5.158 V of gate, 10.749 and 11.249 V of pad and 0 and 0.000006 mA in reverse. Step by step at ss, each on the old clamp: the primaries' metal alone (cold) gave 5.170 V, 11.741 V and 0.000183 mA; with hot wiring as well, 5.448 V, 12.174 V and 2.18 mA, over both rows. The reshaped clamp fed at its edge, with its source strips joined to the iovss plane along their length, brings the rows back under their limits, with 88 mV on the gate and a reverse current that is small but 2,700 times the old one.
 
-The pad capacitance is 148 to 155 fF over the 500 fF bound, so pad_cap stays on the pending list with its figure. Of the 648 fF at tt, about 300 fF are the primaries' junctions, 135 fF the metal inside the kit diode cells, 92 fF our wiring in isr_esd_dual and the rest the secondary stage and the receiver's input pair behind the resistor.
+At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.61 V (tt) and 4.36 V (ss) at 6 A.
+
+The pad capacitance is 133 to 140 fF over the 500 fF bound, so pad_cap stays on the pending list with its figure. Removing the pad bus and its column took 15 fF off the primaries' wiring (227.1 to 212.1 fF in the abstract-view netlist). About 300 fF of the rest are the primaries' junctions, 135 fF the metal inside the kit diode cells, 77 fF our wiring in isr_esd_dual and the rest the secondary stage and the receiver's input pair behind the resistor.
 
 ### Cases at the chosen design
 
-Per-case figures from the same run (the method is the ladder's rung that finished the case):
+Per-case figures of the run before the metal went in (cold wiring, clamp pins at the middle of its rows) (the method is the ladder's rung that finished the case):
 
 | Case | Method | Gate tt | Pad tt | Gate ss | Pad ss |
 |---|---|---|---|---|---|
@@ -43,7 +45,7 @@ Every case finished on relaxed gear; no case needed trap and none was missed.
 
 ## Candidates
 
-`tclsh study/chain/sweep.tcl` builds each variant with the project's own rules into study/chain/run (`make BUILD=... ISR_UP=... ISR_DOWN=...`, `ISR_RISO_L=...`), extracts it, and runs the chain and padcap benches at tt and ss with the kit's corner sections. The table is study/chain/results.txt of that run.
+`tclsh study/chain/sweep.tcl` builds each variant with the project's own rules into study/chain/run (`make BUILD=... ISR_UP=... ISR_DOWN=...`, `ISR_RISO_L=...`), extracts it, and runs the chain and padcap benches at tt and ss with the kit's corner sections. The table is study/chain/results.txt of that run, which predates the primaries' metal in the netlists and the reshaped clamp; the slice's pad-capacitance study repeats it on the slice's netlist.
 
 | Up, down | rppd l (um) | Clamp (um) | Gate tt / ss (V) | Pad tt / ss (V) | Reverse tt / ss (mA) | Pad cap tt / ss (fF) |
 |---|---|---|---|---|---|---|
@@ -68,12 +70,12 @@ What decided:
 
 ## Isolation resistor current
 
-The largest voltage across the resistor is 6.05 V (tt, zap against vdd33, positive, textbook), so about 12 mA, or 3.0 mA per um of its 4 um width. IMRPPD (SG13G2 Process Specification, section 2.8) is 1.2 mA per um, a DC lifetime limit. We report the ratio as a caveat and do not limit it.
+The largest voltage across the resistor is 6.77 V (ss, zap against vdd33, positive, textbook, in the run above), so about 13.5 mA, or 3.4 mA per um of its 4 um width. IMRPPD (SG13G2 Process Specification, section 2.8) is 1.2 mA per um, a DC lifetime limit. We report the ratio as a caveat and do not limit it.
 
 ## Not modelled
 
 - Snapback, second breakdown and It2 are outside the PSP and diode models, and were not checked. Every chain report says so.
-- Metal and via resistance in isr_esd_dual and isr_esd_sec is not in their netlists, which carry capacitance only; the clamp's own is, since isr_clamp_rc_hv is extracted with resistance. By hand (doc/spec.md, section Primary protection) the worst diode is 0.236 ohm from the pad's ends on the up side and vdd33 adds 0.131 ohm. At the textbook pulse's 6 A, the trunk (0.087 ohm) carries all of it and each up strap (0.149 ohm) a quarter, so the pad rises about 0.5 + 0.2 V, and the vdd33 strap and bus add up to 0.8 V more. We take about 1.5 V as the bound to add to pad_peak_v, and the same drop moves the down diodes' reverse voltage toward their breakdown. The gate follows vdd33 where the secondaries tie to it, so any drop on vdd33 between the clamp and isr_esd_sec adds to gate_peak_v as well. The chain holds no such drop.
+- The metal of the slice (the pad riser, the vdd33 track's via stack and the iovss crossing between the rows) is not in the chain; the review's estimate of the track's stack and the iovss return is 0.66 V hot at 6 A (finding PR-2), which the slice's loop budget takes up. The hv clamp is fed at one point at the middle of its edge, where the lane feeds it along the whole edge (finding PR-3).
 - The lane's vdd33 track between the clamp slice and a signal slice is not in the chain.
 
 ## Checks of the benches
@@ -85,4 +87,4 @@ The largest voltage across the resistor is 6.05 V (tt, zap against vdd33, positi
 
 ## Area
 
-Against the lane's 43,200 um2, the chosen protection does not fit with the rest of the lane. Two isr_esd_dual take 22,560 um2 (52%) and two isr_esd_sec 3,915 um2 (9%). The drawn isr_clamp_rc_hv takes 17,436 um2 (40%) and two isr_clamp_rc_lv 12,110 um2 (28%), 130% of the lane together (56,021 um2) before the termination, receiver and bias. The lane's floor plan must be revisited before the lane is drawn, and we record this as finding OF-3 in the review table.
+Against the lane's 43,200 um2, the chosen protection does not fit with the rest of the lane. Two isr_esd_dual take 22,000 um2 (51%) and two isr_esd_sec 3,915 um2 (9%). The drawn isr_clamp_rc_hv takes 23,439 um2 (54%) and two isr_clamp_rc_lv 12,110 um2 (28%), 142% of the lane together (61,464 um2) before the termination, receiver and bias. The lane's floor plan must be revisited before the lane is drawn, and we record this as finding OF-3 in the review table.

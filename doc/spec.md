@@ -135,6 +135,10 @@ The pulse rises in 2 ns, 10 to 90%, set by the inductance in series with each ne
 
 The clamp benches drive a transmission-line pulse instead, a 100 ns square pulse through 50 ohm with the same rise.
 
+## Hot wiring
+
+The extracted netlists carry every wiring resistor at its 25 C value, while the ss corner runs at 125 C. The chain, tlp, clamp and term benches therefore include a copy of their netlist in which every R element, our own pulse paths and Magic's rc extraction alike, is scaled to the run's temperature by R(T) = R(25 C) (1 + TC (T - 25 C)) (benches/lib/wiring.tcl). The kit gives TC from 3400 ppm/K (Metal1) through 3500 ppm/K (Metal2 to Metal5) and 3700 ppm/K (TopMetal1) to 3800 ppm/K (TopMetal2) (SG13G2 Process Specification, section 2.13). An extracted resistor does not say its layer, so every one takes 3800 ppm/K, a factor of 1.38 at 125 C, which is 2% high for Metal2 to Metal5. No coefficient is documented for vias, so vias are scaled with the metals'. Vias are at their target resistance (9 ohm per Via1 to Via4 cut, 20 ohm maximum, section 2.14), as in Magic's rules. Each bench prints the count of resistors and the factor it used, and tests/wiring.test holds one resistor to its hand value.
+
 ## Limits
 
 | Item | Limit | Source |
@@ -150,17 +154,19 @@ The kit documents no pulsed gate-oxide limit. The lowest documented breakdown of
 
 ## Primary protection
 
-isr_esd_dual holds the primary diodes of one pad: diodevdd_4kv from pad to vdd33 and diodevss_4kv from iovss to pad, both the kit's ESD devices from sg13g2_pr.gds. The generator takes the counts from ISR_UP (2 to 5, default 4) and ISR_DOWN (2 to 4, default 3), and refuses any other value.
+isr_esd_dual holds the primary diodes of one pad: diodevdd_4kv from pad to vdd33 and diodevss_4kv from iovss to pad, both the kit's ESD devices from sg13g2_pr.gds. The generator takes the counts from ISR_UP (2 to 4, default 4) and ISR_DOWN (2 to 4, default 3), and refuses any other value. Four is as many as one row of the slice's width holds, so a fifth up diode needs room outside the cell.
 
-The up diodes stand in a row above the vdd33 bus and the down diodes in a row above the pad trunk, which runs between the two rows. A fifth up diode starts a third row under the vdd33 bus, on the bottom pad bus. The cell is 80.00 x 141.00 um with the default counts, narrower when no row holds four diodes, and 181.75 um high with five up diodes.
+From the slice's outer edge inwards the cell holds the iovss bus, the down row, the pad trunk, the up row and the vdd33 bus. The down diodes face iovss and the up diodes vdd33, so each diode's rail strap is short, and the trunk between the rows takes both rows' pad straps. The cell is 80.00 x 137.50 um with the default counts, and narrower when no row holds four diodes. It stands 3.5 um above the slice's pad pin, so it spans y 3.5 to 141.0 um of the slice.
 
-The pad net is kept away from the rails, because its wiring capacitance adds to the pad capacitance. The trunk is Metal2 alone, 20 um high, and stays 1.6 um clear of both rows' rings. Each diode's PAD pin reaches it with a Metal2 strap that is 4.9 um wide beside the rail combs and 9 um wide past their ends, so no pad metal runs along a rail comb or over a rail bus. The bottom pad bus is Metal2, 2 um high and 1.5 um below the vdd33 bus, and joins the trunk through one 1 um column at the left edge outside the rings. The rails keep their wide Metal1 and Metal2 buses.
+The pad net is kept away from the rails, because its wiring capacitance adds to the pad capacitance. The trunk is Metal2 alone, 20 um high, and stays 1.6 um clear of both rows' rings. Each diode's PAD pin reaches it with a Metal2 strap that is 4.9 um wide beside the rail combs and 9 um wide past their ends, so no pad metal runs along a rail comb or over a rail bus. The rails' buses are Metal1 and Metal2 joined by Via1 over their whole area.
 
-| Pin | Layer | Role |
-|---|---|---|
-| pad | Metal2 | trunk between the rows, fed from both ends, and bus along the bottom edge to the slice's pad pin |
-| vdd33 | Metal1 | bus under the up diodes, fed from both ends |
-| iovss | Metal2 | bus along the top edge, fed from both ends |
+Each pin is the part of its bus that the slice's vias reach, because the resistance network of the cell's netlist starts at the pin:
+
+| Pin | Layer | Where, in the cell | Fed by the slice from |
+|---|---|---|---|
+| pad | Metal2 | x 5.0 to 75.0, y 56.5 to 62.5 um, on the trunk | the pad riser's via stack in the free row at y 60 to 66 um of the slice |
+| vdd33 | Metal2 | y 130.5 to 136.5 um, across the vdd33 bus | the vdd33 track's via stack in the free row at y 134 to 140 um |
+| iovss | Metal2 | y 3.5 to 12.5 um, across the iovss bus | Via2 up into the iovss band at y 7 to 32.5 um |
 
 The buses end 0.6 um inside the side edges, the wide-line space (M1.f, Mn.f) from a kit edge bar. Every front-end shape keeps 2.43 um from the side edges, which is NW.b1 (1.8 um) from the NWell bar that a kit neighbour pushes 0.62 um into the slice.
 
@@ -173,31 +179,39 @@ The ntap1 rings of the down row touch and share one NWell, because the kit deck 
 
 Between the two kinds of diode there are therefore two rings, an NWell isolator and a p+ isolator, as section 7.2.1 of the SG13G2 Layout Rules asks for devices tied to a pad. The kit's LVS deck shows the ntap1 rings as devices. It folds the ptap1 rings into the substrate, because the kit's diodes carry plain substrate ties on iovss, so a ptap1 ring of this cell extracts as a wire and the schematic holds no ptap1 instance for it.
 
-The primary current crosses these pieces of metal, with resistances from the typical sheet and via resistances of SG13G2 Process Specification sections 2.13 and 2.14 (Metal1 110 mohm, Metal2 88 mohm per square, Via1 9 ohm per cut). They are estimates and not in the simulated netlist, which carries capacitance only.
+### Pulse paths
 
-| Path | Metal | Estimate |
-|---|---|---|
-| pad trunk, from both ends to the middle diodes (D3, D6) | Metal2, 20 um high | 0.087 ohm |
-| pad strap of one up diode | Metal2, 4.9 um wide and 4.6 um long, then 9 um wide and 6.7 um long, 1.69 squares | 0.149 ohm |
-| pad strap of one down diode | Metal2, 9 um wide and 6.7 um long, then 4.3 um wide and 4.5 um long, 1.80 squares | 0.158 ohm |
-| vdd33 bus, from both ends to D2 | Metal1 18 um high, Metal2 26.9 um high under each up diode | 0.071 ohm |
-| vdd33 strap of one up diode | Metal2, 11.1 um wide and 6.3 um long, 0.57 squares | 0.050 ohm |
-| Via1 array under one vdd33 strap (about 870 cuts) | Via1 | 0.010 ohm |
-| iovss bus, from both ends to D6 | Metal1 12 um and Metal2 18.3 um high | 0.060 ohm |
-| iovss strap of one down diode | Metal2, 13.5 um wide and 6.3 um long, 0.47 squares | 0.041 ohm |
-| Via1 array under one iovss strap (700 cuts) | Via1 | 0.013 ohm |
+Magic's resistance extraction cannot run around the kit's diodes: it writes the nets' resistor networks, but leaves every diode on its net's first node. tools/pulse_paths.py therefore adds the resistance of each port's net to the abstract-view netlist. It rasterises the net's own metal on a 0.25 um grid, joins neighbouring cells by the sheet resistance of Magic's extraction rules for the kit (typical variant: Metal1 110 mohm, Metal2 to Metal5 88 mohm per square, 9 ohm per Via1 to Via4 cut), and reduces the mesh exactly to the resistors between the pin and the terminals of the devices on the net. Each kit diode's terminal is one node over its own pin metal, whose resistance belongs to the device model, and a flattened resistor's terminal is its contacted head. tests/pulse_paths.test holds a 48 um Metal2 strip to its hand value (4.224 ohm) within 1%.
 
-Fed from both ends, the two paths to a diode count in parallel, so the worst diode sits near the middle. From a pin's ends to the farthest diode's pin the sums are 0.236 ohm (up) and 0.245 ohm (down) on pad, 0.131 ohm on vdd33 and 0.114 ohm on iovss with the default counts. As a hand bound, the whole 6 A through 0.25 ohm drops 1.5 V. The pad is fed along the trunk. The column down to the bottom edge (about 5 ohm) carries the trunk to the slice's pad pin and is no path for the pulse, except for a fifth up diode, which stands on the bottom bus.
+From build/abstract/isr_esd_dual.paths.txt, each diode's resistance from the pin with the other diodes open, at 25 C and with the wiring at 125 C (factor 1.38, section Hot wiring):
 
-The extracted pad capacitance is the sum of every capacitor on pad in build/abstract/isr_esd_dual.spice. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes.
+| Net | Diodes | 25 C | 125 C | All diodes of the net together, 25 C |
+|---|---|---|---|---|
+| pad | D1 to D4 (up) | 0.228 to 0.250 ohm | 0.315 to 0.345 ohm | 31.1 mohm |
+| pad | D5 to D7 (down) | 0.187 to 0.190 ohm | 0.258 to 0.263 ohm | |
+| vdd33 | D1 to D4 (up) | 0.082 to 0.090 ohm | 0.113 to 0.124 ohm | 23.3 mohm |
+| iovss | D5 to D7 (down) | 0.030 ohm | 0.041 ohm | 10.9 mohm |
+
+The up diodes' VSS and the down diodes' VDD are their tap rings' guards, which reach the rails through 4.1 to 4.2 ohm of Metal1 columns under the trunk and carry no pulse current. The pad straps dominate: at 6 A about 1.5 A flows in each up diode, so the pad rises about 0.35 V over the diode's own drop at 25 C and 0.5 V hot.
+
+The chain bench on these netlists, with the rc-extracted isr_clamp_rc_hv fed at its edge and hot wiring at ss, from `signoff run signoff/isr.toml`:
+
+| Corner | gate_peak_v (chain_gate_peak, 5.3 V) | pad_peak_v | reverse_ma (chain_reverse, 1 mA) |
+|---|---|---|---|
+| tt | 4.563 V | 11.074 V | 0 |
+| ss | 5.212 V | 11.945 V | 0.0161 |
+
+The worst case at both corners is the positive textbook zap against iovss. The reverse current flows in the down diode D6 while the pad stands at 11.94 V, past the 11.75 V from which the down diodes begin to break down. It is 16 uA, under the row but 2,700 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
+
+The extracted pad capacitance is the sum of every capacitor on pad in the abstract-view netlist. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes. The table is from builds of each count with `make BUILD=... ISR_UP=... ISR_DOWN=...`.
 
 | ISR_UP, ISR_DOWN | Pad capacitance | Kit diodes' metal | Our wiring | Wiring per diode |
 |---|---|---|---|---|
-| 4, 3 (default) | 227.1 fF | 135.3 fF | 91.8 fF | 13.1 fF |
-| 3, 2 | 164.9 fF | 97.3 fF | 67.6 fF | 13.5 fF |
-| 3, 3 | 192.5 fF | 114.0 fF | 78.5 fF | 13.1 fF |
-| 4, 2 | 200.3 fF | 118.7 fF | 81.6 fF | 13.6 fF |
-| 5, 3 | 249.0 fF | 156.7 fF | 92.3 fF | 11.5 fF |
+| 4, 3 (default) | 212.1 fF | 135.3 fF | 76.8 fF | 11.0 fF |
+| 3, 2 | 151.8 fF | 97.3 fF | 54.5 fF | 10.9 fF |
+| 3, 3 | 179.8 fF | 114.0 fF | 65.8 fF | 11.0 fF |
+| 4, 2 | 186.1 fF | 118.6 fF | 67.5 fF | 11.2 fF |
+| 4, 4 | 239.6 fF | 152.0 fF | 87.6 fF | 11.0 fF |
 
 ## Secondary protection
 
@@ -205,12 +219,14 @@ isr_esd_sec is the secondary stage of one pad, behind isr_esd_dual: an rppd isol
 
 | Pin | Layer | Role |
 |---|---|---|
-| pad | Metal2 | bus along the bottom edge, to the pad bus of isr_esd_dual |
+| pad | Metal2 | bus along the bottom edge, to the trunk of isr_esd_dual, never to the slice's pad pin ahead of it |
 | gate | Metal2 | 1 um bus above the pad bus, under the diodes, to the receiver's input |
 | vdd33 | Metal2 | bus along the top edge |
 | iovss | Metal1 | bus under the vdd33 bus |
 
 The rings are those of isr_esd_dual: diodevss_2kv in an ntap1 ring on vdd33 and diodevdd_2kv in a ptap1 ring on iovss (finding OF-1 of doc/design_review.rst). The resistor is drawn by the kit's Magic generator with bar 0 and keeps the generator's p+ guard ring, tied to iovss. Magic writes it without EXTBlock, which tools/ext_block.py adds after Magic, as the kit's LVS deck needs.
+
+The netlist carries each net's resistance from tools/pulse_paths.py as isr_esd_dual's does (section Pulse paths). From build/abstract/isr_esd_sec.paths.txt at 25 C, the pad pin is 1.06 ohm from the resistor's pad end, the gate pin 1.52 ohm from its gate end and 0.24 ohm from each diode, and vdd33 and iovss 0.03 to 0.41 ohm from the diodes. Against the 500 ohm resistor these add nothing that a pulse figure shows.
 
 The resistor is w 4.0 um by l 7.44 um (ISR_RISO_W and ISR_RISO_L set other sizes), 499.7 ohm in the kit's typical rppd model with its contacts (451.4 ohm at res_bcs, 547.9 ohm at res_wcs; ngspice at 27 C). By hand, the model's 260 ohm per square over 1.86 squares (the width taken as w + 6 nm) and 8.75 ohm per contacted end give 500.4 ohm.
 
@@ -220,10 +236,10 @@ isr_clamp_rc_hv holds vdd33 and isr_clamp_rc_lv holds vdd during a pulse. Both a
 
 | Part | isr_clamp_rc_hv | isr_clamp_rc_lv |
 |---|---|---|
-| Clamp FET | sg13_hv_nmos, 12,000 um, l 0.45 um, 240 fingers of 50 um in 3 rows | sg13_lv_nmos, 4,500 um, l 0.13 um, 180 fingers of 25 um in 2 rows |
+| Clamp FET | sg13_hv_nmos, 12,000 um, l 0.45 um, 240 fingers of 50 um in one row | sg13_lv_nmos, 4,500 um, l 0.13 um, 180 fingers of 25 um in 2 rows |
 | Inverter | sg13_hv_pmos 1,008 um (28 x 36 um), sg13_hv_nmos 288 um (8 x 36 um), l 0.45 um | sg13_lv_pmos 900 um (36 x 25 um), sg13_lv_nmos 250 um (10 x 25 um), l 0.13 um |
-| Trigger | rhigh w 0.5 um, l 63.29 um; cap_cmim 71.13 x 54.0 um (5.81 pF) | rhigh w 0.5 um, l 47.56 um; cap_cmim 50.63 x 101.02 um (7.73 pF) |
-| Supply to gate | two cap_cmim of 71.13 x 79.08 um (about 17 pF) | none |
+| Trigger | rhigh w 0.5 um, l 63.33 um; cap_cmim 203.93 x 18.7 um (5.80 pF) | rhigh w 0.5 um, l 47.56 um; cap_cmim 50.63 x 101.02 um (7.73 pF) |
+| Supply to gate | two cap_cmim of 203.93 x 27.58 um (17.05 pF together) | none |
 | Gate to iovss | rhigh w 0.5 um, l 7.4 um (about 20 kohm) | none |
 | Tap rings | one ptap1 ring on iovss around every NMOS and the rhighs, one ntap1 ring on vdd33 around the PMOS | the same on vdd |
 
@@ -231,16 +247,20 @@ The hv clamp carries the capacitors from vdd33 to its gate because the chain's g
 
 The lv clamp's width is set by two rows against each other. Two instances in parallel must stay under 2.0 V at 6 A at ss, and must leak under 50 uA at 125 C at every corner. In the kit's model the leakage per um of sg13_lv_nmos rises with the gate length (5.1, 8.2 and 14.2 nA per um at 0.13, 0.15 and 0.18 um, tt, 125 C, 1.32 V), so a longer gate does not buy width, and 4,500 um at 0.13 um per instance is close to the leakage row.
 
-| Pin | Layer | Role |
+isr_clamp_rc_hv is shaped for the lane's body row: 211.96 x 110.58 um, with its bottom edge against the ring row, where the lane's vdd33 track and its iovss return arrive. It is fed from that edge, and its pins sit at the edge's middle. isr_clamp_rc_lv keeps its pins at the middle of its rows until the lane's floor plan places it.
+
+| Pin | isr_clamp_rc_hv | isr_clamp_rc_lv |
 |---|---|---|
-| vdd33 (hv) or vdd (lv) | Metal4 | plane over the whole cell; the pin is at the middle of the rows |
-| iovss | Metal3 | plane over the whole cell; the pin is at the middle of the rows |
+| vdd33 (hv) or vdd (lv) | TopMetal2, 4 x 2 um at the middle of the bottom edge, on a TopMetal2 plate that runs from the edge up over the lower MIMs | Metal4, 4 x 4 um at the middle of the rows, on the supply plane |
+| iovss | Metal2, 4 x 2 um at the middle of the bottom edge, on a Metal2 sheet that joins the edge to the source bus | Metal3, 4 x 4 um at the middle of the rows, on the iovss plane |
 
 ### Layout
 
 The clamp rows share their buses: source bus, a row with its gates up, drain bus, a row with its gates down, and so on. Each finger's source and drain strip is Metal1 and Metal2 together, 0.5 um wide (hv) or 0.30 and 0.28 um (lv), with one column of Via1 along its length. Source strips run to the source bus past the row's foot, drain strips cross the Metal1 gate bus on Metal2 to the drain bus. The buses are Metal1 and Metal2, 3 um high. Every source bus joins the iovss plane through Via2 along its whole length, every drain bus the supply plane through Via2 and Via3 islands of 3 um every 5 um, where the iovss plane gives way. A gate riser on the left joins every row's gate bus to the inverter's output. The MIMs stand over the rows on Metal5 and TopMetal1, over most of the cell rather than in the regions reserved in section Capacitor regions, which the lane's floor plan takes up again. Their top plates come down in the left column, the trigger's to iovss and the coupling capacitors' to the gate riser, and the trigger's bottom plate comes down beside the rhigh in the right column. The planes carry 1 um openings on a grid of about 12 by 18 um, because Slt.c allows no metal wider than 30 um without a slit.
 
-The pins are where Magic's resistance network starts, and signoff extracts both cells with resistance. We put them at the middle of the rows. With the pins at the bottom edge, the chain's gate peak at ss was 5.50 V instead of 5.16 V.
+In the hv clamp the supply comes down from its TopMetal2 plate through a gap that the MIMs leave over the drain bus, through a TopMetal1 and a Metal5 island onto the Metal4 plane right over the drain bus's islands. The plate carries 3 um openings, because Slt.c allows no metal wider than 30 um without a slit and Slt.e1 no slit over a MIM. Every source strip also joins the Metal3 plane through Via2 along its length, so that iovss spreads from the edge over the plane and not along the source bus alone. In the lv clamp each drain bus's Metal2 and its islands also cover both gate buses, where only the drain strips cross, and every source strip joins the iovss plane through single Via2 cuts 0.48 um apart, clear of the slots.
+
+The pins are where Magic's resistance network starts, and signoff extracts both cells with resistance. A pin at one point stands for a feed along the whole edge, which the lane gives the hv clamp through many via landings. Each long via region is therefore drawn in pieces of about 10 um, or as single cuts, because Magic's extraction joins one via region to its metals at a single point. With one region along a whole bus the hv clamp read 4.93 V at 6 A at ss, and 4.43 V with the pieces.
 
 ### Drop at 6 A
 
@@ -250,30 +270,28 @@ By hand, from the sheet and via resistances in Magic's extraction rules for the 
 |---|---|---|
 | Source and drain strips, 0.5 to 0.75 of I R along a finger | 50 mA through 4.9 ohm, 0.12 to 0.18 V | 33 mA through 4.2 ohm, 0.07 to 0.10 V |
 | Diffusion contacts and Via1 along a strip | about 10 mV | about 10 mV |
-| Via2 and Via3 islands of a drain bus (64 cuts of each per island) | 0.09 V on the lower bus (4 A), 0.04 V on the upper (2 A) | 0.09 V (3 A) |
-| Via2 of a source bus (828 cuts hv, 576 lv) | 0.04 V (middle bus, 4 A) | 0.02 V (1.5 A each) |
+| Via2 and Via3 islands of the drain bus (36 cuts of each in each of 40 islands hv, 60 in each of 9 lv) | 0.08 V (6 A) | 0.10 V (3 A) |
+| Via2 of a source bus and along the source strips | under 0.02 V | under 0.02 V |
 | Supply and iovss planes from the pins | about 0.1 V | about 0.05 V |
 | Sum | about 0.4 V | about 0.27 V |
 
-The extraction gives more. The tlp bench on the schematic netlists, with no wiring, puts the hv clamp at 3.09 V (tt) and 3.58 V (ss) at 6 A, and the lv pair at 1.35 V and 1.63 V. On the rc-extracted cells the same bench gives 3.78 V and 4.36 V for hv, and 1.68 V and 1.96 V for lv, so the wiring adds 0.70 to 0.78 V (hv) and 0.33 V (lv). In a DC run of one extracted lv instance at 3 A, the supply net's node voltages step twice by about 0.15 V, between the plane and the drain bus and between the bus and the fingers' drains. The first step sits on resistors of 1.2 to 1.5 ohm that join the plane's nodes to the bus's, where our count of an island's cuts gives 0.28 ohm for its Via2 and Via3 together.
+Magic writes a via region of 1.42 um or more across with its cuts 0.29 um apart (V2.b1, V3.b1), so an island of 3 x 3 um holds 6 x 6 cuts of each via, not the 64 we first counted, and its Via2 and Via3 come to 0.50 ohm. The lv clamp's extraction at first showed that step, 0.167 V across one island at 3/9 A in a DC run at 3 A, spread over several parallel resistors of 1.2 to 1.5 ohm between a plane node and the bus. The extraction was right and our count was wrong. Taller islands (2.8 x 4.6 um, 60 cuts, 0.30 ohm) fix the count but move the lv pair's figure at 6 A by only 2 mV, because the FET is in saturation and a drop on the drain side costs little. A drop on iovss costs more, because it also takes gate drive: with every wiring resistor of one net at a time scaled by 1.38, vdd added 18 mV and iovss 109 mV at ss. The Via2 cuts along the source strips cut the lv pair's iovss drop at 3 A per instance from 0.26 to 0.11 V, and its figure at 6 A at ss from 1.96 to 1.78 V (2.09 to 1.84 V with hot wiring), with no change to the FET.
 
 ### Clamp figures
 
-From `signoff run signoff/isr.toml` on the rc-extracted cells:
+From `signoff run signoff/isr.toml` on the rc-extracted cells, with the wiring scaled to 125 C at ss (section Hot wiring):
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| hv clamp at 6 A (tlp_hv_6a) | 3.78 V | 4.36 V | 5.3 V |
-| lv pair at 6 A (tlp_lv_6a) | 1.68 V | 1.96 V | 2.0 V |
+| hv clamp at 6 A (tlp_hv_6a) | 3.61 V | 4.36 V | 5.3 V |
+| lv pair at 6 A (tlp_lv_6a) | 1.50 V | 1.84 V | 2.0 V |
 | hv leakage at 3.6 V (clamp_hv_leak) | 0.0009 uA | 0.093 uA | 10 uA |
 | lv pair leakage at 1.32 V (clamp_lv_leak) | 0.90 uA | 6.97 uA | 20 uA |
 | The same at 125 C (clamp_lv_leak_hot) | 46.8 uA | 6.97 uA | 50 uA |
-| hv peak current on a 10 us ramp to 3.6 V (clamp_hv_ramp) | 0.028 mA | 0.13 mA | 10 mA |
+| hv peak current on a 10 us ramp to 3.6 V (clamp_hv_ramp) | 0.029 mA | 0.12 mA | 10 mA |
 | lv pair peak current on a 10 us ramp to 1.32 V (clamp_lv_ramp) | 0.012 mA | 0.023 mA | 10 mA |
-| hv peak current on a 1 us ramp | 5.09 A | 4.22 A | none |
-| lv pair peak current on a 1 us ramp | 3.63 A | 2.89 A | none |
 
-The hv clamp meets the rule the protection study set for it: 4.36 V at 6 A at ss, against the 4.36 V that the 20,000 um stand-in held. The lv pair meets tlp_lv_6a with 40 mV to spare at ss and clamp_lv_leak_hot with 3.2 uA, less margin than we want on either. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
+Before the hv clamp was reshaped and fed at its edge, and before the lv clamp's source cuts, the same rows read 3.78 and 4.36 V (hv) and 1.68 and 1.96 V (lv) with cold wiring. With hot wiring the old lv pair read 2.09 V at ss, over its row. The hv clamp meets the chain's gate row at ss with 88 mV to spare (section Primary protection), and the lv pair meets tlp_lv_6a with 0.16 V. clamp_lv_leak_hot still has only 3.2 uA of margin, which some of the lv pair's new margin could buy back with a narrower FET. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
 
 ## Termination
 
@@ -427,9 +445,9 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 
 | Cell | Size | Area | Share of the lane (43,200 um2) |
 |---|---|---|---|
-| isr_esd_dual | 80.00 x 141.00 um | 11,280.0 um2 | 26.1% |
+| isr_esd_dual | 80.00 x 137.50 um | 11,000.0 um2 | 25.5% |
 | isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
-| isr_clamp_rc_hv | 79.16 x 220.26 um | 17,436.0 um2 | 40.4% |
+| isr_clamp_rc_hv | 211.96 x 110.58 um | 23,439.0 um2 | 54.3% |
 | isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
 | isr_term100 | 149.40 x 88.70 um | 13,251.8 um2 | 30.7% |
 | isr_bias | 82.04 x 36.98 um | 3,033.8 um2 | 7.0% |
@@ -437,9 +455,9 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 
 Neither clamp nor the termination fits where the plan puts it.
 
-- isr_clamp_rc_hv is 220.26 um high against the clamp slice's 180 um, and 17,436 um2 against its 14,400 um2 (121%). Its 240 fingers fill the slice's width in three rows of 80, and the inverter, the rhigh column and the rings add the rest.
+- isr_clamp_rc_hv is shaped for the body row: its 240 fingers stand in one row 212 um wide, and it is 110.58 um deep. It grew from 17,436 to 23,439 um2, because one row leaves the inverter and the MIMs less room to share.
 - Each isr_clamp_rc_lv needs 6,055 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.2 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
 - isr_term100 is 149.40 um wide against a slice's 80 um, because its two 70 x 70 um capacitors stand side by side. It needs 13,252 um2, more than eleven times the 1,162 um2 that a signal slice has left, and the reserved capacitor rows hold only about a tenth of its capacitance (section Termination).
-- isr_rx_lvds is 166.52 um wide and fits the width of the lane's body row (240 um). With isr_clamp_rc_hv, two isr_clamp_rc_lv, isr_term100 and isr_bias as drawn, the body row would hold 56,245.6 um2 against its 43,200 um2 (240 x 180 um), 130%, before any MIM is stacked over devices.
+- isr_rx_lvds is 166.52 um wide and fits the width of the lane's body row (240 um). With isr_clamp_rc_hv, two isr_clamp_rc_lv, isr_term100 and isr_bias as drawn, the body row would hold 62,248.6 um2 against its 43,200 um2 (240 x 180 um), 144%, before any MIM is stacked over devices.
 
 The lane's floor plan therefore changes before the lane is drawn (review finding OF-3).

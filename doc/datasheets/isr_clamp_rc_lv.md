@@ -15,7 +15,7 @@ From `signoff run signoff/isr.toml` on two rc-extracted cells in parallel.
 
 | Figure | tt | ss |
 |---|---|---|
-| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 2.0 V) | 1.68 V | 1.96 V |
+| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 2.0 V) | 1.50 V | 1.84 V |
 | Voltage at 0.5, 1 and 2 A | 0.67, 0.80, 1.01 V | 0.69, 0.85, 1.10 V |
 | Leakage at 1.32 V (limit 20 uA) | 0.90 uA | 6.97 uA |
 | Leakage at 1.32 V and 125 C (limit 50 uA) | 46.8 uA | 6.97 uA |
@@ -31,6 +31,6 @@ Snapback, second breakdown and It2 are outside what the kit's models describe an
 
 ## Use
 
-- Place exactly two per lane. The 6 A figure leaves 40 mV under the limit at ss and the hot leakage 3.2 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows.
+- Place exactly two per lane. The 6 A figure leaves 0.16 V under the limit at ss with hot wiring and the hot leakage 3.2 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows.
 - The supply must rise no faster than 0 to 1.32 V in 10 us.
 - The cell does not fit beside isr_esd_dual and isr_esd_sec in a signal slice as the plan has it.
