@@ -14,6 +14,9 @@ namespace eval bias {
     variable ramp_points 4000
     # Under this the reference counts as never started: 5% of the 20 uA target
     variable floor_ua 1.0
+    # held zero-current state: hold time, run after release and largest step
+    variable hold {1e-6 20e-6 1e-9}
+    variable held_nets {n1 n2}
 }
 
 # OPTIONS
@@ -57,14 +60,19 @@ proc bias::dc_deck {options cells} {
 proc bias::ramp_deck {options cells ramp method steps} {
     variable ramp_points
     variable run_length
-    if {$steps eq ""} {set steps $pulse::step_limit}
     set stop [expr {$ramp * $run_length}]
     set tstep [expr {$ramp / $ramp_points}]
-    set lines [list "* bias: supply ramp of $ramp s" \
-        ".include [dict get $options header]" ".include [dict get $options netlist]" \
-        [body $cells "pwl(0 0 $ramp [dict get $options vdd33])"] [pulse::options $method] \
-        ".control" "set num_threads=1" "save i(vload)" "stop after $steps" \
-        "tran $tstep $stop 0 $tstep uic" \
+    transient "* bias: supply ramp of $ramp s" [list [dict get $options header] [dict get $options netlist]] \
+        [body $cells "pwl(0 0 $ramp [dict get $options vdd33])"] "tran $tstep $stop 0 $tstep uic" $method $steps
+}
+
+# The current into Vload goes to current.METHOD.txt in the run's folder.
+proc bias::transient {title includes circuit tran method steps} {
+    if {$steps eq ""} {set steps $pulse::step_limit}
+    set lines [list $title]
+    foreach file $includes {lappend lines ".include $file"}
+    lappend lines $circuit [pulse::options $method] \
+        ".control" "set num_threads=1" "save i(vload)" "stop after $steps" $tran \
         "let pulse_points = length(time)" \
         "let pulse_end = time\[pulse_points - 1\]" \
         "echo \"pulse_end = \$&pulse_end\"" \
@@ -73,8 +81,57 @@ proc bias::ramp_deck {options cells ramp method steps} {
         "echo \"final_ua = \$&final_ua\"" \
         "set wr_singlescale" \
         "wrdata current.$method.txt i(vload)" \
-        "quit" ".endc" ".end"]
+        "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# HELD START
+# The loop's zero-current state is forced with vdd33 already steady: n1 held
+# at iovss and n2 at vdd33 through switches, then released. The two nets are
+# inner nets, so the cell is copied with them as two more ports. The run
+# starts from its operating point with the switches closed, not from uic.
+proc bias::held_cell {cells} {
+    variable cell
+    variable held_nets
+    set lines [dict get $cells $cell lines]
+    foreach net $held_nets {
+        set found 0
+        foreach tokens $lines {
+            if {[lsearch -exact [lrange $tokens 1 end] $net] >= 0} {set found 1; break}
+        }
+        if {!$found} {error "bias: $cell has no net $net to hold"}
+    }
+    set text [list ".subckt ${cell}_held [join [dict get $cells $cell ports]] [join $held_nets]"]
+    foreach tokens $lines {lappend text [join $tokens]}
+    lappend text ".ends ${cell}_held"
+    return [join $text \n]\n
+}
+
+proc bias::held_deck {options held_path method steps} {
+    variable cell
+    variable load_volts
+    variable hold
+    lassign $hold release after tmax
+    set circuit [join [list "Vsupply vdd33 0 [dict get $options vdd33]" "Vload ibias 0 $load_volts" \
+        "Xbias ibias vdd33 0 n1 n2 ${cell}_held" \
+        "Vhold hold 0 pwl(0 1 $release 1 [expr {$release + 1e-9}] 0)" \
+        "Sn1 n1 0 hold 0 hold_switch" "Sn2 n2 vdd33 hold 0 hold_switch" \
+        ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e15"] \n]
+    transient "* bias: start from the held zero-current state" [list [dict get $options header] $held_path] \
+        $circuit "tran $tmax [expr {$release + $after}] 0 $tmax" $method $steps
+}
+
+# The waveform from the release on, with time counted from it.
+proc bias::after_release {times currents release} {
+    set kept_times {}
+    set kept_currents {}
+    foreach time $times current $currents {
+        if {$time < $release} continue
+        lappend kept_times [expr {$time - $release}]
+        lappend kept_currents $current
+    }
+    if {[llength $kept_times] < 2} {error "bias: fewer than two points after the release at $release s"}
+    return [list $kept_times $kept_currents]
 }
 
 # START TIME
@@ -138,6 +195,7 @@ proc bias::start_time {times currents} {
 # Figures in the order printed: name -> {value note} or {"" reason}.
 proc bias::measure {options} {
     variable cell
+    variable hold
     variable ramps
     variable run_length
     variable sweep
@@ -159,6 +217,20 @@ proc bias::measure {options} {
     foreach {ramp name} $ramps {
         dict set cases $name [list [file join $folder $name] [list bias::ramp_deck $options $cells $ramp] \
             final_ua [expr {$ramp * $run_length}]]
+    }
+    lassign $hold release after
+    set held_folder [file join $folder start_held]
+    set held_path [file join $held_folder held.spice]
+    if {[catch {held_cell $cells} held]} {
+        set held_reason $held
+    } else {
+        set held_reason ""
+        file mkdir $held_folder
+        set channel [open $held_path w]
+        puts -nonewline $channel $held
+        close $channel
+        dict set cases start_held [list $held_folder [list bias::held_deck $options $held_path] \
+            final_ua [expr {$release + $after}]]
     }
 
     lassign [dict get [pulse::run_all [list $case $path] [pulse::cores]] $case] status text
@@ -184,11 +256,16 @@ proc bias::measure {options} {
     }
 
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
-    foreach {ramp name} $ramps {
+    if {$held_reason ne ""} {dict set results start_held [list miss "" [list $held_reason]]}
+    foreach name [concat [dict values $ramps] start_held] {
         lassign [dict get $results $name] verdict method values
         if {$verdict eq "ok"} {
             set path [file join $folder $name current.$method.txt]
-            if {[catch {start_time {*}[waveform $path]} start]} {
+            if {[catch {
+                set trace [waveform $path]
+                if {$name eq "start_held"} {set trace [after_release {*}$trace $release]}
+                start_time {*}$trace
+            } start]} {
                 dict set figures ${name}_us [list "" $start]
             } else {
                 lassign $start value note
@@ -203,6 +280,7 @@ proc bias::measure {options} {
 
 # REPORT
 proc bias::report {out figures vdd33} {
+    variable hold
     variable load_volts
     variable sweep
     set misses {}
@@ -221,6 +299,9 @@ proc bias::report {out figures vdd33} {
         the least and most over vdd33 from $from to $to V in $step V steps"
     puts $out "start times from a linear vdd33 ramp from 0 V with every node at 0, to 90% of the current\
         at the end of a run twice the ramp's length"
+    lassign $hold release after
+    puts $out "start_held_us from the release of n1 at iovss and n2 at vdd33, held [expr {$release * 1e6}] us\
+        with vdd33 steady, to 90% of the current [expr {$after * 1e6}] us later"
     if {[llength $misses]} {
         puts $out "listed misses: [join $misses {, }]"
         return 1

@@ -139,9 +139,9 @@ channel::check_risers $cell
 
 # PINS
 set pin_x [expr {$track_x1 - 3.0}]
-foreach net {ibias vdd33 iovss} index {1 2 3} {
+foreach net {ibias vdd33 iovss} index {1 2 3} use {signal power ground} {
     set ty [dict get $channel::track_y $net]
-    isr::pin $net metal4 $pin_x $ty [expr {$pin_x + 2.0}] [expr {$ty + $track_width}] $index
+    isr::pin $net metal4 $pin_x $ty [expr {$pin_x + 2.0}] [expr {$ty + $track_width}] $index $use
 }
 
 box 0 0 [isr::um $width] [isr::um $height]

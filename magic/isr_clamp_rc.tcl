@@ -591,14 +591,14 @@ if {$feed eq "edge"} {
 # more than half the planes.
 if {$feed eq "edge"} {
     set mid_x [expr {$width / 2.0}]
-    isr::pin $supply metal7 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 1
-    isr::pin iovss metal2 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 2
+    isr::pin $supply metal7 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 1 power
+    isr::pin iovss metal2 [expr {$mid_x - 2.0}] 0 [expr {$mid_x + 2.0}] 2.0 2 ground
 } else {
     set mid_x [expr {($x0 + $x1) / 2.0}]
     lassign [lindex $row_bodies [expr {[llength $row_bodies] / 2}]] b0 b1
     set mid_y [expr {($b0 + $b1) / 2.0}]
-    isr::pin $supply metal4 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 1
-    isr::pin iovss metal3 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 2
+    isr::pin $supply metal4 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 1 power
+    isr::pin iovss metal3 [expr {$mid_x - 2.0}] [expr {$mid_y - 2.0}] [expr {$mid_x + 2.0}] [expr {$mid_y + 2.0}] 2 ground
 }
 
 box 0 0 [isr::um $width] [isr::um $height]

@@ -203,7 +203,7 @@ proc feed {name layer x0 x1 y0 y1 bus_y0 bus_y1 index use} {
     isr::pin $name metal2 $x0 $y0 $x1 $y1 $index $use
 }
 lassign $pad_feed px0 px1 py0 py1
-feed pad metal2 $px0 $px1 $py0 $py1 [expr {$height - $trunk_top}] [expr {$height - $trunk_bottom}] 1 ""
+feed pad metal2 $px0 $px1 $py0 $py1 [expr {$height - $trunk_top}] [expr {$height - $trunk_bottom}] 1 signal
 feed vdd33 metal2 $left $right {*}$vdd33_feed [expr {$height - $vdd33_top}] [expr {$height - $vdd33_bottom}] 2 power
 feed iovss metal2 $left $right {*}$iovss_feed [expr {$height - $iovss_top}] [expr {$height - $iovss_bottom}] 3 ground
 

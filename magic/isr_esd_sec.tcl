@@ -118,8 +118,8 @@ if {$width > 80.0} {
 # BUSES AND PINS
 isr::pin pad metal2 $margin [lindex $pad_bus 0] [expr {$width - $margin}] [lindex $pad_bus 1] 1
 isr::pin gate metal2 [expr {$x_first - 2.12}] [lindex $gate_bus 0] [expr {$width - $margin}] [lindex $gate_bus 1] 2
-isr::pin vdd33 metal2 $margin [lindex $vdd33_bus 0] [expr {$width - $margin}] [lindex $vdd33_bus 1] 3
-isr::pin iovss metal1 $margin [lindex $iovss_bus 0] [expr {$width - $margin}] [lindex $iovss_bus 1] 4
+isr::pin vdd33 metal2 $margin [lindex $vdd33_bus 0] [expr {$width - $margin}] [lindex $vdd33_bus 1] 3 power
+isr::pin iovss metal1 $margin [lindex $iovss_bus 0] [expr {$width - $margin}] [lindex $iovss_bus 1] 4 ground
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]

@@ -110,7 +110,7 @@ isr::rect metal1 [lindex $column 0] $column_y0 [lindex $column 1] $tab_y1
 isr::pin padp metal3 [dict get $leg_a x0] [lindex $pad_bus 0] [dict get $leg_a x1] [lindex $pad_bus 1] 1
 isr::pin padn metal3 [dict get $leg_b x0] [lindex $pad_bus 0] [dict get $leg_b x1] [lindex $pad_bus 1] 2
 isr::pin ct metal2 [expr {$middle - 3.0}] [lindex $ct_bus 0] [expr {$middle + 3.0}] [lindex $ct_bus 1] 3
-isr::pin iovss metal1 [lindex $column 0] [expr {$guard_y + 1.0}] [lindex $column 1] [expr {$guard_y + 4.0}] 4
+isr::pin iovss metal1 [lindex $column 0] [expr {$guard_y + 1.0}] [lindex $column 1] [expr {$guard_y + 4.0}] 4 ground
 
 box 0 0 [isr::um $width] [isr::um $height]
 property FIXED_BBOX [box values]

@@ -140,19 +140,72 @@ test bias-7 {a garbled, unordered or missing waveform fails} -body {
     lappend results [catch {bias::waveform [file join $::work nothing.txt]}]
 } -result {1 1 1 1 1}
 
+# HELD START
+# The same start from the held state at a step five times finer, and the
+# schematic without its start-up branch M8, which must never start.
+proc held_start {netlist folder {tmax ""}} {
+    set saved $bias::hold
+    if {$tmax ne ""} {lset bias::hold 2 $tmax}
+    try {
+        bias::measure [bias::options [list --header $::header --netlist $netlist --dir [file join $::work $folder] --vdd33 3.3]]
+    } finally {
+        set bias::hold $saved
+    }
+}
+
+proc without_startup {} {
+    set channel [open $::schematic]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -nocase -regexp $lines {^xm8 }]
+    if {[llength $kept] != [llength $lines] - 1} {error "no single XM8 line in $::schematic"}
+    write_case no_startup.spice [join $kept \n]
+}
+
+test bias-12 {the held start at tt, and a step five times finer holds it within 5%} -body {
+    set start [value_of $figures start_held_us]
+    set finer [value_of [held_start $schematic finer 2e-10] start_held_us]
+    list [expr {$start < 10}] [within $finer $start 0.05]
+} -result {1 1}
+
+test bias-13 {without M8 the held loop never starts and reads the run's length} -body {
+    set figures [held_start [without_startup] no_startup]
+    lassign [dict get $figures start_held_us] value note
+    list [format %.1f $value] [string match "*not started*" $note]
+} -result {20.0 1}
+
+test bias-14 {a cell without the held nets fails} -body {
+    set cells [netlist::read [write_case no_n2.spice ".subckt isr_bias ibias vdd33 iovss\nXM1 n1 n1 iovss iovss sg13_hv_nmos w=2e-6 l=1e-6\n.ends\n"]]
+    list [catch {bias::held_cell $cells} message] $message
+} -result {1 {bias: isr_bias has no net n2 to hold}}
+
+test bias-15 {a crossing just past 10 us after the release reads past it, one just inside reads inside} -body {
+    set results {}
+    foreach t {11.05 10.95} {
+        lassign [bias::waveform [ramp_case held_$t.txt $t]] times currents
+        lappend results [format %.2f [lindex [bias::start_time {*}[bias::after_release $times $currents 1e-6]] 0]]
+    }
+    set results
+} -result {10.05 9.95}
+
+test bias-16 {a waveform that ends before the release fails} -body {
+    lassign [bias::waveform [write_case early.txt "0 0\n0.5e-6 1e-9\n"]] times currents
+    catch {bias::after_release $times $currents 1e-6}
+} -result 1
+
 # THE COMMAND
 test bias-8 {run as signoff runs it, from its variables} -body {
     lassign [bench [list SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $work signoff] \
         SIGNOFF_NETLIST=$schematic SIGNOFF_VDD33=3.3 ISR_JOBS=1]] code output
-    list $code [regexp -all -line {^(ibias_ua|ibias_min_ua|ibias_max_ua|start_10us_us|start_1ms_us) = [0-9.e+-]+$} $output]
-} -result {0 5}
+    list $code [regexp -all -line {^(ibias_ua|ibias_min_ua|ibias_max_ua|start_10us_us|start_1ms_us|start_held_us) = [0-9.e+-]+$} $output]
+} -result {0 6}
 
 test bias-9 {a netlist ngspice cannot run, or cannot read, fails the command} -body {
     set unknown [write_case unknown.spice ".subckt isr_bias ibias vdd33 iovss\nXM1 ibias vdd33 iovss iovss nokit_nmos w=4e-6 l=1e-6\n.ends\n"]
     set garbled [write_case garbled.spice ".subckt isr_bias ibias vdd33 iovss\nXM1 n1 n1 iovss iovss sg13_hv_nmos w=4#0e-6 l=1e-6\n.ends\n"]
     set results {}
     lassign [bench {} --header $header --dir [file join $work unknown] --netlist $unknown --vdd33 3.3] code output
-    lappend results $code [string match "*listed misses: ibias_ua, ibias_min_ua, ibias_max_ua, start_10us_us, start_1ms_us*" $output]
+    lappend results $code [string match "*listed misses: ibias_ua, ibias_min_ua, ibias_max_ua, start_10us_us, start_1ms_us, start_held_us*" $output]
     lappend results [lindex [bench {} --header $header --dir [file join $work garbled] --netlist $garbled --vdd33 3.3] 0]
 } -result {1 1 2}
 

@@ -64,15 +64,16 @@ proc isr::via1 {x0 y0 x1 y1} {
     rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
 }
 
-# use (signal, power or ground) and class (input, output or inout) are
-# written into the LEF; an empty use leaves Magic's default
-proc isr::pin {name layer x0 y0 x1 y1 index {use ""} {class inout}} {
+# use (signal, power or ground) and class (input, output or inout) go into
+# the LEF, so a block's power step takes supplies as its nets
+proc isr::pin {name layer x0 y0 x1 y1 index {use signal} {class inout}} {
     rect $layer $x0 $y0 $x1 $y1
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
-    port class $class
-    if {$use ne ""} {port use $use}
+    # by name, since a pin drawn over another's would take the other's label
+    port $name class $class
+    port $name use $use
 }
 
 # LEF
