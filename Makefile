@@ -9,7 +9,7 @@ CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_term100 is
 ESD_CELLS := isr_esd_dual isr_esd_sec
 CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
-.PHONY: all views test check signoff spec clean
+.PHONY: all views test check fingers signoff spec clean
 
 all: views
 
@@ -18,9 +18,10 @@ include mk/lvs.mk
 
 views: $(CELLS:%=build/gds/%.gds) $(ESD_CELLS:%=build/abstract/%.spice) xschem
 
-test: check lvs-klayout signoff
+test: check lvs-klayout fingers signoff
 
-check: views
+# tests/fingers.test plants a fault against the extracted lv clamp
+check: views build/extracted/isr_clamp_rc_lv.spice
 	$(TCLSH) tests/all.tcl
 
 # LAYOUT
@@ -70,6 +71,21 @@ $(BUILD)/abstract/%.spice: $(BUILD)/abstract/%.c.spice tools/pulse_paths.py
 	    --netlist $< --out $@.tmp --report $(BUILD)/abstract/$*.paths.txt > $(BUILD)/log/paths_$*.txt 2>&1 \
 	    || { tail -n 20 $(BUILD)/log/paths_$*.txt; exit 1; }
 	mv $@.tmp $@
+
+# FINGERS
+# signoff's lvs and the kit's KLayout LVS both merge parallel fingers and
+# compare total widths, so neither sees a device split into fingers of
+# another width. signoff extract keeps one device for each drawn finger.
+MOS_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv isr_bias isr_rx_lvds
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/isr.toml
+	mkdir -p build/log
+	rm -f $@
+	signoff extract signoff/isr.toml $* > build/log/extract_fingers_$*.txt 2>&1 || { tail -n 20 build/log/extract_fingers_$*.txt; exit 1; }
+	test -s $@
+
+fingers: $(MOS_CELLS:%=build/extracted/%.spice)
+	$(TCLSH) tools/fingers.tcl $(MOS_CELLS)
 
 # SIGNOFF
 # the verdict is the last line; only SIGNOFF PASS is signed off, OPEN means every failure is pending

@@ -7,7 +7,8 @@ Protected high-speed input slices for IHP SG13G2. Each slice takes one position 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell |
-| `make test` | runs our own checks (tcltest), the kit's KLayout LVS on each cell (`make lvs-klayout`) and the signoff run |
+| `make test` | runs our own checks (tcltest), the kit's KLayout LVS on each cell (`make lvs-klayout`), the finger check (`make fingers`) and the signoff run |
+| `make fingers` | compares the width, length and count of the MOS fingers of each cell that has them between its schematic and its netlist from `signoff extract` |
 | `tclsh study/chain/sweep.tcl` | the protection study's sweep of diode counts, isolation resistor and stand-in clamp, into study/chain/results.txt (about 2 minutes on 8 cores) |
 
 ## Tools
