@@ -338,11 +338,19 @@ proc islands {x0 x1 y0 y1} {
 # A via region in segments of about 10 um, each of which Magic's resistance
 # extraction takes as a contact of its own. One region along a whole bus
 # joins the two metals at a single point of its network.
+proc segments {x0 x1} {
+    set count [expr {int(ceil(($x1 - $x0) / 10.0))}]
+    set pitch [expr {($x1 - $x0) / $count}]
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges [expr {$x0 + $i * $pitch}] [expr {$x0 + ($i + 1) * $pitch}]
+    }
+    return $edges
+}
+
 proc segmented_via {layer x0 y0 x1 y1 inset} {
-    set segments [expr {int(ceil(($x1 - $x0) / 10.0))}]
-    set pitch [expr {($x1 - $x0) / $segments}]
-    for {set i 0} {$i < $segments} {incr i} {
-        clamp::via $layer [expr {$x0 + $i * $pitch}] $y0 [expr {$x0 + ($i + 1) * $pitch}] $y1 $inset
+    foreach {sx0 sx1} [segments $x0 $x1] {
+        clamp::via $layer $sx0 $y0 $sx1 $y1 $inset
     }
 }
 
@@ -529,11 +537,9 @@ if {$feed eq "edge"} {
     isr::rect metal6 $x0 $m0 $x1 $t1
 
     # the vias in segments of about 10 um, as along the source bus
-    set segments [expr {int(ceil(($x1 - $x0) / 10.0))}]
-    set pitch [expr {($x1 - $x0) / $segments}]
-    for {set i 0} {$i < $segments} {incr i} {
-        set sx0 [expr {$x0 + $i * $pitch + 0.5}]
-        set sx1 [expr {$x0 + ($i + 1) * $pitch - 0.5}]
+    foreach {sx0 sx1} [segments $x0 $x1] {
+        set sx0 [expr {$sx0 + 0.5}]
+        set sx1 [expr {$sx1 - 0.5}]
         isr::rect via6 $sx0 $m0 $sx1 $t1
         isr::rect via5 [expr {$sx0 + 0.32}] [expr {$m0 + 0.32}] [expr {$sx1 - 0.32}] [expr {$t1 - 0.32}]
         isr::rect via4 $sx0 [expr {$d0 + 0.1}] $sx1 [expr {$d1 - 0.1}]

@@ -11,6 +11,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np
 import klayout.db as db
 
+import gds as gds_file
+
 # KIT LAYERS
 # GDS layer, Magic's extraction name and, for a via, the metals it joins and
 # its cut size in um
@@ -387,16 +389,11 @@ def paths(gds, cell_name, pins_path, rules_path, netlist_path, out_path, pitch, 
     sheet, cut = read_rules(rules_path)
     pins = read_pins(pins_path)
     lines, ports = read_netlist(netlist_path, cell_name)
-    if not os.path.isfile(gds):
-        raise PathError(f"cannot read GDS '{gds}'")
-    layout = db.Layout()
     try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise PathError(f"unreadable GDS '{gds}': {error}")
-    if not layout.has_cell(cell_name):
-        raise PathError(f"cell {cell_name} not found in '{gds}'")
-    cell = layout.cell(cell_name)
+        layout = gds_file.read(gds)
+        cell = gds_file.cell(layout, gds, cell_name)
+    except ValueError as error:
+        raise PathError(str(error)) from None
     terminals = device_terminals(layout, cell, pins)
     extractor, regions, _ = own_nets(layout, cell, terminals)
     boxes = port_boxes(layout, cell, ports)
@@ -450,12 +447,9 @@ def paths(gds, cell_name, pins_path, rules_path, netlist_path, out_path, pitch, 
                 raise PathError(f"{name} is a {model}, whose terminals this script cannot place")
         taken = np.zeros(count, dtype=bool)
         taken[cells[0]] = True
-        for label, terminal, metal_name, region in terminals:
-            if (label, terminal) not in wanted:
-                continue
-            if metal_name not in index:
-                raise PathError(f"{label} {terminal} meets none of the {net_name} wiring on {metal_name}")
-            overlap = (grid.cover(region) >= 0.5) & (index[metal_name] >= 0)
+
+        # a terminal's node: the grid cells under it that no node holds yet
+        def take(label, terminal, metal_name, overlap):
             chosen = index[metal_name][overlap]
             chosen = chosen[~taken[chosen]]
             if not len(chosen):
@@ -464,6 +458,13 @@ def paths(gds, cell_name, pins_path, rules_path, netlist_path, out_path, pitch, 
             names.append(f"{label}.{terminal}")
             cells.append(chosen)
             wanted[(label, terminal)] = wanted[(label, terminal)] + (len(names) - 1,)
+
+        for label, terminal, metal_name, region in terminals:
+            if (label, terminal) not in wanted:
+                continue
+            if metal_name not in index:
+                raise PathError(f"{label} {terminal} meets none of the {net_name} wiring on {metal_name}")
+            take(label, terminal, metal_name, (grid.cover(region) >= 0.5) & (index[metal_name] >= 0))
 
         # flattened resistors: each contacted head on this net's Metal1, in x
         # then y order when both ends of one resistor share the net
@@ -479,14 +480,7 @@ def paths(gds, cell_name, pins_path, rules_path, netlist_path, out_path, pitch, 
             ordered = sorted(on_net.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
             for key, polygon in zip(resistor_keys, ordered):
                 overlap = (grid.cover(db.Region(polygon) & shapes["metal1"]) > 1e-9) & (index["metal1"] >= 0)
-                chosen = index["metal1"][overlap]
-                chosen = chosen[~taken[chosen]]
-                if not len(chosen):
-                    raise PathError(f"{key[0]} {key[1]} meets none of the {net_name} wiring on metal1")
-                taken[chosen] = True
-                names.append(f"{key[0]}.{key[1]}")
-                cells.append(chosen)
-                wanted[key] = wanted[key] + (len(names) - 1,)
+                take(*key, "metal1", overlap)
 
         unplaced = [f"{label} {terminal}" for (label, terminal), value in wanted.items() if len(value) < 3]
         if unplaced:
