@@ -152,8 +152,6 @@ Findings of the review of the changed plan
 Findings of the review after the six cells
 ------------------------------------------
 
-LR-5 to LR-7 are carried by the issue of small repairs and are not in this table yet.
-
 .. list-table::
    :header-rows: 1
    :widths: 8 30 7 30 25
@@ -183,6 +181,21 @@ LR-5 to LR-7 are carried by the issue of small repairs and are not in this table
      - high
      - The chain, tlp, clamp and term benches scale every wiring resistor of their netlist to the run's temperature with TopMetal2's 3800 ppm/K (doc/spec.md, section Hot wiring); vias take the same and stay at their target resistance.
      - benches/lib/wiring.tcl; tests/wiring.test holds a resistor to its hand value at 125, 25 and -40 C. The benches print the count and factor (9,801 resistors at 1.380 in the chain at ss). Closed.
+   * - LR-5
+     - No supply pin of the six LEFs carried USE POWER or USE GROUND.
+     - medium
+     - Every pin is written with its use by the cells' generators (isr::pin names the label, because a pin drawn over another pin's box took the other's label). vdd33 and vdd are POWER, iovss GROUND, every other pin SIGNAL.
+     - tests/lef_uses.test holds every committed LEF to that rule (tools/lef_uses.tcl), with a missing ground use, power and ground swapped, a garbled USE line, an unended pin and a missing file. lef and rebuilt pass in ``signoff run signoff/isr.toml``; ``make lvs-klayout`` matches every cell. Closed.
+   * - LR-6
+     - The secondary stage's Verilog model had no body, so a structural lane left the receiver's input floating.
+     - medium
+     - verilog/isr_esd_sec.v joins pad and gate with a tran, and with an assign from pad to gate where VERILATOR is defined; the datasheet says which.
+     - tests/verilog.test: in iverilog the gate follows the pad and the pad follows the gate, and a model without a body leaves both at z; Verilator lints the model clean. Closed.
+   * - LR-7
+     - The bias start-up fault passed every row, because the ramp benches start from every node at 0.
+     - medium
+     - The bias bench holds n1 at iovss and n2 at vdd33 through switches for 1 us with vdd33 steady, releases them, and prints the time to 90% of the final current. Row bias_start_held bounds it at 10 us, and the fault bias_startup_removed names that row.
+     - bias_start_held in ``signoff run signoff/isr.toml``: about 1 ns after release at tt and 2 ns at ss; the fault reads 20 us (never started) at both corners and is caught. tests/bias.test holds the figure at a five times finer step, shows the schematic without M8 never starting, and has a crossing just past the bound, a cell without the held nets and a waveform that ends before the release. Closed.
 
 Findings of the review of the lane floor plan
 ---------------------------------------------
@@ -214,8 +227,8 @@ Findings of the review of the lane floor plan
    * - PR-4
      - The lane sweep's time was budgeted from a cheaper deck.
      - high
-     - One lane pulse run and one prbs run timed on a stand-in lane before the sweep is sized.
-     - Carried by the lane and the small repairs. The reshaped hv clamp made one chain case take 64 s on one core at ss (31 s before); the whole run took 27.8 minutes on 8 cores (163 CPU-minutes). Pending row plan:cell:isr_lane_lvds.
+     - One lane pulse run and one prbs run timed on a stand-in lane before the sweep is sized. Each no-logic cell names the cheapest bench that holds it as its logic stand-in, and every bench's time-out holds on two cores.
+     - Every bench timed on two cores (doc/spec.md, section Bench times); the clamp bench's ramps cut from 2000 to 500 points (one run from 730 s to 180 s at ss on two cores) and every time-out set to at least twice its bench's time. isr_esd_dual and isr_esd_sec name padcap (under a second) in place of chain (550 s a corner on one core), and the clamps name clamp (155 to 180 s a run) in place of tlp (472 to 491 s). The lane's runs wait for the lane: pending row plan:cell:isr_lane_lvds.
    * - PR-5
      - The signal slice had no room at its inner edge.
      - medium
@@ -267,8 +280,8 @@ Our own findings
    * - OF-7
      - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.
      - medium
-     - None yet. We also started the schematic without M8 from its zero state (PMOS gates at vdd33 and NMOS gates at iovss by .ic, vdd33 held at 3.3 V, tt): it reached 20.87 uA within 1 ms, and an operating point from the same nodeset landed on the running point with and without M8. The kit's models hold no stable zero state for this loop, so no simulation of ours has caught the fault yet.
-     - [[fault]] bias_startup_removed and the pending row isr:faults:bias_startup_removed. Open.
+     - Started by .ic from its zero state, the schematic without M8 still reached 20.87 uA within 1 ms, because initial conditions are only where the run starts. Held there through switches and then released (finding LR-7), it never starts.
+     - bias_start_held and the fault bias_startup_removed in ``signoff run signoff/isr.toml``. Closed.
    * - OF-8
      - The first drawn isr_rx_lvds was three times slower after extraction than its wiring-free netlist suggested. On the extracted netlist at ss the delay at 100 mV and 0.05 V common mode was 1061 ps, and a probe run with the extracted netlist's wiring capacitors left out gave 477 ps. Leaving out only the comparator's nets (y1, y2, pz, z, zb, out, about 17 to 22 fF each) gave 652 ps. The load nodes of the first stage saw only 0.18 V of swing for 100 mV there, too little to steer the second stage fully.
      - medium
@@ -279,6 +292,11 @@ Our own findings
      - medium
      - The pools read the core count with OMP_NUM_THREADS unset and take a quarter of it under signoff (SIGNOFF_DIR set), the whole of it elsewhere. Every ngspice still runs one thread. The time-outs of the chain, tlp, clamp and rx benches are 20, 15, 15 and 20 minutes, each stated beside its bench with its time on one core.
      - tests/chain.test (the count, alone and under signoff); the chain, tlp and clamp rows in the clean-clone run of .ci/run. Closed.
+   * - OF-10
+     - The review's random fault draw (seed 20261223, 10 faults) had one survivor: the PMOS of isr_clamp_rc_lv with ng 72 in place of 36 in the schematic alone, the same total width, passed signoff's lvs, ``make lvs-klayout``, the tests and the spec. Both LVS runs merge the layout's 36 parallel fingers of 25 um and compare 900 um with the schematic's 72 fingers of 12.5 um.
+     - medium
+     - ``make fingers`` (tools/fingers.tcl) compares the width, length and count of every MOS finger of each cell with MOS devices between its schematic netlist and the netlist of ``signoff extract``, which keeps one device per drawn finger.
+     - [[fault]] clamp_lv_pmos_ng72 with its pending row, whose reason starts with 'tool:', since signoff's lvs lets it through. tests/fingers.test applies the patch to a copy of the schematic and shows ``make fingers``'s check failing on it. Open in signoff, caught by our own check.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

@@ -117,14 +117,17 @@ test clamp-4 {the 1 us ramp fires the trigger harder than the 10 us ramp} -body 
 # Stand-ins: 1 kohm and 1 nF for hv, whose current is largest at the end of
 # the ramp (3.6 mA + 1 nF x 0.36 V/us); for lv a current of (1.32 V - V) /
 # 1 kohm in each cell, largest at the start (2 x 1.32 mA) and 0 at 1.32 V.
+set stand_in_hand {hv_leak_ua 3600 lv_leak_ua 0 hv_ramp_ma 3.96 hv_ramp_1us_ma 7.2 lv_ramp_ma 2.64 lv_ramp_1us_ma 2.64}
+
 test clamp-5 {figures of stand-ins known by hand, the peak late on one side and early on the other} -body {
     set figures [measure_of stand_in clamp_stand_in]
-    set rounded {}
-    dict for {name figure} $figures {
-        lappend rounded $name [format %.4f [value_of $figures $name]]
+    set checked {}
+    dict for {name hand} $stand_in_hand {
+        set value [value_of $figures $name]
+        lappend checked $name [expr {$hand == 0 ? abs($value) < 1e-6 : [within $value $hand 1e-4]}]
     }
-    set rounded
-} -result {hv_leak_ua 3600.0000 lv_leak_ua 0.0000 hv_ramp_ma 3.9600 hv_ramp_1us_ma 7.2000 lv_ramp_ma 2.6400 lv_ramp_1us_ma 2.6400}
+    list [dict keys $figures] $checked
+} -result {{hv_leak_ua lv_leak_ua hv_ramp_ma hv_ramp_1us_ma lv_ramp_ma lv_ramp_1us_ma} {hv_leak_ua 1 lv_leak_ua 1 hv_ramp_ma 1 hv_ramp_1us_ma 1 lv_ramp_ma 1 lv_ramp_1us_ma 1}}
 
 # TEMPERATURE
 test clamp-6 {the header's temperature reaches the leakage, and no deck sets its own} -body {
@@ -162,6 +165,21 @@ test clamp-7 {a ramp one step past the step count fails, one inside passes} -bod
     set verdicts
 } -result {1 0}
 
+test clamp-17 {ramps at four times the points hold every peak within 1%} -body {
+    set saved $clamp::ramp_points
+    set clamp::ramp_points [expr {4 * $saved}]
+    try {
+        set finer [measure_of finer clamp_cells]
+    } finally {
+        set clamp::ramp_points $saved
+    }
+    set ratios {}
+    foreach name {hv_ramp_ma hv_ramp_1us_ma lv_ramp_ma lv_ramp_1us_ma} {
+        lappend ratios $name [within [value_of $finer $name] [value_of $provisional $name] 0.01]
+    }
+    set ratios
+} -result {hv_ramp_ma 1 hv_ramp_1us_ma 1 lv_ramp_ma 1 lv_ramp_1us_ma 1}
+
 test clamp-8 {a run that stopped just short of its ramp fails} -body {
     list [lindex [pulse::outcome 0 "pulse_end = 9.999e-06\npulse_points = 2000\npeak_ma = 1\n" peak_ma 10e-6] 0] \
         [lindex [pulse::outcome 0 "pulse_end = 1e-05\npulse_points = 2000\npeak_ma = 1\n" peak_ma 10e-6] 0]
@@ -171,8 +189,13 @@ test clamp-8 {a run that stopped just short of its ramp fails} -body {
 test clamp-9 {run as signoff runs it, from its variables} -body {
     lassign [bench [list SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $work signoff] \
         SIGNOFF_NETLIST=[file join $cases clamp_stand_in.spice]]] code output
-    list $code [regexp -all -inline -line {^\S+ = \S+$} $output]
-} -result {0 {{hv_leak_ua = 3600} {lv_leak_ua = 0} {hv_ramp_ma = 3.96} {hv_ramp_1us_ma = 7.2} {lv_ramp_ma = 2.63999} {lv_ramp_1us_ma = 2.63999}}}
+    set checked {}
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+        set hand [dict get $stand_in_hand $name]
+        lappend checked $name [expr {$hand == 0 ? abs($value) < 1e-6 : [within $value $hand 1e-4]}]
+    }
+    list $code $checked
+} -result {0 {hv_leak_ua 1 lv_leak_ua 1 hv_ramp_ma 1 hv_ramp_1us_ma 1 lv_ramp_ma 1 lv_ramp_1us_ma 1}}
 
 test clamp-10 {a netlist ngspice cannot read fails the command, each figure listed} -body {
     lassign [bench {} --header $header --dir [file join $work garbled] \

@@ -13,4 +13,4 @@ Protected high-speed input slices for IHP SG13G2. Each slice takes one position 
 
 ## Tools
 
-The project needs the kit ihp-sg13g2 under PDK_ROOT, tclsh with tcltest, Magic, KLayout, xschem, ngspice and the `signoff` command. signoff is the project's sign-off, and a run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is where the cells and benches not built yet are listed.
+The project needs the kit ihp-sg13g2 under PDK_ROOT, tclsh with tcltest, Magic, KLayout, xschem, ngspice, iverilog and Verilator (for the Verilog models' tests) and the `signoff` command. signoff is the project's sign-off, and a run is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is where the cells and benches not built yet are listed.

@@ -364,8 +364,11 @@ From `signoff sim signoff/isr.toml bias` on the extracted netlist:
 | Most over 3.0 to 3.6 V (bias_supply_high) | 21.37 uA | 24.81 uA | at most 26 uA |
 | 90% of the final current on a 1 ms ramp (bias_start) | 668 us | 646 us | at most 1000 us |
 | The same on a 10 us ramp (bias_start_fast) | 6.64 us | 6.44 us | at most 10 us |
+| 90% of the final current after release of the held zero-current state (bias_start_held) | 1.08 ns | 1.93 ns | at most 10 us |
 
-Both ramps start from 0 V with every node at 0. From that state the loop starts even without M8, because the PMOS gates start low, so the start-up fault is not yet caught and stands on the pending list.
+Both ramps start from 0 V with every node at 0. From that state the loop starts even without M8, because the PMOS gates start low, so the ramps do not show whether the start-up works. The held start does. With vdd33 already steady at the corner's value, switches hold n1 at iovss and n2 at vdd33 for 1 us, which is the loop's zero-current state, and then open within 1 ns. The bench copies the cell with n1 and n2 as two more ports to reach them, and starts the run from its operating point with the switches closed. The switches have 10 ohm on and 1e15 ohm off.
+
+Without M8 the held loop never starts. The planted fault bias_startup_removed reads 20 us, the run's length after release, at both corners on the extracted netlist (its current stays at 0.07 pA at tt on the schematic), and fails bias_start_held. The held start and the fault's figure come from `signoff run signoff/isr.toml`.
 
 ## Receiver
 
@@ -438,6 +441,25 @@ The demonstrator is source-synchronous. Lane 0 receives a forwarded clock at hal
 A Gray-coded count of the forwarded clock crosses as well, and the core reads a lane as locked only while that count advances. A forwarded clock that stops after lock, or never starts after power-up, drops every lock.
 
 A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. The Tcl checker is benches/lib/prbs.tcl, which the rx bench uses already. The RTL checker is not built yet, and its cases stand on the pending list.
+
+## Bench times
+
+A later CI machine may have two cores, so every bench is timed on two. signoff starts as many commands side by side as it has cores, and each bench runs a quarter of the cores as ngspice workers, at least one, so on two cores every bench runs one ngspice at a time on a core of its own. The times below are each bench's own time in `taskset -c 0,1 signoff sim signoff/isr.toml BENCH --corner C`, without the extraction before it (55 to 100 s), with nothing else on those two cores. Each time-out (`minutes` in signoff/isr.toml) is at least twice the longer corner.
+
+| Bench | tt | ss | Time-out |
+|---|---|---|---|
+| chain | 550 s | 550 s | 20 min |
+| tlp | 472 s | 491 s | 18 min |
+| clamp, each of its two runs | 155 s | 180 s | 10 min |
+| padcap | 0.4 s | 0.5 s | signoff's own |
+| term | 1.8 s | 1.9 s | signoff's own |
+| bias | 12 s | 11 s | 5 min |
+| rx | 527 s | 540 s | 20 min |
+| offset, each sample | 6.3 s | 5.9 s | 5 min |
+
+The clamp bench runs twice at each corner, once more at 125 C for clamp_lv_leak_hot (at ss the same temperature again). Its ramps took 2000 time points each, and one run took 657 s at tt and 730 s at ss on two cores, against a time-out of 15 minutes. At 500 points the four ramp peaks of the extracted clamps at ss agree with 2000 points within 0.03%, in 155 s of ngspice against 569 s, so the ramps now take 500 points (tests/clamp.test holds the peaks at four times the points within 1%). A run now takes 155 s at tt and 180 s at ss on two cores.
+
+The logic check runs each cell's named bench once more. A cell with no logic names the cheapest bench that holds it: padcap for isr_esd_dual and isr_esd_sec, clamp for both clamps, term and bias. Every row still runs on its own bench. padcap's pad_cap row is pending, so the two primaries' logic items stand on the pending list with it.
 
 ## Area
 

@@ -20,6 +20,7 @@ From `signoff sim signoff/isr.toml bias` on the extracted netlist, with ibias he
 | ibias over vdd33 from 3.0 to 3.6 V | 20.35 to 21.37 uA | 23.83 to 24.81 uA |
 | 90% of the final current after a 1 ms ramp from 0 V | 668 us | 646 us |
 | The same after a 10 us ramp | 6.64 us | 6.44 us |
+| 90% of the final current after release from the held zero-current state | 1.08 ns | 1.93 ns |
 
 | Figure | Value |
 |---|---|
@@ -28,4 +29,4 @@ From `signoff sim signoff/isr.toml bias` on the extracted netlist, with ibias he
 ## Use
 
 - The current is meant for a diode-connected NMOS near 1 V. The bench holds ibias at 1.0 V only, and other load voltages are not characterised yet.
-- The start-up has not yet been shown to matter in simulation, because a power-up from every node at 0 starts the loop on its own (see the pending list).
+- The start-up matters when the loop sits in its zero-current state with vdd33 up. Without it the held loop never starts, while a power-up from every node at 0 starts on its own.

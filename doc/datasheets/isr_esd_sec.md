@@ -30,5 +30,6 @@ Snapback, second breakdown and It2 are outside what the kit's diode models descr
 - The resistor's size comes from ISR_RISO_W and ISR_RISO_L (um, on a 0.01 um grid) when the generator runs. Every size from 300 ohm to 1 kohm at w 2, 4 and 8 um builds clean in the kit's DRC; the schematic must be given the same w and l.
 - The cell is fed from its pins as the table says: the pad current from isr_esd_dual's trunk, and the supply references from the hv clamp's own buses, so that the lane's vdd33 track and the clamp's planes stay out of the loop that the gate peak measures. Where it sits (the signal slice, the middle position or the body row beside the receiver) follows the slice's depth budget.
 - The netlist carries the resistance of each net from its pin (tools/pulse_paths.py): 1.06 ohm from the pad pin to the resistor and 0.24 ohm from the gate pin to each diode at 25 C, which adds nothing a pulse figure shows beside the 500 ohm resistor.
+- The Verilog model (verilog/isr_esd_sec.v) joins pad and gate with a tran, so a structural lane carries the pad's level to the receiver's input in iverilog, and a level driven on gate back to pad. Verilator has no tran, so under it (VERILATOR defined) the model is an assign from pad to gate, one way only. Neither model has the resistor's delay or the diodes. tests/verilog.test runs the first in iverilog and lints the model with Verilator.
 - The gate bus is 1 um of Metal2, for the tens of mA that reach the gate. The pad end of the resistor joins the pad bus with Metal2 as wide as its contact.
 - diodevss_2kv sits in an ntap1 ring on vdd33 and diodevdd_2kv in a ptap1 ring on iovss, as in isr_esd_dual; the rppd has the generator's p+ guard ring, tied to iovss. Keep other n-type and p-type devices outside these rings.
