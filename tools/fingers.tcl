@@ -209,25 +209,8 @@ proc fingers::check {cell schematic_path layout_path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: fingers.tcl ?--schematic FILE? ?--layout FILE? CELL ..."
-    set paths {}
-    set cells {}
-    for {set i 0} {$i < [llength $argv]} {incr i} {
-        set word [lindex $argv $i]
-        switch -- $word {
-            --schematic - --layout {
-                if {$i + 1 >= [llength $argv]} {puts stderr $usage; exit 2}
-                dict set paths $word [lindex $argv [incr i]]
-            }
-            default {
-                if {[string match -* $word]} {puts stderr $usage; exit 2}
-                lappend cells $word
-            }
-        }
-    }
-    if {[llength $cells] == 0 || ([dict size $paths] > 0 && [llength $cells] != 1)} {
-        puts stderr $usage
-        exit 2
-    }
+    source [file join [file dirname [file normalize [info script]]] arguments.tcl]
+    lassign [arguments::cells $argv $usage {--schematic --layout} {--schematic --layout}] paths cells
 
     set failed 0
     foreach cell $cells {

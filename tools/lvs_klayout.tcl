@@ -398,32 +398,10 @@ proc lvs::first_error {path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: lvs_klayout.tcl ?--build DIR? ?--mode deep|flat? ?--gds FILE? ?--netlist FILE? ?--run-dir DIR? CELL ..."
-    set build build
-    set mode deep
-    set paths {}
-    set cells {}
-    for {set i 0} {$i < [llength $argv]} {incr i} {
-        set word [lindex $argv $i]
-        switch -- $word {
-            --build - --mode - --gds - --netlist - --run-dir {
-                if {$i + 1 >= [llength $argv]} {puts stderr $usage; exit 2}
-                set value [lindex $argv [incr i]]
-                switch -- $word {
-                    --build {set build $value}
-                    --mode {set mode $value}
-                    default {dict set paths $word $value}
-                }
-            }
-            default {
-                if {[string match -* $word]} {puts stderr $usage; exit 2}
-                lappend cells $word
-            }
-        }
-    }
-    if {[llength $cells] == 0 || ([dict size $paths] > 0 && [llength $cells] != 1)} {
-        puts stderr $usage
-        exit 2
-    }
+    source [file join [file dirname [file normalize [info script]]] arguments.tcl]
+    lassign [arguments::cells $argv $usage {--build --mode --gds --netlist --run-dir} {--gds --netlist --run-dir}] paths cells
+    set build [expr {[dict exists $paths --build] ? [dict get $paths --build] : "build"}]
+    set mode [expr {[dict exists $paths --mode] ? [dict get $paths --mode] : "deep"}]
 
     set failed 0
     foreach cell $cells {
