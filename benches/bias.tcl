@@ -107,13 +107,14 @@ proc bias::held_cell {cells} {
     return [join $text \n]\n
 }
 
-proc bias::held_deck {options held_path method steps} {
+proc bias::held_deck {options cells held_path method steps} {
     variable cell
     variable load_volts
     variable hold
     lassign $hold release after tmax
-    set circuit [join [list "Vsupply vdd33 0 [dict get $options vdd33]" "Vload ibias 0 $load_volts" \
-        "Xbias ibias vdd33 0 n1 n2 ${cell}_held" \
+    set instance [netlist::instance $cells $cell xbias {ibias ibias vdd33 vdd33 iovss 0}]
+    set instance "[lrange $instance 0 end-1] n1 n2 ${cell}_held"
+    set circuit [join [list "Vsupply vdd33 0 [dict get $options vdd33]" "Vload ibias 0 $load_volts" $instance \
         "Vhold hold 0 pwl(0 1 $release 1 [expr {$release + 1e-9}] 0)" \
         "Sn1 n1 0 hold 0 hold_switch" "Sn2 n2 vdd33 hold 0 hold_switch" \
         ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e15"] \n]
@@ -229,7 +230,7 @@ proc bias::measure {options} {
         set channel [open $held_path w]
         puts -nonewline $channel $held
         close $channel
-        dict set cases start_held [list $held_folder [list bias::held_deck $options $held_path] \
+        dict set cases start_held [list $held_folder [list bias::held_deck $options $cells $held_path] \
             final_ua [expr {$release + $after}]]
     }
 

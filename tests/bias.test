@@ -169,10 +169,20 @@ test bias-12 {the held start at tt, and a step five times finer holds it within 
 } -result {1 1}
 
 test bias-13 {without M8 the held loop never starts and reads the run's length} -body {
-    set figures [held_start [without_startup] no_startup]
-    lassign [dict get $figures start_held_us] value note
+    set dead [held_start [without_startup] no_startup]
+    lassign [dict get $dead start_held_us] value note
     list [format %.1f $value] [string match "*not started*" $note]
 } -result {20.0 1}
+
+test bias-17 {the held start reads the same with the cell's ports in another order} -body {
+    set channel [open $schematic]
+    set text [read $channel]
+    close $channel
+    set count [regsub -nocase -line {^(\.subckt isr_bias) ibias vdd33 iovss$} $text {\1 iovss ibias vdd33} text]
+    if {$count != 1} {error "no .subckt line with ports ibias vdd33 iovss in $schematic"}
+    set reordered [write_case reordered.spice $text]
+    within [value_of [held_start $reordered reordered] start_held_us] [value_of $figures start_held_us] 0.01
+} -result 1
 
 test bias-14 {a cell without the held nets fails} -body {
     set cells [netlist::read [write_case no_n2.spice ".subckt isr_bias ibias vdd33 iovss\nXM1 n1 n1 iovss iovss sg13_hv_nmos w=2e-6 l=1e-6\n.ends\n"]]
