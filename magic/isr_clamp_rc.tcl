@@ -123,7 +123,6 @@ set rows_top $y
 
 foreach span [concat $source_buses $drain_buses] {
     isr::rect metal1 $x0 [lindex $span 0] $x1 [lindex $span 1]
-    isr::rect metal2 $x0 [lindex $span 0] $x1 [lindex $span 1]
 }
 
 # every row's gate bus out to the riser
