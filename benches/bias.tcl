@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval bias {
     variable cell isr_bias
@@ -21,7 +22,7 @@ namespace eval bias {
 
 # OPTIONS
 proc bias::options {argv} {
-    set options [options::parse bias $argv [dict create steps ""] {vdd33 SIGNOFF_VDD33}]
+    set options [options::parse bias $argv [dict create steps "" config $recheck::config] {vdd33 SIGNOFF_VDD33} config]
     set volts [pulse::number [dict get $options vdd33]]
     if {$volts <= 0 || $volts > 3.6} {error "bias: vdd33 of $volts V is outside 0 to 3.6 V"}
     dict set options vdd33 $volts
@@ -38,12 +39,12 @@ proc bias::body {cells supply} {
         [netlist::instance $cells $cell xbias {ibias ibias vdd33 vdd33 iovss 0}]] \n]
 }
 
-proc bias::dc_deck {options cells} {
+proc bias::dc_deck {options cells rung steps} {
     variable sweep
     lassign $sweep from to step
     set lines [list "* bias: operating point and supply sweep" \
         ".include [dict get $options header]" ".include [dict get $options netlist]" \
-        [body $cells [dict get $options vdd33]] \
+        [body $cells [dict get $options vdd33]] [pulse::options $rung] \
         ".control" "set num_threads=1" "op" \
         "let ibias_ua = i(vload) * 1e6" "echo \"ibias_ua = \$&ibias_ua\"" \
         "dc vsupply $from $to $step" \
@@ -57,21 +58,21 @@ proc bias::dc_deck {options cells} {
 
 # The supply ramps from 0 V with every node at 0 (uic) and then holds. The
 # waveform goes to a file named after the deck, which start_time reads.
-proc bias::ramp_deck {options cells ramp method steps} {
+proc bias::ramp_deck {options cells ramp rung steps} {
     variable ramp_points
     variable run_length
     set stop [expr {$ramp * $run_length}]
     set tstep [expr {$ramp / $ramp_points}]
     transient "* bias: supply ramp of $ramp s" [list [dict get $options header] [dict get $options netlist]] \
-        [body $cells "pwl(0 0 $ramp [dict get $options vdd33])"] "tran $tstep $stop 0 $tstep uic" $method $steps
+        [body $cells "pwl(0 0 $ramp [dict get $options vdd33])"] "tran $tstep $stop 0 $tstep uic" $rung $steps
 }
 
-# The current into Vload goes to current.METHOD.txt in the run's folder.
-proc bias::transient {title includes circuit tran method steps} {
+# The current into Vload goes to current.RUNG.txt in the run's folder.
+proc bias::transient {title includes circuit tran rung steps} {
     if {$steps eq ""} {set steps $pulse::step_limit}
     set lines [list $title]
     foreach file $includes {lappend lines ".include $file"}
-    lappend lines $circuit [pulse::options $method] \
+    lappend lines $circuit [pulse::options $rung] \
         ".control" "set num_threads=1" "save i(vload)" "stop after $steps" $tran \
         "let pulse_points = length(time)" \
         "let pulse_end = time\[pulse_points - 1\]" \
@@ -80,7 +81,7 @@ proc bias::transient {title includes circuit tran method steps} {
         "let final_ua = i(vload)\[pulse_points - 1\] * 1e6" \
         "echo \"final_ua = \$&final_ua\"" \
         "set wr_singlescale" \
-        "wrdata current.$method.txt i(vload)" \
+        "wrdata current.$rung.txt i(vload)" \
         "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -107,7 +108,7 @@ proc bias::held_cell {cells} {
     return [join $text \n]\n
 }
 
-proc bias::held_deck {options cells held_path method steps} {
+proc bias::held_deck {options cells held_path rung steps} {
     variable cell
     variable load_volts
     variable hold
@@ -119,7 +120,7 @@ proc bias::held_deck {options cells held_path method steps} {
         "Sn1 n1 0 hold 0 hold_switch" "Sn2 n2 vdd33 hold 0 hold_switch" \
         ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e15"] \n]
     transient "* bias: start from the held zero-current state" [list [dict get $options header] $held_path] \
-        $circuit "tran $tmax [expr {$release + $after}] 0 $tmax" $method $steps
+        $circuit "tran $tmax [expr {$release + $after}] 0 $tmax" $rung $steps
 }
 
 # The waveform from the release on, with time counted from it.
@@ -193,27 +194,22 @@ proc bias::start_time {times currents} {
 }
 
 # MEASURE
-# Figures in the order printed: name -> {value note} or {"" reason}.
-proc bias::measure {options} {
+# The operating point and supply sweep on the static ladder, the ramps and
+# the held start on the transient one: {cases results}. A cell without the
+# held nets leaves start_held a miss.
+proc bias::run {options} {
     variable cell
     variable hold
     variable ramps
     variable run_length
-    variable sweep
     set cells [netlist::read [dict get $options netlist]]
     netlist::check_values $cells
     if {![dict exists $cells $cell]} {error "bias: no subcircuit $cell in [dict get $options netlist]"}
     set folder [dict get $options dir]
+    set steps [dict get $options steps]
 
-    set figures [dict create]
-    set case dc
-    file mkdir [file join $folder $case]
-    pulse::spiceinit [file join $folder $case]
-    set path [file join $folder $case $case.cir]
-    set channel [open $path w]
-    puts -nonewline $channel [dc_deck $options $cells]
-    close $channel
-
+    set static [dict create dc [list [file join $folder dc] [list bias::dc_deck $options $cells] \
+        {ibias_ua ibias_min_ua ibias_max_ua sweep_points}]]
     set cases [dict create]
     foreach {ramp name} $ramps {
         dict set cases $name [list [file join $folder $name] [list bias::ramp_deck $options $cells $ramp] \
@@ -234,15 +230,22 @@ proc bias::measure {options} {
             final_ua [expr {$release + $after}]]
     }
 
-    lassign [dict get [pulse::run_all [list $case $path] [pulse::cores]] $case] status text
-    set channel [open [file join $folder $case $case.log] w]
-    puts -nonewline $channel $text
-    close $channel
+    set results [pulse::ladder $static [pulse::cores] $steps $pulse::static_ladder]
+    set results [dict merge $results [pulse::ladder $cases [pulse::cores] $steps]]
+    if {$held_reason ne ""} {dict set results start_held [list miss "" [list $held_reason]]}
+    return [list [dict merge $static $cases] $results]
+}
+
+# Figures in the order printed: name -> {value note} or {"" reason}, the
+# note naming the rung.
+proc bias::figures_of {cases results} {
+    variable hold
+    variable ramps
+    variable sweep
+    set figures [dict create]
     set names {ibias_ua ibias_min_ua ibias_max_ua}
-    set reason [pulse::fault $status $text]
-    if {$reason eq "" && [catch {pulse::parse $text [concat $names sweep_points]} values]} {
-        set reason $values
-    }
+    lassign [dict get $results dc] verdict rung values
+    set reason [expr {$verdict eq "ok" ? "" : [join $values "; "]}]
     lassign $sweep from to step
     set expected [expr {int(round(($to - $from) / $step)) + 1}]
     if {$reason eq "" && [dict get $values sweep_points] != $expected} {
@@ -250,31 +253,45 @@ proc bias::measure {options} {
     }
     foreach name $names {
         if {$reason eq ""} {
-            dict set figures $name [list [dict get $values $name] ""]
+            dict set figures $name [list [dict get $values $name] $rung]
         } else {
             dict set figures $name [list "" $reason]
         }
     }
 
-    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
-    if {$held_reason ne ""} {dict set results start_held [list miss "" [list $held_reason]]}
+    lassign $hold release
     foreach name [concat [dict values $ramps] start_held] {
-        lassign [dict get $results $name] verdict method values
-        if {$verdict eq "ok"} {
-            set path [file join $folder $name current.$method.txt]
-            if {[catch {
-                set trace [waveform $path]
-                if {$name eq "start_held"} {set trace [after_release {*}$trace $release]}
-                start_time {*}$trace
-            } start]} {
-                dict set figures ${name}_us [list "" $start]
-            } else {
-                lassign $start value note
-                dict set figures ${name}_us [list $value [string trim "$method $note"]]
-            }
-        } else {
+        lassign [dict get $results $name] verdict rung values
+        if {$verdict ne "ok"} {
             dict set figures ${name}_us [list "" [join $values "; "]]
+            continue
         }
+        set path [file join [lindex [dict get $cases $name] 0] current.$rung.txt]
+        if {[catch {
+            set trace [waveform $path]
+            if {$name eq "start_held"} {set trace [after_release {*}$trace $release]}
+            start_time {*}$trace
+        } start]} {
+            dict set figures ${name}_us [list "" $start]
+        } else {
+            lassign $start value note
+            dict set figures ${name}_us [list $value [string trim "$rung $note"]]
+        }
+    }
+    return $figures
+}
+
+proc bias::measure {options} {
+    figures_of {*}[run $options]
+}
+
+# The figures for the worst-case check: name -> {value cases each}, each
+# set by the one run that gives it.
+proc bias::figures {cases results} {
+    set figures [dict create]
+    dict for {name figure} [figures_of $cases $results] {
+        set key [expr {[string match ibias_* $name] ? "dc" : [regsub {_us$} $name ""]}]
+        dict set figures $name [recheck::one_run [lindex $figure 0] $key]
     }
     return $figures
 }
@@ -293,7 +310,7 @@ proc bias::report {out figures vdd33} {
             continue
         }
         puts $out "$name = [format %.6g $value]"
-        if {$note ne "" && $note ni {gear trap}} {puts $out "$name: $note"}
+        puts $out "$name: $note"
     }
     lassign $sweep from to step
     puts $out "ibias sources its current into $load_volts V; ibias_ua at vdd33 $vdd33 V,\
@@ -313,7 +330,12 @@ proc bias::report {out figures vdd33} {
 # RUN
 proc bias::main {argv} {
     set options [options $argv]
-    report stdout [measure $options] [dict get $options vdd33]
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] bias]
+    lassign [run $options] cases results
+    set code [report stdout [figures_of $cases $results] [dict get $options vdd33]]
+    recheck::run stdout $rows $cases $results [list bias::figures $cases] \
+        [pulse::cores] [dict get $options steps]
+    return $code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

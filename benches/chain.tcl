@@ -4,6 +4,7 @@ source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib wiring.tcl]
 source [file join $here lib fixtures.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval chain {
     variable references {iovss vdd33}
@@ -17,7 +18,8 @@ namespace eval chain {
 # draws the stand-in of that width in um in the deck instead.
 proc chain::options {argv} {
     set esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
-    set options [options::parse chain $argv [dict create esd $esd steps "" only "" clamp ""] {} esd]
+    set options [options::parse chain $argv [dict create esd $esd steps "" only "" clamp "" config $recheck::config] \
+        {} {esd config}]
     if {[dict get $options clamp] ne ""} {
         pulse::number [dict get $options clamp]
     }
@@ -131,26 +133,50 @@ proc chain::main {argv} {
     }
     if {![dict size $cases]} {error "chain: no case selected"}
 
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] chain]
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
     puts stdout "vdd33 clamp: $clamp"
     puts stdout [wiring::describe [dict get $options wiring]]
-    report stdout $results $oxide $reverse $junctions
+    set code [report stdout $results $oxide $reverse $junctions]
+    recheck::run stdout $rows $cases $results [list chain::figures $oxide $reverse] \
+        [pulse::cores] [dict get $options steps]
+    return $code
+}
+
+# The printed figures for the worst-case check: name -> {value cases each}.
+proc chain::figures {oxide reverse results} {
+    set figures [dict create]
+    foreach {name names scale} [list gate_peak_v $oxide 1 pad_peak_v pad_abs 1 reverse_ma $reverse 1e3] {
+        set each {}
+        dict for {key result} $results {
+            lassign $result verdict rung values
+            if {$verdict ne "ok"} continue
+            lappend each $key [expr {[lindex [pulse::worst [dict create $key $result] $names] 0] * $scale}]
+        }
+        if {![llength $each]} {
+            dict set figures $name [dict create value "" cases {} each {}]
+            continue
+        }
+        lassign [pulse::worst $results $names] value key
+        dict set figures $name [dict create value [expr {$value * $scale}] cases [list $key] each $each]
+    }
+    return $figures
 }
 
 # REPORT
 proc chain::report {out results oxide reverse junctions} {
-    puts $out [format "%-24s %-6s %12s %-10s %10s %12s" case method gate_peak_v device pad_peak_v reverse_ma]
+    puts $out [format "%-24s %-11s %12s %-10s %10s %12s" case method gate_peak_v device pad_peak_v reverse_ma]
     set misses {}
     foreach key [lsort [dict keys $results]] {
         lassign [dict get $results $key] verdict method values
         if {$verdict ne "ok"} {
             lappend misses $key
-            puts $out [format "%-24s %-6s missed: %s" $key - [join $values "; "]]
+            puts $out [format "%-24s %-11s missed: %s" $key - [join $values "; "]]
             continue
         }
         lassign [pulse::worst [dict create $key [list ok $method $values]] $oxide] gate - - device
         lassign [pulse::worst [dict create $key [list ok $method $values]] $reverse] current
-        puts $out [format "%-24s %-6s %12.4f %-10s %10.4f %12.6f" $key $method $gate \
+        puts $out [format "%-24s %-11s %12.4f %-10s %10.4f %12.6f" $key $method $gate \
             [string range $device 3 end] [dict get $values pad_abs] [expr {$current * 1e3}]]
     }
 

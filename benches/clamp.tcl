@@ -3,6 +3,7 @@ source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib wiring.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval clamp {
     # the supplies' highest DC values, not the corner's
@@ -18,11 +19,16 @@ namespace eval clamp {
 }
 
 # OPTIONS
+# --measure leak runs the leakage alone, the clamps' logic stand-in.
 proc clamp::options {argv} {
     variable sides
-    set options [options::parse clamp $argv [dict create steps "" only [dict keys $sides]]]
+    set options [options::parse clamp $argv \
+        [dict create steps "" only [dict keys $sides] measure all config $recheck::config] {} config]
     foreach side [dict get $options only] {
         if {![dict exists $sides $side]} {error "clamp: unknown side '$side'"}
+    }
+    if {[dict get $options measure] ni {all leak}} {
+        error "clamp: unknown measure '[dict get $options measure]', not all or leak"
     }
     dict set options wiring [wiring::prepare $options]
     return $options
@@ -39,11 +45,11 @@ proc clamp::body {cells side source} {
     return [join $lines \n]
 }
 
-proc clamp::leak_deck {options cells side} {
+proc clamp::leak_deck {options cells side rung steps} {
     variable sides
     set lines [list "* clamp: $side leakage" \
         ".include [dict get $options header]" ".include [dict get $options wiring path]" \
-        [body $cells $side [dict get $sides $side volts]] \
+        [body $cells $side [dict get $sides $side volts]] [pulse::options $rung] \
         ".control" "set num_threads=1" "op" \
         "let leak_ua = -i(vsupply) * 1e6" \
         "echo \"leak_ua = \$&leak_ua\"" \
@@ -53,14 +59,14 @@ proc clamp::leak_deck {options cells side} {
 
 # The ramp starts at 0 V with every node at 0 (uic), so the trigger starts
 # discharged as at a real power-up.
-proc clamp::ramp_deck {options cells side ramp method steps} {
+proc clamp::ramp_deck {options cells side ramp rung steps} {
     variable sides
     variable ramp_points
     if {$steps eq ""} {set steps $pulse::step_limit}
     set tstep [expr {$ramp / $ramp_points}]
     set lines [list "* clamp: $side ramp of $ramp s" \
         ".include [dict get $options header]" ".include [dict get $options wiring path]" \
-        [body $cells $side "pwl(0 0 $ramp [dict get $sides $side volts])"] [pulse::options $method] \
+        [body $cells $side "pwl(0 0 $ramp [dict get $sides $side volts])"] [pulse::options $rung] \
         ".control" "set num_threads=1" "save i(vsupply)" "stop after $steps" \
         "tran $tstep $ramp 0 $tstep uic" \
         "let pulse_points = length(time)" \
@@ -74,61 +80,66 @@ proc clamp::ramp_deck {options cells side ramp method steps} {
 }
 
 # MEASURE
-# Figures in the order printed: name -> {value how} or {"" reason}.
-proc clamp::measure {options} {
+# The leakage runs and the ramps of each side: {cases results}, the leakage
+# on the static ladder and the ramps on the transient one.
+proc clamp::run {options} {
     variable ramps
     set cells [netlist::read [dict get $options netlist]]
     netlist::check_values $cells
     set folder [dict get $options dir]
-
-    set work {}
-    set cases [dict create]
+    set leaks [dict create]
+    set transients [dict create]
     foreach side [dict get $options only] {
-        set case ${side}_leak
-        file mkdir [file join $folder $case]
-        pulse::spiceinit [file join $folder $case]
-        set path [file join $folder $case $case.cir]
-        set channel [open $path w]
-        puts -nonewline $channel [leak_deck $options $cells $side]
-        close $channel
-        lappend work $case $path
+        dict set leaks ${side}_leak [list [file join $folder ${side}_leak] \
+            [list clamp::leak_deck $options $cells $side] leak_ua]
+        if {[dict get $options measure] eq "leak"} continue
         foreach {ramp name} $ramps {
-            dict set cases ${side}_$name [list [file join $folder ${side}_$name] \
+            dict set transients ${side}_$name [list [file join $folder ${side}_$name] \
                 [list clamp::ramp_deck $options $cells $side $ramp] peak_ma $ramp]
         }
     }
-
-    set figures [dict create]
-    set runs [pulse::run_all $work [pulse::cores]]
-    foreach side [dict get $options only] {
-        set case ${side}_leak
-        lassign [dict get $runs $case] status text
-        set channel [open [file join $folder $case $case.log] w]
-        puts -nonewline $channel $text
-        close $channel
-        set reason [pulse::op_fault $status $text]
-        if {$reason eq "" && [catch {dict get [pulse::parse $text leak_ua] leak_ua} value]} {
-            set reason $value
-        }
-        if {$reason eq ""} {
-            set how op
-            if {[regexp -line {singular matrix} $text]} {set how "op found by stepping after a singular matrix"}
-            dict set figures ${case}_ua [list $value $how]
-        } else {
-            dict set figures ${case}_ua [list "" $reason]
-        }
+    set steps [dict get $options steps]
+    set results [pulse::ladder $leaks [pulse::cores] $steps $pulse::static_ladder]
+    if {[dict size $transients]} {
+        set results [dict merge $results [pulse::ladder $transients [pulse::cores] $steps]]
     }
+    return [list [dict merge $leaks $transients] $results]
+}
 
-    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
-    foreach side [dict get $options only] {
-        foreach {ramp name} $ramps {
-            lassign [dict get $results ${side}_$name] verdict method values
-            if {$verdict eq "ok"} {
-                dict set figures ${side}_${name}_ma [list [dict get $values peak_ma] $method]
-            } else {
-                dict set figures ${side}_${name}_ma [list "" [join $values "; "]]
-            }
+# Figures in the order printed: name -> {value how} or {"" reason}. A
+# leakage whose operating point ngspice found by stepping says so.
+proc clamp::figures_of {cases results} {
+    set figures [dict create]
+    foreach key [dict keys $cases] {
+        lassign [dict get $results $key] verdict rung values
+        set name [expr {[string match *_leak $key] ? "${key}_ua" : "${key}_ma"}]
+        if {$verdict ne "ok"} {
+            dict set figures $name [list "" [join $values "; "]]
+            continue
         }
+        set value [dict get $values [expr {[string match *_leak $key] ? "leak_ua" : "peak_ma"}]]
+        set how $rung
+        set log [file join [lindex [dict get $cases $key] 0] $key.$rung.log]
+        if {[string match *_leak $key] && ![catch {open $log} channel]} {
+            if {[regexp -line {singular matrix} [read $channel]]} {
+                set how "$rung, op found by stepping after a singular matrix"
+            }
+            close $channel
+        }
+        dict set figures $name [list $value $how]
+    }
+    return $figures
+}
+
+proc clamp::measure {options} {
+    figures_of {*}[run $options]
+}
+
+# The figures for the worst-case check: name -> {value cases each}.
+proc clamp::figures {cases results} {
+    set figures [dict create]
+    dict for {name figure} [figures_of $cases $results] {
+        dict set figures $name [recheck::one_run [lindex $figure 0] [regsub {_(ua|ma)$} $name ""]]
     }
     return $figures
 }
@@ -145,15 +156,19 @@ proc clamp::report {out figures run} {
             continue
         }
         puts $out "$name = [format %.6g $value]"
-        if {[string match "op found*" $how]} {puts $out "$name: $how"}
+        puts $out "$name: $how"
     }
     foreach side $run {
         set facts [dict get $sides $side]
         puts $out "$side: [dict get $facts instances] x [dict get $facts cell] on\
             [dict get $facts supply] at [dict get $facts volts] V"
     }
-    puts $out "leakage at the DC operating point; ramps linear from 0 V with every node at 0,\
-        over 10 us (_ramp_ma) and 1 us (_ramp_1us_ma); temperature from the header"
+    if {[llength [dict keys $figures *_ramp*]]} {
+        puts $out "leakage at the DC operating point; ramps linear from 0 V with every node at 0,\
+            over 10 us (_ramp_ma) and 1 us (_ramp_1us_ma); temperature from the header"
+    } else {
+        puts $out "leakage at the DC operating point; temperature from the header"
+    }
     if {[llength $misses]} {
         puts $out "listed misses: [join $misses {, }]"
         return 1
@@ -164,9 +179,17 @@ proc clamp::report {out figures run} {
 # RUN
 proc clamp::main {argv} {
     set options [options $argv]
-    set figures [measure $options]
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] clamp]
+    lassign [run $options] cases results
     puts stdout [wiring::describe [dict get $options wiring]]
-    report stdout $figures [dict get $options only]
+    set code [report stdout [figures_of $cases $results] [dict get $options only]]
+    if {[dict get $options measure] eq "leak"} {
+        puts stdout "recheck: the leakage runs are the clamp bench's, whose worst-case check covers them (row clamp_recheck)"
+        return $code
+    }
+    recheck::run stdout $rows $cases $results [list clamp::figures $cases] \
+        [pulse::cores] [dict get $options steps]
+    return $code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

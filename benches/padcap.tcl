@@ -3,6 +3,7 @@ source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib fixtures.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval padcap {
     variable frequency 1e9
@@ -11,7 +12,8 @@ namespace eval padcap {
 
 # OPTIONS
 proc padcap::options {argv} {
-    set options [options::parse padcap $argv [dict create cells {isr_esd_dual isr_esd_sec}] {vdd33 SIGNOFF_VDD33}]
+    set options [options::parse padcap $argv [dict create cells {isr_esd_dual isr_esd_sec} config $recheck::config] \
+        {vdd33 SIGNOFF_VDD33} config]
     pulse::number [dict get $options vdd33]
     return $options
 }
@@ -20,7 +22,7 @@ proc padcap::options {argv} {
 # The pad is driven at its bias with a unit AC voltage; the imaginary part
 # of the current into the pad over omega is its capacitance. With isr_esd_sec
 # in the chain the receiver's input pair loads the gate, powered and biased.
-proc padcap::deck {options cells} {
+proc padcap::deck {options cells rung steps} {
     variable frequency
     variable bias
     set lines [list "* padcap" \
@@ -39,40 +41,52 @@ proc padcap::deck {options cells} {
         }
     }
     lappend lines "Vpad pad 0 dc $bias ac 1" "Vdd33 vdd33 0 [dict get $options vdd33]" "Viovss iovss 0 0" \
-        ".control" "set num_threads=1" "ac lin 1 $frequency $frequency" \
+        [pulse::options $rung] ".control" "set num_threads=1" "ac lin 1 $frequency $frequency" \
         "let pad_cap_ff = -imag(i(vpad)) / (2 * pi * $frequency) * 1e15" \
         "echo \"pad_cap_ff = \$&pad_cap_ff\"" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc padcap::measure {options} {
+# The one AC run on the static ladder: {cases results}.
+proc padcap::run {options} {
     set cells [netlist::read [dict get $options netlist]]
-    set folder [dict get $options dir]
-    file mkdir $folder
-    pulse::spiceinit $folder
-    set path [file join $folder padcap.cir]
-    set channel [open $path w]
-    puts -nonewline $channel [deck $options $cells]
-    close $channel
+    set cases [dict create padcap [list [dict get $options dir] [list padcap::deck $options $cells] pad_cap_ff]]
+    list $cases [pulse::ladder $cases 1 "" $pulse::static_ladder]
+}
 
-    lassign [dict get [pulse::run_all [list padcap $path] 1] padcap] status text
-    set channel [open [file join $folder padcap.log] w]
-    puts -nonewline $channel $text
-    close $channel
-    if {$status != 0} {error "padcap: ngspice exited with $status"}
-    foreach pattern {{^Error} {singular matrix} {no such vector}} {
-        if {[regexp -line -nocase $pattern $text]} {error "padcap: ngspice reported an error"}
-    }
-    return [dict get [pulse::parse $text pad_cap_ff] pad_cap_ff]
+# {value rung} of pad_cap_ff; a run that failed on every rung fails.
+proc padcap::value {results} {
+    lassign [dict get $results padcap] verdict rung values
+    if {$verdict ne "ok"} {error "padcap: [join $values {; }]"}
+    return [list [dict get $values pad_cap_ff] $rung]
+}
+
+proc padcap::measure {options} {
+    lindex [value [lindex [run $options] 1]] 0
+}
+
+# The figure for the worst-case check.
+proc padcap::figures {results} {
+    if {[catch {value $results} figure]} {set figure ""}
+    dict create pad_cap_ff [recheck::one_run [lindex $figure 0] padcap]
+}
+
+proc padcap::main {argv} {
+    set options [options $argv]
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] padcap]
+    lassign [run $options] cases results
+    lassign [value $results] value rung
+    puts "pad_cap_ff = [format %.2f $value]"
+    puts "pad_cap_ff: $rung"
+    puts "at $padcap::frequency Hz, pad biased at $padcap::bias V; the chain has no termination"
+    recheck::run stdout $rows $cases $results padcap::figures 1
+    return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set value [padcap::measure [padcap::options $argv]]
-        puts "pad_cap_ff = [format %.2f $value]"
-        puts "at $padcap::frequency Hz, pad biased at $padcap::bias V; the chain has no termination"
-    } message]} {
-        puts stderr $message
+    if {[catch {padcap::main $argv} code]} {
+        puts stderr $code
         exit 2
     }
+    exit $code
 }

@@ -3,6 +3,7 @@ source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib prbs.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval rx {
     variable subcircuits {isr_rx_lvds isr_bias}
@@ -33,8 +34,9 @@ namespace eval rx {
 proc rx::options {argv} {
     variable pattern
     variable settle_bits
-    set options [options::parse rx $argv [dict create measure prbs bits 150 pattern $pattern steps ""] \
-        {vdd SIGNOFF_VDD vdd33 SIGNOFF_VDD33}]
+    set options [options::parse rx $argv \
+        [dict create measure prbs bits 150 pattern $pattern steps "" config $recheck::config] \
+        {vdd SIGNOFF_VDD vdd33 SIGNOFF_VDD33} config]
     foreach {key top} {vdd 1.5 vdd33 3.6} {
         set volts [pulse::number [dict get $options $key]]
         if {$volts <= 0 || $volts > $top} {error "rx: $key of $volts V is outside 0 to $top V"}
@@ -110,10 +112,10 @@ proc rx::drive {bits ui first vid vcm} {
 
 # DECKS
 # The waveform file holds time, v(out) and v(inp) - v(inn).
-proc rx::transient_deck {options cells title inputs step stop file method steps} {
+proc rx::transient_deck {options cells title inputs step stop file rung steps} {
     if {$steps eq ""} {set steps $pulse::step_limit}
     set lines [list "* rx: $title" ".include [dict get $options header]" ".include [dict get $options netlist]" \
-        [body $options $cells $inputs] [pulse::options $method] \
+        [body $options $cells $inputs] [pulse::options $rung] \
         ".control" "set num_threads=1" "save v(out) v(inp) v(inn)" "stop after $steps" \
         "tran $step $stop 0 $step" \
         "let pulse_points = length(time)" \
@@ -122,7 +124,7 @@ proc rx::transient_deck {options cells title inputs step stop file method steps}
         "echo \"pulse_points = \$&pulse_points\"" \
         "let vdiff = v(inp) - v(inn)" \
         "set wr_singlescale" "set numdgt=15" \
-        "wrdata $file.$method.txt v(out) vdiff" \
+        "wrdata $file.$rung.txt v(out) vdiff" \
         "quit" ".endc" ".end"]
     return [join $lines \n]\n
 }
@@ -162,11 +164,10 @@ proc rx::prbs_case {options cells folder condition rate delay} {
 # with both inputs equal. With inp high the NMOS tail follows inp, which
 # hides part of the input pair's gate capacitance; balanced, both tails
 # stand still.
-proc rx::static_deck {options cells} {
+proc rx::static_deck {options cells rung steps} {
     variable conditions
     variable frequency
     variable ac_volts
-    set steps [dict get $options steps]
     if {$steps eq ""} {set steps $pulse::step_limit}
     set vid [dict get $conditions fast vid]
     set vcm [dict get $conditions fast vcm]
@@ -174,7 +175,7 @@ proc rx::static_deck {options cells} {
         "Vinn inn 0 dc [expr {$vcm - $vid / 2}] ac $ac_volts 180"]
     set lines [list "* rx: operating point and input capacitance" \
         ".include [dict get $options header]" ".include [dict get $options netlist]" \
-        [body $options $cells $inputs] \
+        [body $options $cells $inputs] [pulse::options $rung] \
         ".control" "set num_threads=1" "stop after $steps" "op" \
         "let idd33_ma = i(vsense33) * 1e3" "let idd_ma = i(vsense) * 1e3" \
         "echo \"idd33_ma = \$&idd33_ma\"" "echo \"idd_ma = \$&idd_ma\"" \
@@ -189,18 +190,17 @@ proc rx::static_deck {options cells} {
     return [join $lines \n]\n
 }
 
-proc rx::offset_deck {options cells} {
+proc rx::offset_deck {options cells rung steps} {
     variable sweep
     variable sweep_vcm
     lassign $sweep from to step
-    set steps [dict get $options steps]
     if {$steps eq ""} {set steps $pulse::step_limit}
     set inputs [list "Vcm cm 0 $sweep_vcm" "Vvid vid 0 0" "Einp inp cm vid 0 0.5" "Einn inn cm vid 0 -0.5"]
     set lines [list "* rx: offset sweep" ".include [dict get $options header]" ".include [dict get $options netlist]" \
-        [body $options $cells $inputs] \
+        [body $options $cells $inputs] [pulse::options $rung] \
         ".control" "set num_threads=1" "stop after $steps" "dc vvid $from $to $step" \
         "let sweep_points = length(v(out))" "echo \"sweep_points = \$&sweep_points\"" \
-        "set wr_singlescale" "set numdgt=15" "wrdata offset.txt v(out)" \
+        "set wr_singlescale" "set numdgt=15" "wrdata offset.$rung.txt v(out)" \
         "quit" ".endc" ".end"]
     return [join $lines \n]\n
 }
@@ -380,7 +380,7 @@ proc rx::run_one {folder name deck} {
     return [list [pulse::op_fault $status $text] $text]
 }
 
-# The delay run of each condition: condition -> {delay swing method} or
+# The delay run of each condition: condition -> {delay swing rung} or
 # {"" reason}.
 proc rx::delays {options cells folder conditions} {
     set cases [dict create]
@@ -390,16 +390,67 @@ proc rx::delays {options cells folder conditions} {
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
     set found [dict create]
     foreach condition $conditions {
-        lassign [dict get $results delay_$condition] verdict method values
+        lassign [dict get $results delay_$condition] verdict rung values
         if {$verdict ne "ok"} {
             dict set found $condition [list "" [join $values "; "]]
             continue
         }
-        set path [file join $folder delay_$condition wave.$method.txt]
+        set path [file join $folder delay_$condition wave.$rung.txt]
         if {[catch {edges {*}[waveform $path 3] [dict get $options vdd]} edge]} {
             dict set found $condition [list "" $edge]
         } else {
-            dict set found $condition [concat $edge $method]
+            dict set found $condition [concat $edge $rung]
+        }
+    }
+    return $found
+}
+
+# The static run, the delay runs and the PRBS runs: {cases results delays},
+# the cases and results of the PRBS runs and the static run together.
+proc rx::run_prbs {options} {
+    variable conditions
+    variable rates
+    set cells [read_cells $options]
+    set folder [dict get $options dir]
+    set steps [dict get $options steps]
+    set cases [dict create static [list [file join $folder static] [list rx::static_deck $options $cells] \
+        {idd33_ma idd_ma cin_ff cin_balanced_ff}]]
+    set results [pulse::ladder $cases 1 $steps $pulse::static_ladder]
+
+    set delays [delays $options $cells $folder [dict keys $conditions]]
+    set runs [dict create]
+    dict for {condition facts} $conditions {
+        lassign [dict get $delays $condition] delay
+        if {$delay eq ""} continue
+        foreach rate $rates {
+            dict set runs ${condition}_$rate [prbs_case $options $cells $folder $condition $rate $delay]
+        }
+    }
+    set results [dict merge $results [pulse::ladder $runs [pulse::cores] $steps]]
+    return [list [dict merge $cases $runs] $results $delays]
+}
+
+# Each PRBS run of a condition read back: rate -> {outcome line}, the
+# outcome pass, fail or miss.
+proc rx::outcomes {options cases results delay condition} {
+    variable rates
+    variable start
+    set sent [dict get $options sent]
+    set found [dict create]
+    foreach rate $rates {
+        set key ${condition}_$rate
+        lassign [dict get $results $key] verdict rung values
+        set ui [expr {1e-9 / $rate}]
+        set path [file join [lindex [dict get $cases $key] 0] wave.$rung.txt]
+        if {$verdict ne "ok"} {
+            dict set found $rate [list miss "run $condition $rate Gb/s: did not simulate, [join $values {; }]"]
+        } elseif {[catch {judge [sample {*}[lrange [waveform $path 3] 0 1] [llength $sent] $start $ui \
+                $delay [dict get $options vdd]] $sent} judged]} {
+            dict set found $rate [list miss "run $condition $rate Gb/s: not read, $judged"]
+        } else {
+            lassign $judged pass errors locked mismatches
+            dict set found $rate [list [expr {$pass ? "pass" : "fail"}] "run $condition $rate Gb/s: $errors errors,\
+                [expr {$locked ? "locked" : "not locked"}], $mismatches bit mismatches, $rung"]
         }
     }
     return $found
@@ -407,101 +458,127 @@ proc rx::delays {options cells folder conditions} {
 
 # Figures in the order printed: name -> {value note} or {"" reason}, and
 # one line for each PRBS run.
-proc rx::measure_prbs {options} {
+proc rx::prbs_figures {options cases results delays} {
     variable conditions
-    variable rates
-    variable start
-    set cells [read_cells $options]
-    set folder [dict get $options dir]
     set figures [dict create]
-    set static [dict create]
     set lines {}
 
-    lassign [run_one [file join $folder static] static [static_deck $options $cells]] reason text
     set names {idd33_ma idd_ma cin_ff cin_balanced_ff}
-    if {$reason eq "" && [catch {pulse::parse $text $names} values]} {set reason $values}
+    lassign [dict get $results static] verdict rung values
+    set reason [expr {$verdict eq "ok" ? "" : [join $values "; "]}]
     foreach name {cin_ff cin_balanced_ff} {
         if {$reason eq "" && [dict get $values $name] <= 0} {
             set reason "$name of [dict get $values $name] is not positive"
         }
     }
+    set static [dict create]
     foreach name $names {
-        dict set static $name [expr {$reason eq "" ? [list [dict get $values $name] ""] : [list "" $reason]}]
+        dict set static $name [expr {$reason eq "" ? [list [dict get $values $name] $rung] : [list "" $reason]}]
     }
 
-    set delays [delays $options $cells $folder [dict keys $conditions]]
-    set cases [dict create]
-    dict for {condition facts} $conditions {
-        lassign [dict get $delays $condition] delay
-        if {$delay eq ""} continue
-        foreach rate $rates {
-            dict set cases ${condition}_$rate [prbs_case $options $cells $folder $condition $rate $delay]
-        }
-    }
-    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
-
-    set sent [dict get $options sent]
     dict for {condition facts} $conditions {
         lassign [dict get $delays $condition] delay
         if {$delay eq ""} {
             dict set figures [dict get $facts rate] [list "" "no delay to sample at: [lindex [dict get $delays $condition] 1]"]
             continue
         }
-        set outcomes {}
-        foreach rate $rates {
-            set key ${condition}_$rate
-            lassign [dict get $results $key] verdict method values
-            set ui [expr {1e-9 / $rate}]
-            set path [file join $folder prbs_$key wave.$method.txt]
-            if {$verdict ne "ok"} {
-                lappend outcomes $rate miss
-                lappend lines "run $condition $rate Gb/s: did not simulate, [join $values {; }]"
-            } elseif {[catch {judge [sample {*}[lrange [waveform $path 3] 0 1] [llength $sent] $start $ui \
-                    $delay [dict get $options vdd]] $sent} judged]} {
-                lappend outcomes $rate miss
-                lappend lines "run $condition $rate Gb/s: not read, $judged"
-            } else {
-                lassign $judged pass errors locked mismatches
-                lappend outcomes $rate [expr {$pass ? "pass" : "fail"}]
-                lappend lines "run $condition $rate Gb/s: $errors errors,\
-                    [expr {$locked ? "locked" : "not locked"}], $mismatches bit mismatches, $method"
-            }
+        set walked {}
+        dict for {rate outcome} [outcomes $options $cases $results $delay $condition] {
+            lappend walked $rate [lindex $outcome 0]
+            lappend lines [lindex $outcome 1]
         }
-        dict set figures [dict get $facts rate] [walk $outcomes]
+        dict set figures [dict get $facts rate] [walk $walked]
     }
 
     dict for {condition facts} $conditions {
-        lassign [dict get $delays $condition] delay note
-        if {$delay eq ""} {
-            dict set figures [dict get $facts delay] [list "" $note]
+        set found [dict get $delays $condition]
+        if {[lindex $found 0] eq ""} {
+            dict set figures [dict get $facts delay] [list "" [lindex $found 1]]
         } else {
-            dict set figures [dict get $facts delay] [list [expr {$delay * 1e12}] ""]
+            lassign $found delay swing rung
+            dict set figures [dict get $facts delay] [list [expr {$delay * 1e12}] $rung]
         }
     }
-    lassign [dict get $delays fast] delay swing
-    dict set figures swing_v [expr {$delay eq "" ? [list "" "no fast delay run"] : [list $swing ""]}]
+    lassign [dict get $delays fast] delay swing rung
+    dict set figures swing_v [expr {$delay eq "" ? [list "" "no fast delay run"] : [list $swing $rung]}]
     return [list [dict merge $figures $static] $lines]
 }
 
-proc rx::measure_offset {options} {
-    variable sweep
+proc rx::measure_prbs {options} {
+    lassign [run_prbs $options] cases results delays
+    prbs_figures $options $cases $results $delays
+}
+
+# The rates for the worst-case check: name -> {value cases each}. A rate is
+# set by the run at it and the first failing run above it; each run counts
+# as its rate where it passes and 0 where it fails.
+proc rx::rate_figures {options cases delays results} {
+    variable conditions
+    set figures [dict create]
+    dict for {condition facts} $conditions {
+        set name [dict get $facts rate]
+        lassign [dict get $delays $condition] delay
+        if {$delay eq ""} {
+            dict set figures $name [dict create value "" cases {} each {}]
+            continue
+        }
+        set walked {}
+        set each {}
+        set setters {}
+        set failing ""
+        foreach {rate outcome} [outcomes $options $cases $results $delay $condition] {
+            set verdict [lindex $outcome 0]
+            lappend walked $rate $verdict
+            if {$verdict eq "miss"} continue
+            lappend each ${condition}_$rate [expr {$verdict eq "pass" ? $rate : 0}]
+        }
+        set value [lindex [walk $walked] 0]
+        foreach {rate verdict} [lsort -real -stride 2 -index 0 $walked] {
+            if {$rate == $value} {lappend setters ${condition}_$rate}
+            if {$verdict eq "fail" && $failing eq ""} {set failing ${condition}_$rate}
+        }
+        if {$failing ne ""} {lappend setters $failing}
+        dict set figures $name [dict create value $value cases $setters each $each]
+    }
+    return $figures
+}
+
+# The offset sweep on the static ladder: {cases results}.
+proc rx::run_offset {options} {
     set cells [read_cells $options]
-    set folder [file join [dict get $options dir] offset]
-    lassign [run_one $folder offset [offset_deck $options $cells]] reason text
+    set cases [dict create offset [list [file join [dict get $options dir] offset] \
+        [list rx::offset_deck $options $cells] sweep_points]]
+    list $cases [pulse::ladder $cases 1 [dict get $options steps] $pulse::static_ladder]
+}
+
+proc rx::offset_figures {options cases results} {
+    variable sweep
+    lassign [dict get $results offset] verdict rung values
+    set reason [expr {$verdict eq "ok" ? "" : [join $values "; "]}]
     lassign $sweep from to step
     set expected [expr {int(round(($to - $from) / $step)) + 1}]
-    if {$reason eq "" && [catch {dict get [pulse::parse $text sweep_points] sweep_points} points]} {
-        set reason $points
+    if {$reason eq "" && [dict get $values sweep_points] != $expected} {
+        set reason "the sweep has [dict get $values sweep_points] points, not $expected"
     }
-    if {$reason eq "" && $points != $expected} {set reason "the sweep has $points points, not $expected"}
-    if {$reason eq "" && [catch {offset {*}[waveform [file join $folder offset.txt] 2] [dict get $options vdd]} vid]} {
+    set path [file join [lindex [dict get $cases offset] 0] offset.$rung.txt]
+    if {$reason eq "" && [catch {offset {*}[waveform $path 2] [dict get $options vdd]} vid]} {
         set reason $vid
     }
     if {$reason ne ""} {
         return [list [dict create offset_mv [list "" $reason] offset_signed_mv [list "" $reason]] {}]
     }
-    return [list [dict create offset_mv [list [expr {abs($vid) * 1e3}] ""] \
-        offset_signed_mv [list [expr {$vid * 1e3}] ""]] {}]
+    return [list [dict create offset_mv [list [expr {abs($vid) * 1e3}] $rung] \
+        offset_signed_mv [list [expr {$vid * 1e3}] $rung]] {}]
+}
+
+proc rx::measure_offset {options} {
+    offset_figures $options {*}[run_offset $options]
+}
+
+# The offset for the worst-case check.
+proc rx::offset_check {options cases results} {
+    set value [lindex [dict get [lindex [offset_figures $options $cases $results] 0] offset_mv] 0]
+    dict create offset_mv [recheck::one_run $value offset]
 }
 
 # REPORT
@@ -527,7 +604,7 @@ proc rx::report {out options measured} {
             continue
         }
         puts $out "$name = [format %.6g $value]"
-        if {$note ne ""} {puts $out "$name: $note"}
+        puts $out "$name: $note"
     }
     if {[dict get $options measure] eq "prbs"} {
         dict for {condition facts} $conditions {
@@ -555,12 +632,19 @@ proc rx::report {out options measured} {
 proc rx::main {argv} {
     set options [options $argv]
     file mkdir [dict get $options dir]
+    set limits [recheck::limits [dict get $options config]]
     if {[dict get $options measure] eq "prbs"} {
-        set measured [measure_prbs $options]
+        lassign [run_prbs $options] cases results delays
+        set code [report stdout $options [prbs_figures $options $cases $results $delays]]
+        recheck::run stdout [recheck::bench_rows $limits rx] $cases $results \
+            [list rx::rate_figures $options $cases $delays] [pulse::cores] [dict get $options steps]
     } else {
-        set measured [measure_offset $options]
+        lassign [run_offset $options] cases results
+        set code [report stdout $options [offset_figures $options $cases $results]]
+        recheck::run stdout [recheck::bench_rows $limits offset] $cases $results \
+            [list rx::offset_check $options $cases] 1 [dict get $options steps]
     }
-    report stdout $options $measured
+    return $code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

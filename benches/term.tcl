@@ -3,6 +3,7 @@ source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib wiring.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval term {
     variable frequency 1e9
@@ -12,11 +13,12 @@ namespace eval term {
     # hold this resistor across the pads; it lowers 100 ohm by 0.01%.
     variable parallel 1e6
     variable names {rdiff_ohm rdiff_1ghz_ohm ct_cap_pf cm_impedance_1ghz_ohm}
+    variable decks {dc rdiff_ohm diff rdiff_1ghz_ohm cap ct_cap_pf common cm_impedance_1ghz_ohm}
 }
 
 # OPTIONS
 proc term::options {argv} {
-    set options [options::parse term $argv {}]
+    set options [options::parse term $argv [dict create config $recheck::config] {} config]
     dict set options wiring [wiring::prepare $options]
     return $options
 }
@@ -28,13 +30,14 @@ proc term::options {argv} {
 # of the two pad currents, so that unequal legs read the same either way.
 # common: padp and padn driven together against iovss at 1 GHz.
 # cap: ct driven at 1 MHz with both pads left on 1 Gohm to ground.
-proc term::deck {options cells kind} {
+proc term::deck {options cells kind rung steps} {
     variable frequency
     variable cap_frequency
     variable dc_volts
     variable parallel
     set lines [list "* term $kind" ".include [dict get $options header]" ".include [dict get $options wiring path]" \
-        [netlist::instance $cells isr_term100 xdut {padp padp padn padn ct ct iovss iovss}] "Viovss iovss 0 0"]
+        [netlist::instance $cells isr_term100 xdut {padp padp padn padn ct ct iovss iovss}] "Viovss iovss 0 0" \
+        [pulse::options $rung]]
     switch -- $kind {
         dc {
             lappend lines "Vdiff padp padn $dc_volts" "Rparallel padp padn $parallel" "Vpadn padn 0 0" \
@@ -66,36 +69,47 @@ proc term::deck {options cells kind} {
 }
 
 # MEASURE
-# Returns each figure as {value reason}, the value empty where its run failed.
-proc term::measure {options} {
+# Each deck on the static ladder: {cases results}.
+proc term::run {options} {
+    variable decks
     set cells [netlist::read [dict get $options netlist]]
-    set folder [dict get $options dir]
-    file mkdir $folder
-    pulse::spiceinit $folder
-    set decks {dc rdiff_ohm diff rdiff_1ghz_ohm cap ct_cap_pf common cm_impedance_1ghz_ohm}
-    set work {}
+    set cases [dict create]
     foreach {kind name} $decks {
-        set path [file join $folder term_$kind.cir]
-        set channel [open $path w]
-        puts -nonewline $channel [deck $options $cells $kind]
-        close $channel
-        lappend work $kind $path
+        dict set cases $kind [list [dict get $options dir] [list term::deck $options $cells $kind] $name]
     }
-    set results [pulse::run_all $work [pulse::cores]]
+    list $cases [pulse::ladder $cases [pulse::cores] "" $pulse::static_ladder]
+}
+
+# Each figure as {value rung}, or {"" reason} where its run failed.
+proc term::figures_of {results} {
+    variable decks
     set figures [dict create]
     foreach {kind name} $decks {
-        lassign [dict get $results $kind] status text
-        set channel [open [file join $folder term_$kind.log] w]
-        puts -nonewline $channel $text
-        close $channel
-        set reason [pulse::fault $status $text]
-        if {$reason eq "" && [catch {dict get [pulse::parse $text $name] $name} value]} {
-            set reason $value
+        lassign [dict get $results $kind] verdict rung values
+        if {$verdict ne "ok"} {
+            dict set figures $name [list "" [join $values "; "]]
+            continue
         }
-        if {$reason eq "" && (![string is double -strict $value] || $value <= 0)} {
-            set reason "not a positive figure: $value"
+        set value [dict get $values $name]
+        if {$value <= 0} {
+            dict set figures $name [list "" "not a positive figure: $value"]
+        } else {
+            dict set figures $name [list $value $rung]
         }
-        dict set figures $name [expr {$reason eq "" ? [list $value ""] : [list "" $reason]}]
+    }
+    return $figures
+}
+
+proc term::measure {options} {
+    figures_of [lindex [run $options] 1]
+}
+
+# The figures for the worst-case check: name -> {value cases each}.
+proc term::figures {results} {
+    variable decks
+    set figures [dict create]
+    foreach {kind name} $decks {
+        dict set figures $name [recheck::one_run [lindex [dict get [figures_of $results] $name] 0] $kind]
     }
     return $figures
 }
@@ -106,12 +120,13 @@ proc term::report {out figures} {
     variable parallel
     set misses {}
     foreach name $names {
-        lassign [dict get $figures $name] value reason
+        lassign [dict get $figures $name] value note
         if {$value eq ""} {
-            puts $out "$name: no figure, $reason"
+            puts $out "$name: no figure, $note"
             lappend misses $name
         } else {
             puts $out "$name = [format %.6g $value]"
+            puts $out "$name: $note"
         }
     }
     puts $out "rdiff_ohm at DC and rdiff_1ghz_ohm with [format %g $parallel] ohm across the pads; the 1 GHz figures are magnitudes"
@@ -125,9 +140,12 @@ proc term::report {out figures} {
 # RUN
 proc term::main {argv} {
     set options [options $argv]
-    set figures [measure $options]
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] term]
+    lassign [run $options] cases results
     puts stdout [wiring::describe [dict get $options wiring]]
-    report stdout $figures
+    set code [report stdout [figures_of $results]]
+    recheck::run stdout $rows $cases $results term::figures [pulse::cores]
+    return $code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,6 +3,7 @@ source [file join $here lib pulse.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib wiring.tcl]
+source [file join $here lib recheck.tcl]
 
 namespace eval tlp {
     # charge of the line in volts, the open-circuit amplitude of the 50 ohm source
@@ -27,7 +28,8 @@ namespace eval tlp {
 proc tlp::options {argv} {
     variable levels
     variable sides
-    set options [options::parse tlp $argv [dict create levels $levels steps "" only [dict keys $sides]]]
+    set options [options::parse tlp $argv \
+        [dict create levels $levels steps "" only [dict keys $sides] config $recheck::config] {} config]
     if {![llength [dict get $options levels]]} {error "tlp: no charge level given"}
     foreach level [dict get $options levels] {
         if {[pulse::number $level] <= 0} {error "tlp: charge level $level is not above 0 V"}
@@ -61,7 +63,7 @@ proc tlp::body {cells side level} {
     return [join $lines \n]
 }
 
-proc tlp::deck {options cells side level method steps} {
+proc tlp::deck {options cells side level rung steps} {
     variable tstep
     variable tmax
     variable width
@@ -70,7 +72,7 @@ proc tlp::deck {options cells side level method steps} {
     lassign $window from to
     set lines [list "* tlp: $side at $level V" \
         ".include [dict get $options header]" ".include [dict get $options wiring path]" \
-        [body $cells $side $level] [pulse::options $method] \
+        [body $cells $side $level] [pulse::options $rung] \
         ".control" "set num_threads=1" "save v(zap) i(vsense)" "stop after $steps" \
         "tran $tstep $width 0 $tmax uic" \
         "let pulse_points = length(time)" \
@@ -87,7 +89,7 @@ proc tlp::deck {options cells side level method steps} {
 
 # SWEEP
 # One case for each side and charge level, each in its own folder.
-proc tlp::sweep {options} {
+proc tlp::cases {options} {
     variable width
     set cells [netlist::read [dict get $options netlist]]
     netlist::check_values $cells
@@ -99,7 +101,11 @@ proc tlp::sweep {options} {
                 [list tlp::deck $options $cells $side $level] {tlp_v tlp_i} $width]
         }
     }
-    return [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
+    return $cases
+}
+
+proc tlp::sweep {options} {
+    pulse::ladder [cases $options] [pulse::cores] [dict get $options steps]
 }
 
 # {current voltage} of each finished case of a side
@@ -112,6 +118,41 @@ proc tlp::points {results side} {
         lappend points [list [dict get $values tlp_i] [dict get $values tlp_v]]
     }
     return $points
+}
+
+# The cases whose points give the voltage at a current: the one at it, or
+# the two that bracket it.
+proc tlp::bracket {results side current} {
+    set points {}
+    foreach key [dict keys $results] {
+        if {![string match ${side}_* $key]} continue
+        lassign [dict get $results $key] verdict rung values
+        if {$verdict ne "ok"} continue
+        lappend points [list [dict get $values tlp_i] $key]
+    }
+    set sorted [lsort -real -index 0 $points]
+    foreach point $sorted {
+        if {[lindex $point 0] == $current} {return [list [lindex $point 1]]}
+    }
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        if {[lindex $low 0] < $current && $current < [lindex $high 0]} {
+            return [list [lindex $low 1] [lindex $high 1]]
+        }
+    }
+    return {}
+}
+
+# The figures at 6 A for the worst-case check: name -> {value cases each}.
+# A case's own point has no bound, so each is empty.
+proc tlp::figures {sides results} {
+    variable target
+    set figures [dict create]
+    foreach side $sides {
+        set name ${side}_v_at_[format %ga $target]_v
+        if {[catch {voltage_at [points $results $side] $target} value]} {set value ""}
+        dict set figures $name [dict create value $value cases [bracket $results $side $target] each {}]
+    }
+    return $figures
 }
 
 # Voltage at a current, linear between the two points that bracket it once
@@ -147,7 +188,7 @@ proc tlp::report {out results sides} {
         for a 2 ns current rise"
     puts $out "quasi-static point: mean voltage across the clamp and mean current from\
         [format %g [expr {$from * 1e9}]] to [format %g [expr {$to * 1e9}]] ns after the start of each pulse"
-    puts $out [format "%-4s %10s %12s %12s %-6s" side charge_v current_a voltage_v method]
+    puts $out [format "%-4s %10s %12s %12s %-11s" side charge_v current_a voltage_v method]
     set misses {}
     foreach side $sides {
         set rows {}
@@ -163,7 +204,7 @@ proc tlp::report {out results sides} {
             lappend rows [list $level [dict get $values tlp_i] [dict get $values tlp_v] $method]
         }
         foreach row [lsort -real -index 1 $rows] {
-            puts $out [format "%-4s %10s %12.4f %12.4f %-6s" {*}[linsert $row 0 $side]]
+            puts $out [format "%-4s %10s %12.4f %12.4f %-11s" {*}[linsert $row 0 $side]]
         }
     }
 
@@ -189,9 +230,14 @@ proc tlp::report {out results sides} {
 # RUN
 proc tlp::main {argv} {
     set options [options $argv]
-    set results [sweep $options]
+    set rows [recheck::bench_rows [recheck::limits [dict get $options config]] tlp]
+    set cases [cases $options]
+    set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
     puts stdout [wiring::describe [dict get $options wiring]]
-    report stdout $results [dict get $options only]
+    set code [report stdout $results [dict get $options only]]
+    recheck::run stdout $rows $cases $results [list tlp::figures [dict get $options only]] \
+        [pulse::cores] [dict get $options steps]
+    return $code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches bias.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests bias]
 file delete -force $work
 file mkdir $work
@@ -231,5 +232,11 @@ test bias-11 {a netlist without the cell fails} -body {
     set other [write_case other.spice ".subckt isr_other a b\nR1 a b 1k\n.ends\n"]
     lindex [bench {} --header $header --dir [file join $work other] --netlist $other --vdd33 3.3] 0
 } -result 2
+
+# SOLVERS
+test bias-solvers {the reference's schematic on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches bias.tcl] bias [list --header $header --dir [file join $work solvers] \
+        --netlist $schematic --vdd33 3.3]
+} -result {0 0 6 {}}
 
 cleanupTests

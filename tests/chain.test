@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches chain.tcl]
 source [file join $root benches padcap.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests chain]
 file delete -force $work
 file mkdir $work
@@ -193,5 +194,16 @@ test chain-18 {a garbled clamp width fails} -body {
 test chain-19 {an isr_clamp_rc_hv whose ports are not the chain's nets is refused} -body {
     chain::body [netlist::read [cells_with_clamp wrong_clamp {vdd iovss}]] "" iovss pos textbook
 } -returnCodes error -result {netlist: no net for port vdd of isr_clamp_rc_hv}
+
+# SOLVERS
+test chain-solvers {one chain case on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches chain.tcl] chain [list --header $header --dir [file join $work solvers] \
+        --netlist [file join $root tests cases chain_cells.spice] --clamp 10000 --only iovss_pos_textbook]
+} -result {0 0 3 {}}
+
+test padcap-solvers {the pad capacitance on KLU and on the default solver within 0.1%} -body {
+    solvers::both [file join $root benches padcap.tcl] padcap [list --header $header --dir [file join $work padcap_solvers] \
+        --netlist [file join $root tests cases chain_cells.spice] --vdd33 3.3]
+} -result {0 0 1 {}}
 
 cleanupTests

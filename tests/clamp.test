@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches clamp.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests clamp]
 file delete -force $work
 file mkdir $work
@@ -155,7 +156,7 @@ test clamp-7 {a ramp one step past the step count fails, one inside passes} -bod
     set options [clamp::options [list --header $header --dir [file join $work count] \
         --netlist [file join $cases clamp_stand_in.spice] --only hv]]
     set cells [netlist::read [dict get $options netlist]]
-    set text [spice count [clamp::ramp_deck $options $cells hv 10e-6 gear ""]]
+    set text [spice count [clamp::ramp_deck $options $cells hv 10e-6 gear-klu ""]]
     set points [expr {int([dict get [pulse::parse $text pulse_points] pulse_points])}]
     set verdicts {}
     foreach {name steps} [list inside $points past [expr {$points - 1}]] {
@@ -191,11 +192,15 @@ test clamp-9 {run as signoff runs it, from its variables} -body {
         SIGNOFF_NETLIST=[file join $cases clamp_stand_in.spice]]] code output
     set checked {}
     foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+        if {$name eq "recheck_apart_pct"} {
+            lappend checked $name [expr {$value <= 0.1}]
+            continue
+        }
         set hand [dict get $stand_in_hand $name]
         lappend checked $name [expr {$hand == 0 ? abs($value) < 1e-6 : [within $value $hand 1e-4]}]
     }
     list $code $checked
-} -result {0 {hv_leak_ua 1 lv_leak_ua 1 hv_ramp_ma 1 hv_ramp_1us_ma 1 lv_ramp_ma 1 lv_ramp_1us_ma 1}}
+} -result {0 {hv_leak_ua 1 lv_leak_ua 1 hv_ramp_ma 1 hv_ramp_1us_ma 1 lv_ramp_ma 1 lv_ramp_1us_ma 1 recheck_apart_pct 1}}
 
 test clamp-10 {a netlist ngspice cannot read fails the command, each figure listed} -body {
     lassign [bench {} --header $header --dir [file join $work garbled] \
@@ -237,5 +242,22 @@ test clamp-16 {numbers with unit letters, parameter names and expressions are re
     list [netlist::check_values [netlist::read [file join $cases clamp_values.spice]]] \
         [catch {netlist::check_values [dict create cell [dict create ports {} lines {{r1 a b r=1.2.3}}]]} message] $message
 } -result {{} 1 {netlist: unreadable value r=1.2.3 in cell}}
+
+test clamp-18 {the leakage alone, the clamps' logic stand-in, prints the two leakages and no ramp} -body {
+    lassign [bench [list SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $work leak] \
+        SIGNOFF_NETLIST=[file join $cases clamp_stand_in.spice]] --measure leak] code output
+    list $code [lmap {line name} [regexp -all -inline -line {^(\S+) = \S+$} $output] {set name}] \
+        [regexp -all -line {^recheck: .*row clamp_recheck\)$} $output]
+} -result {0 {hv_leak_ua lv_leak_ua} 1}
+
+test clamp-19 {an unknown measure fails} -body {
+    clamp::options [list --header $header --dir $work --netlist [file join $cases clamp_stand_in.spice] --measure ramps]
+} -returnCodes error -result {clamp: unknown measure 'ramps', not all or leak}
+
+# SOLVERS
+test clamp-solvers {the hv clamp's leakage and ramps on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches clamp.tcl] clamp [list --header $header --dir [file join $work solvers] \
+        --netlist [file join $cases clamp_cells.spice] --only hv]
+} -result {0 0 3 {}}
 
 cleanupTests

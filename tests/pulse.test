@@ -102,7 +102,7 @@ foreach {network volts cap res ind} {textbook 4000 150e-12 667 0.6e-6 fig21 4000
         set peak [dict get [lindex $outcome 2] peak]
 
         # rise time from a second run of the same deck, measured on its own peak
-        set deck [pulse::deck "* rise" [list $header] $body {i(vshort)} {} gear]
+        set deck [pulse::deck "* rise" [list $header] $body {i(vshort)} {} gear-klu]
         set deck [string map [list "quit\n" "meas tran t10 when i(vshort)=[expr {0.1 * $peak}] rise=1\nmeas tran t90 when i(vshort)=[expr {0.9 * $peak}] rise=1\nquit\n"] $deck]
         file mkdir [file join $work rise_$network]
         pulse::spiceinit [file join $work rise_$network]
@@ -147,7 +147,7 @@ proc rise_run {network {folder ""}} {
         "meas tran peak_10 when i(vshort)=peak_low rise=1" \
         "meas tran peak_90 when i(vshort)=peak_high rise=1" \
         "echo \"peak = \$&peak\""] \n]
-    set deck [pulse::deck "* rise of $network" [list $::header] $body {i(vshort)} {} gear]
+    set deck [pulse::deck "* rise of $network" [list $::header] $body {i(vshort)} {} gear-klu]
     set deck [string map [list "quit\n" "$measures\nquit\n"] $deck]
     if {$folder eq ""} {set folder rise_$network}
     set folder [file join $::work $folder]
@@ -244,24 +244,25 @@ test pulse-11 {gear and trap agree within 0.1 V on a chain case both finish} -bo
     set body [chain::body $cells 10000 iovss pos textbook]
     set lets {gate_v abs(v(gate)) pad_v abs(v(pad))}
     set values {}
-    foreach method {gear trap} {
+    set saved $pulse::ladder
+    foreach method {gear-klu trap-klu} {
         set pulse::ladder $method
         set outcome [ladder_case ladder_$method $body {v(gate) v(pad)} $lets "" \
             [list [file join $root tests cases chain_cells.spice]]]
         lappend values [lindex $outcome 1] [lindex $outcome 2]
     }
-    set pulse::ladder {gear trap}
+    set pulse::ladder $saved
     lassign $values gear_method gear trap_method trap
     list $gear_method $trap_method \
         [expr {abs([dict get $gear gate_v] - [dict get $trap gate_v]) < 0.1}] \
         [expr {abs([dict get $gear pad_v] - [dict get $trap pad_v]) < 0.1}]
-} -result {gear trap 1 1}
+} -result {gear-klu trap-klu 1 1}
 
 test pulse-12 {a stalling deck fails on every rung within the step count} -body {
     set body "Vfast fast 0 pulse(0 1 0 0.1e-12 0.1e-12 0.4e-12 1e-12)\nRfast fast 0 1e3"
     lassign [ladder_case stall $body {v(fast)} {fast abs(v(fast))}] verdict method reasons
     list $verdict [llength $reasons] [regexp {interrupted|stopped at} [lindex $reasons 0]]
-} -result {miss 2 1}
+} -result {miss 4 1}
 
 test pulse-13 {a deck one point past the step count fails, one inside passes} -body {
     set body "Vslow slow 0 pwl(0 0 600e-9 1)\nRslow slow 0 1e3"
@@ -274,6 +275,42 @@ test pulse-13 {a deck one point past the step count fails, one inside passes} -b
 test pulse-14 {an unknown network or polarity fails} -body {
     list [catch {pulse::source nonesuch pos zap 0} one] $one [catch {pulse::source textbook up zap 0} two] $two
 } -result {1 {pulse: unknown network 'nonesuch'} 1 {pulse: unknown polarity 'up'}}
+
+# SOLVERS
+test pulse-15 {each rung names its method and solver; an unknown rung, method or solver fails} -body {
+    set lines {}
+    foreach rung {gear-klu trap-sparse klu sparse} {
+        lappend lines [lrange [pulse::options $rung] end-0 end] [pulse::default_rung $rung]
+    }
+    foreach rung {gear klu-gear euler-klu gear-umfpack gear-klu-x} {
+        lappend lines [catch {pulse::options $rung} message] $message
+    }
+    set lines
+} -result {klu gear-sparse sparse trap-sparse klu sparse sparse sparse 1 {pulse: unknown solver 'gear'} 1 {pulse: unknown method 'klu'} 1 {pulse: unknown method 'euler'} 1 {pulse: unknown solver 'umfpack'} 1 {pulse: unknown rung 'gear-klu-x'}}
+
+test pulse-16 {a run whose log names another solver, two solvers or none fails} -body {
+    set klu "Using KLU as Direct Linear Solver\n"
+    set sparse "Using SPARSE 1.3 as Direct Linear Solver\n"
+    list [pulse::solver_fault gear-klu $klu$klu] [pulse::solver_fault sparse $sparse] \
+        [pulse::solver_fault gear-klu $sparse] [pulse::solver_fault klu $klu$sparse] [pulse::solver_fault trap-sparse "x = 1\n"]
+} -result {{} {} {asked for klu, ngspice said Using SPARSE} {asked for klu, ngspice said Using KLU, Using SPARSE} {ngspice named no linear solver}}
+
+# A deck that prints its figure garbled on KLU: the ladder falls to the
+# default solver on the same method.
+test pulse-17 {a case that KLU fails runs on the default solver, and the reasons name each rung} -body {
+    set cases [dict create fallback [list [file join $work fallback] \
+        {apply {{rung steps} {string map [list "quit\n" "echo \"x = [expr {[string match *klu $rung] ? {1.0q} : {1.0}}]\"\nquit\n"] \
+            [pulse::deck "* fallback" [list $::header] "Vslow slow 0 pwl(0 0 600e-9 1)\nRslow slow 0 1e3" {v(slow)} {} $rung $steps]}}} x]]
+    set result [dict get [pulse::ladder $cases 1] fallback]
+    lrange $result 0 1
+} -result {ok gear-sparse}
+
+test pulse-18 {a deck with no transient runs on the static ladder and is judged without an end time} -body {
+    set cases [dict create static [list [file join $work static] \
+        {apply {{rung steps} {join [list "* static" "Vsource a 0 2" "Rload a 0 1k" [pulse::options $rung] \
+            ".control" "op" "let x = v(a)" "echo \"x = \$&x\"" "quit" ".endc" ".end"] \n}}} x]]
+    dict get [pulse::ladder $cases 1 "" $pulse::static_ladder] static
+} -result {ok klu {x 2.0}}
 
 # OPERATING POINT
 test pulse-op-1 {an operating point that ngspice found by stepping after a singular matrix is accepted, and said so} -body {

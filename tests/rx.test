@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches rx.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests rx]
 file delete -force $work
 file mkdir $work
@@ -322,7 +323,7 @@ test rx-17 {two crossings give no offset} -body {
 test rx-18 {run as signoff runs it at tt, every figure printed and each rate at least 1.0 Gb/s} -body {
     set printed [regexp -all -inline -line {^(\S+) = [-+0-9.e]+$} $signoff_output]
     set names [lmap {line name} $printed {set name}]
-    list $signoff_code [expr {$names eq [list {*}$rx::names]}] \
+    list $signoff_code [expr {$names eq [list {*}$rx::names recheck_apart_pct]}] \
         [llength [regexp -all -inline -line {^run \S+ \S+ Gb/s: .*$} $signoff_output]] \
         [expr {[figure_of $signoff_output max_rate_gbps] >= 1.0}] \
         [expr {[figure_of $signoff_output rate_vic_low_gbps] >= 1.0}] \
@@ -334,7 +335,7 @@ test rx-19 {the offset command as signoff runs it prints both offsets} -body {
     set magnitude [figure_of $output offset_mv]
     set signed [figure_of $output offset_signed_mv]
     list $code [regexp -all -line {^\S+ = } $output] [expr {$magnitude == abs($signed)}] [expr {$magnitude < 100}]
-} -result {0 2 1 1}
+} -result {0 3 1 1}
 
 test rx-20 {a step count no run can finish in leaves every rate and delay a listed miss} -body {
     lassign [bench [signoff_environment steps] --steps 100] code output
@@ -377,5 +378,17 @@ test rx-24 {a missing or garbled supply, netlist or header fails} -body {
     lappend results [lindex [bench [list {*}[signoff_environment none] SIGNOFF_HEADER=[file join $work none.spice]]] 0]
     lappend results [lindex [bench [signoff_environment none] --measure eye] 0]
 } -result {{2 {rx: no vdd given}} {2 {rx: no vdd33 given}} 2 2 2 2}
+
+# SOLVERS
+# One rate of the list keeps the run short; every condition still runs.
+test rx-solvers {the receiver's schematic at 1 Gb/s on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches rx.tcl] rx [list --header $header --dir [file join $work solvers] \
+        --netlist $schematic --vdd 1.2 --vdd33 3.3] {set rx::rates {1.0}}
+} -result {0 0 11 {}}
+
+test offset-solvers {the offset sweep of the schematic on KLU and on the default solver within 0.1%} -body {
+    solvers::both [file join $root benches rx.tcl] rx [list --header $header --dir [file join $work offset_solvers] \
+        --netlist $schematic --vdd 1.2 --vdd33 3.3 --measure offset]
+} -result {0 0 2 {}}
 
 cleanupTests

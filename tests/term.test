@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches term.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests term]
 file delete -force $work
 file mkdir $work
@@ -152,7 +153,7 @@ test term-10 {run as signoff runs it, from its variables} -body {
     lassign [bench [list SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $work signoff] \
         SIGNOFF_NETLIST=[file join $cases term_unequal.spice]]] code output
     list $code [regexp -all -inline -line {^\S+ = \S+$} $output]
-} -result {0 {{rdiff_ohm = 99.99} {rdiff_1ghz_ohm = 97.1611} {ct_cap_pf = 10} {cm_impedance_1ghz_ohm = 28.7976}}}
+} -result {0 {{rdiff_ohm = 99.99} {rdiff_1ghz_ohm = 97.1611} {ct_cap_pf = 10} {cm_impedance_1ghz_ohm = 28.7976} {recheck_apart_pct = 0.000000}}}
 
 test term-11 {a netlist ngspice cannot read fails the command, each figure listed} -body {
     lassign [bench {} --header $header --dir [file join $work garbled] \
@@ -175,5 +176,11 @@ test term-14 {a missing netlist fails} -body {
 test term-15 {no header given fails} -body {
     bench {} --dir $work --netlist [file join $cases term_unequal.spice]
 } -result {2 {term: no header given}}
+
+# SOLVERS
+test term-solvers {the termination's schematic on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches term.tcl] term [list --header $header --dir [file join $work solvers] \
+        --netlist $schematic]
+} -result {0 0 4 {}}
 
 cleanupTests

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches tlp.tcl]
 source [file join $root benches lib corners.tcl]
+source [file join $root tests lib solvers.tcl]
 set work [file join $root build tests tlp]
 file delete -force $work
 file mkdir $work
@@ -137,7 +138,7 @@ test tlp-5 {current rise of the pulse into 1 ohm, 10 to 90 %} -setup {
     set options [tlp::options [list --header $header --dir $work --netlist [file join $cases clamp_resistors.spice]]]
     set cells [netlist::read [dict get $options netlist]]
     set plateau [expr {300.0 / 51}]
-    set deck [tlp::deck $options $cells hv 300 gear ""]
+    set deck [tlp::deck $options $cells hv 300 gear-klu ""]
     set deck [string map [list "quit\n" [join [list \
         "meas tran edge_low when i(vsense)=[expr {0.1 * $plateau}] rise=1" \
         "meas tran edge_high when i(vsense)=[expr {0.9 * $plateau}] rise=1" \
@@ -212,7 +213,7 @@ test tlp-16 {run as signoff runs it, from its variables} -body {
     lassign [bench [list SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $work signoff] \
         SIGNOFF_NETLIST=[file join $cases clamp_resistors.spice]] --levels {10 400}] code output
     list $code [regexp -all -inline -line {^\S+ = \S+$} $output]
-} -result {0 {{hv_v_at_6a_v = 6.0000} {hv_v_at_0p5a_v = 0.5000} {hv_v_at_1a_v = 1.0000} {hv_v_at_2a_v = 2.0000} {lv_v_at_6a_v = 6.0000} {lv_v_at_0p5a_v = 0.5000} {lv_v_at_1a_v = 1.0000} {lv_v_at_2a_v = 2.0000}}}
+} -result {0 {{hv_v_at_6a_v = 6.0000} {hv_v_at_0p5a_v = 0.5000} {hv_v_at_1a_v = 1.0000} {hv_v_at_2a_v = 2.0000} {lv_v_at_6a_v = 6.0000} {lv_v_at_0p5a_v = 0.5000} {lv_v_at_1a_v = 1.0000} {lv_v_at_2a_v = 2.0000} {recheck_apart_pct = 0.000000}}}
 
 test tlp-17 {levels that stop short of 6 A fail the command} -body {
     lassign [bench {} --header $header --dir [file join $work short] \
@@ -256,5 +257,11 @@ test tlp-22 {no header, a garbled level or an unknown side fails} -body {
 test tlp-23 {a netlist value that ngspice would read only in part fails} -body {
     bench {} --header $header --dir $work --netlist [file join $cases clamp_garbled_width.spice]
 } -result {2 {netlist: unreadable value w=45#0e-6 in isr_clamp_rc_lv}}
+
+# SOLVERS
+test tlp-solvers {the hv sweep of the provisional cells on KLU and on the default solver: every printed figure within 0.1%} -body {
+    solvers::both [file join $root benches tlp.tcl] tlp [list --header $header --dir [file join $work solvers] \
+        --netlist [file join $cases clamp_cells.spice] --only hv]
+} -result {0 0 4 {}}
 
 cleanupTests

@@ -5,7 +5,11 @@ namespace eval pulse {
     # per chain case against 31 s at 0.5 ns, for a gate peak 0.015 V higher.
     variable tmax 500e-12
     variable step_limit 200000
-    variable ladder {gear trap}
+    # Solver ladders: method and linear solver of each rung, in order. KLU
+    # comes first, and the kit's own notes warn that it does not serve every
+    # simulation, so the default solver (sparse) takes what KLU fails.
+    variable ladder {gear-klu trap-klu gear-sparse trap-sparse}
+    variable static_ladder {klu sparse}
 
     # human-body networks: charge voltage, capacitor, series R and L
     variable networks {
@@ -56,18 +60,55 @@ proc pulse::source {network polarity zap ref} {
 }
 
 # SOLVER LADDER
-proc pulse::options {method} {
-    switch -- $method {
-        gear {return ".options method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40"}
-        trap {return ".options method=trap trtol=7 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40"}
-        default {error "pulse: unknown method '$method'"}
+# A rung is a method and a solver (gear-klu) for a transient, or a solver
+# alone (klu) for an operating point, AC or DC sweep.
+proc pulse::rung {rung} {
+    set parts [split $rung -]
+    if {[llength $parts] == 1} {
+        set method ""
+        set solver $rung
+    } elseif {[llength $parts] == 2} {
+        lassign $parts method solver
+        if {$method ni {gear trap}} {error "pulse: unknown method '$method'"}
+    } else {
+        error "pulse: unknown rung '$rung'"
     }
+    if {$solver ni {klu sparse}} {error "pulse: unknown solver '$solver'"}
+    return [list $method $solver]
+}
+
+proc pulse::options {rung} {
+    lassign [rung $rung] method solver
+    switch -- $method {
+        gear {return ".options method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40 $solver"}
+        trap {return ".options method=trap trtol=7 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 itl4=40 $solver"}
+        default {return ".options $solver"}
+    }
+}
+
+# The same rung on the default solver.
+proc pulse::default_rung {rung} {
+    lassign [rung $rung] method solver
+    return [join [concat $method sparse] -]
+}
+
+# ngspice names its linear solver at every analysis. A run that names none,
+# or another one than its rung asked for, fails.
+proc pulse::solver_fault {rung text} {
+    lassign [rung $rung] method solver
+    set names {klu KLU sparse SPARSE}
+    set used [lsort -unique [regexp -all -inline -line {Using (?:KLU|SPARSE)} $text]]
+    if {![llength $used]} {return "ngspice named no linear solver"}
+    if {$used ne [list "Using [dict get $names $solver]"]} {
+        return "asked for $solver, ngspice said [join $used {, }]"
+    }
+    return ""
 }
 
 # DECK
 # body: circuit lines; saves: vectors to keep; lets: {name expression} pairs,
 # each reduced by vecmax and printed as "name = value".
-proc pulse::deck {title includes body saves lets method {steps ""}} {
+proc pulse::deck {title includes body saves lets rung {steps ""}} {
     variable tstop
     variable tstep
     variable tmax
@@ -75,7 +116,7 @@ proc pulse::deck {title includes body saves lets method {steps ""}} {
     if {$steps eq ""} {set steps $step_limit}
     set lines [list $title]
     foreach file $includes {lappend lines ".include $file"}
-    lappend lines $body [options $method] ".control" "set num_threads=1" \
+    lappend lines $body [options $rung] ".control" "set num_threads=1" \
         "save [join $saves]" "stop after $steps" \
         "tran $tstep $tstop 0 $tmax uic" \
         "let pulse_points = length(time)" \
@@ -155,6 +196,18 @@ proc pulse::outcome {status text names {stop ""}} {
     }
     if {[dict get $values pulse_end] < $stop * (1 - 1e-9)} {
         return [list fail "the transient stopped at [dict get $values pulse_end] s"]
+    }
+    return [list ok $values]
+}
+
+# The same for a deck with no transient.
+proc pulse::static_outcome {status text names} {
+    set reason [op_fault $status $text]
+    if {$reason ne ""} {
+        return [list fail $reason]
+    }
+    if {[catch {parse $text $names} values]} {
+        return [list fail $values]
     }
     return [list ok $values]
 }
@@ -251,23 +304,26 @@ proc pulse::finish {key status text} {
 # Runs every case down the solver ladder: each rung takes the cases that
 # every rung before it failed. cases: key -> {folder deck_command names
 # ?stop?}, stop being the deck's own stop time; deck_command is called with
-# the method and the step count appended. Returns key ->
-# {ok method values} or {miss "" reasons}.
-proc pulse::ladder {cases jobs {steps ""}} {
+# the rung and the step count appended. rungs defaults to the transient
+# ladder; rungs with no method run decks with no transient. Returns key ->
+# {ok rung values} or {miss "" reasons}.
+proc pulse::ladder {cases jobs {steps ""} {rungs ""}} {
     variable ladder
+    if {![llength $rungs]} {set rungs $ladder}
     set results [dict create]
     set reasons [dict create]
     set left [dict keys $cases]
-    foreach method $ladder {
+    foreach rung $rungs {
         if {![llength $left]} break
+        set method [lindex [rung $rung] 0]
         set work {}
         foreach key $left {
             lassign [dict get $cases $key] folder command
             file mkdir $folder
             spiceinit $folder
-            set path [file join $folder $key.$method.cir]
+            set path [file join $folder $key.$rung.cir]
             set channel [open $path w]
-            puts -nonewline $channel [{*}$command $method $steps]
+            puts -nonewline $channel [{*}$command $rung $steps]
             close $channel
             lappend work $key $path
         }
@@ -276,14 +332,22 @@ proc pulse::ladder {cases jobs {steps ""}} {
         foreach key $left {
             lassign [dict get $runs $key] status text
             lassign [dict get $cases $key] folder command names stop
-            set channel [open [file join $folder $key.$method.log] w]
+            set channel [open [file join $folder $key.$rung.log] w]
             puts -nonewline $channel $text
             close $channel
-            lassign [outcome $status $text $names $stop] verdict values
-            if {$verdict eq "ok"} {
-                dict set results $key [list ok $method $values]
+            if {$method eq ""} {
+                lassign [static_outcome $status $text $names] verdict values
             } else {
-                dict lappend reasons $key "$method: $values"
+                lassign [outcome $status $text $names $stop] verdict values
+            }
+            if {$verdict eq "ok"} {
+                set reason [solver_fault $rung $text]
+                if {$reason ne ""} {lassign [list fail $reason] verdict values}
+            }
+            if {$verdict eq "ok"} {
+                dict set results $key [list ok $rung $values]
+            } else {
+                dict lappend reasons $key "$rung: $values"
                 lappend failed $key
             }
         }
@@ -295,16 +359,38 @@ proc pulse::ladder {cases jobs {steps ""}} {
     return $results
 }
 
-# The largest of the named figures across ok results: {value case method name}.
+# Runs the given finished cases again on the default solver, each on the
+# rung that it finished on: key -> {ok rung values} or {miss "" reasons}.
+# A case that finished on the default solver keeps its result.
+proc pulse::rerun {cases results keys jobs {steps ""}} {
+    set reruns [dict create]
+    set groups [dict create]
+    foreach key $keys {
+        lassign [dict get $results $key] verdict rung
+        if {$verdict ne "ok"} {error "pulse: $key did not finish, so it cannot run again"}
+        set target [default_rung $rung]
+        if {$target eq $rung} {
+            dict set reruns $key [dict get $results $key]
+        } else {
+            dict set groups $target $key [dict get $cases $key]
+        }
+    }
+    dict for {rung group} $groups {
+        set reruns [dict merge $reruns [ladder $group $jobs $steps [list $rung]]]
+    }
+    return $reruns
+}
+
+# The largest of the named figures across ok results: {value case rung name}.
 proc pulse::worst {results names} {
     set best {}
     foreach key [lsort [dict keys $results]] {
-        lassign [dict get $results $key] verdict method values
+        lassign [dict get $results $key] verdict rung values
         if {$verdict ne "ok"} continue
         foreach name $names {
             set value [dict get $values $name]
             if {![llength $best] || $value > [lindex $best 0]} {
-                set best [list $value $key $method $name]
+                set best [list $value $key $rung $name]
             }
         }
     }

@@ -1,0 +1,4 @@
+[[spec]]
+name = "broken"
+figure = "bench.peak_v"
+corners = ["tt",
