@@ -228,12 +228,45 @@ Findings of the review of the lane floor plan
      - The lane sweep's time was budgeted from a cheaper deck.
      - high
      - One lane pulse run and one prbs run timed on a stand-in lane before the sweep is sized. Each no-logic cell names the cheapest bench that holds it as its logic stand-in, and every bench's time-out holds on two cores.
-     - Every bench timed on two cores (doc/spec.md, section Bench times); the clamp bench's ramps cut from 2000 to 500 points (one run from 730 s to 180 s at ss on two cores) and every time-out set to at least twice its bench's time. isr_esd_dual and isr_esd_sec name padcap (under a second) in place of chain (550 s a corner on one core), and the clamps name clamp (155 to 180 s a run) in place of tlp (472 to 491 s). The lane's runs wait for the lane: pending row plan:cell:isr_lane_lvds.
+     - Every bench timed on two cores (doc/spec.md, section Bench times); the clamp bench's ramps cut from 2000 to 500 points (one run from 730 s to 180 s at ss on two cores) and every time-out set to at least twice its bench's time. isr_esd_dual and isr_esd_sec name padcap (under a second) in place of chain (550 s a corner on one core). The clamps named clamp (155 to 180 s a run) in place of tlp (472 to 491 s), and since finding BR-3 they name leak, the leakage run alone, which takes seconds. The lane's runs wait for the lane: pending row plan:cell:isr_lane_lvds.
    * - PR-5
      - The signal slice had no room at its inner edge.
      - medium
      - A depth budget for isr_slice_in, with the protection below the kit's core-side bars and a double-ring strip at the inner edge.
      - Carried by isr_slice_in. isr_esd_dual is 137.5 um high and spans y 3.5 to 141.0 um of the slice, 6.7 um under the NWell bar at 147.73 um. Pending row plan:budget:slice_depth.
+
+Findings of the review of the lane's body row
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - BR-1
+     - With the path's metal and hot wiring the chain at ss already puts the pad at 11.945 V, past the down diodes' breakdown onset, with 0.016 mA in reverse, so the 0.5 V that the plan left to the slice and the lane would pass a loop carrying of the order of 100 mA in reverse.
+     - high
+     - The budget is measured: a series resistance stepped into the chain's vdd33 path at ss until chain_reverse reaches 1 mA, split in the spec between the slice's riser, the vdd33 track's vias and the iovss crossing before the slice is drawn; five up diodes or a wider hv clamp if the pieces do not fit.
+     - Carried by isr_slice_in. Pending row plan:budget:lane_loop now states the measured budget. Open.
+   * - BR-2
+     - isr_rx_lvds routes risers on Metal5 across the cell, so the termination's cap_cmim cannot stack over it as drawn, and a Metal5 plate on ct would face the receiver's channel at about 12 V during a pad zap.
+     - high
+     - The floor plan either reroutes the receiver's and the bias's risers off Metal5 under the capacitor, signing the receiver off again, or gives the capacitor about 41 um of depth of its own. Over devices the Metal5 plate is iovss and ct the top plate.
+     - Carried by isr_lane_lvds. New pending row plan:floor:term_cap. Open.
+   * - BR-3
+     - CI took 68 CPU-minutes on the review's machine and 157 on ours for the same tree, 34 to 79 minutes on two cores against 60, before the lane.
+     - high
+     - KLU is the first rung of every ngspice bench's ladder, with the default solver behind it (doc/spec.md, section Solvers). Both clamps name the leak bench, the clamp bench's leakage run alone, as their logic stand-in, so the logic check no longer repeats the ramps. .ci/run prints its wall time and CPU-minutes at its end.
+     - Bench times on two cores in doc/spec.md, section Bench times: KLU alone runs the chain, tlp and clamp benches about four times faster than the default solver and the rx bench 1.25 times, and the worst-case check takes part of that back, most on the rx bench. The clamps' logic stand-in takes 3.5 s in place of 66 to 77 s. ``HOME=$(mktemp -d) bash .ci/run`` on clean clones of main, under ``taskset -c 4-7``: 26 min 13 s and 62.7 CPU-minutes at ae3c2a0, 18 min 19 s and 44.0 CPU-minutes at c448de3; under ``taskset -c 0,1``, 24 min 28 s and 44.0 CPU-minutes at c448de3, against 34 min 29 s and 59.1 CPU-minutes at ae3c2a0. Closed for today's benches; the lane's sweep is sized by a review once its runs are timed.
+   * - BR-4
+     - A KLU run that finishes with a wrong figure was accepted, since the fallback starts only where a run fails, and the two-solver test held one fixed case per bench, not the case that sets the worst figure.
+     - medium
+     - benches/lib/recheck.tcl: each bench runs again on the default solver, on the same method, every case that sets a binding row's figure and every case within 5% of a bound, and prints recheck_apart_pct, the largest difference in percent. Rows chain_recheck to offset_recheck hold it at 0.1% at every corner.
+     - tests/recheck.test: the cases picked with unequal worsts in both orders, on the chain and on the tlp bracket; cases just inside and just outside 5% of a maximum and of a minimum; figures just past and just inside 0.1% in both orders; a garbled, missing or far rerun figure; a case already on the default solver. tests/pulse.test: a case that KLU fails finishing on the default solver, and logs that name another solver or none. Each bench's test file runs one case or sweep on each solver alone within 0.1%. In the clean-clone run at c448de3 every recheck row passes at both corners but clamp_recheck at tt (0.88%, the hv clamp's 0.9 nA leakage), which stands in pending row isr:spec:clamp_recheck. Closed but for that row.
 
 Our own findings
 ----------------
@@ -297,6 +330,11 @@ Our own findings
      - medium
      - ``make fingers`` (tools/fingers.tcl) compares the width, length and count of every MOS finger of each cell with MOS devices between its schematic netlist and the netlist of ``signoff extract``, which keeps one device per drawn finger.
      - [[fault]] clamp_lv_pmos_ng72 with its pending row, whose reason starts with 'tool:', since signoff's lvs lets it through. tests/fingers.test applies the patch to a copy of the schematic and shows ``make fingers``'s check failing on it. Open in signoff, caught by our own check.
+   * - OF-11
+     - The review's random fault draw (seed 20261224, 10 faults) had one survivor: the Metal2 half of isr_clamp_rc_hv's source and drain buses dropped from magic/isr_clamp_rc.tcl passed drc, lvs, lef, ``make lvs-klayout``, ``make fingers``, the tests and the spec, with tlp_hv_6a read at 4.3642 V against 4.3649 V at ss.
+     - low
+     - None needed in the design: the line drew nothing that stays. Later shapes paint the same Metal2 again in both clamps: the Via2 regions over every source bus (clamp::via paints both metals over its whole box, in 10 um pieces for hv) and the drain buses' own Metal2 rectangle (1 um wider on each side in the lv clamp). The line is dropped.
+     - With and without the line both clamps' GDS XOR to nothing on every layer, their LEFs and the netlists of ``signoff extract`` are byte for byte the same, and the tlp bench reads hv_v_at_6a_v = 4.3649 V at ss on both, on the default solver and on KLU. The review's 4.3642 V was not reproduced. Closed: the survivor changed no shape.
    * - Template
      - A kit update that moves a band or a track would go unseen.
      - medium

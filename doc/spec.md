@@ -442,24 +442,58 @@ A Gray-coded count of the forwarded clock crosses as well, and the core reads a 
 
 A PRBS-7 checker predicts each bit as the XOR of the bits seven and six before it. It is locked after 127 correct predictions in a row whose seven-bit history was never all zeros, and it drops lock on any error or on seven zeros in a row. A lane stuck at 0 or at 1 therefore never reads as locked. The prbs bench's checker and the demonstrator's RTL checker both follow this definition. The Tcl checker is benches/lib/prbs.tcl, which the rx bench uses already. The RTL checker is not built yet, and its cases stand on the pending list.
 
+## Solvers
+
+ngspice 45 is built here with the KLU sparse solver, which runs our pulse decks about four times faster than its default solver, Sparse 1.3 (section Bench times). The kit's own notes warn that KLU does not serve every simulation, so every ngspice bench runs each case down one ladder, and a case moves to the next rung only when its run fails.
+
+| Deck | Rungs, in order |
+|---|---|
+| transient | relaxed gear on KLU, relaxed trap on KLU, relaxed gear on the default solver, relaxed trap on the default solver |
+| operating point, AC, DC sweep | KLU, the default solver |
+
+A run fails on a non-zero exit, an error message of ngspice, a transient that stopped short of its end, a figure that is missing or not a number, or a log that names another linear solver than its rung asked for. Each figure is printed with the rung that gave it (gear-klu, trap-sparse, klu). tests/pulse.test shows a case that fails on KLU finishing on the default solver, and each bench's test file runs one case or sweep of the bench on each solver alone and holds every printed figure within 0.1%.
+
+A KLU run that finishes with a wrong figure would pass the ladder, so each bench checks its worst cases again (review finding BR-4). After its report, it runs again on the default solver, on the same method, every case that sets the figure of a binding row of signoff/isr.toml and every case whose own value lies within 5% of a bound of such a row. It then works out each row's figure with those runs in place, prints both figures, and prints recheck_apart_pct, the largest difference between them in percent, counting also the own values of the other cases run again. A row of each bench but leak (chain_recheck, tlp_recheck and so on) holds that figure at 0.1% at every corner, so the check fails where any figure moves by more than 0.1%. A rerun that does not finish leaves no figure, and the row fails with it. The bench's exit does not depend on the check, so that its other rows are still judged where the check fails.
+
+| Bench | Rows | Cases run again |
+|---|---|---|
+| chain | chain_gate_peak, chain_reverse | the case of each worst, and every case within 5% of 5.3 V or 1 mA |
+| tlp | tlp_hv_6a, tlp_lv_6a | the two charge levels that bracket 6 A on each side |
+| clamp | clamp_hv_leak, clamp_lv_leak, clamp_lv_leak_hot, clamp_hv_ramp, clamp_lv_ramp | both leakage runs and both 10 us ramps |
+| leak | none of its own | none: its two runs are the clamp bench's leakage runs, which clamp_recheck covers |
+| padcap | pad_cap | its one run |
+| term | term_rdiff | the DC run |
+| bias | the six bias rows | the operating point and sweep, both ramps and the held start |
+| rx | rx_max_rate, rx_vic_low, rx_vic_high | for each condition, the run at the figure's rate, the first failing rate, and the run at 1.0 Gb/s |
+| offset | rx_offset | its one sweep, in each sample |
+
+On one netlist the two solvers gave every transient figure that the check ran again to the printed digit. One operating point does not hold to 0.1%: the hv clamp's leakage at tt, 0.9 nA at 3.6 V against its 10 uA bound, read 0.28 to 0.88% apart in the three sign-off runs so far, so clamp_recheck stands on the pending list. On the rc-extracted clamp that supply current is resolved only to about 8 pA, because the rounding of nodes joined by 2.2 mOhm resistors is worth picoamperes. KLU read 0.908101 nA in every run, and the default solver 0.900 to 0.908 nA as the node order of the extraction or its pivoting changed. The node order changes from one extraction of the same layout to the next, and so do the figures that hang on the time steps: the chain's reverse current at ss, which grows tenfold for about 0.15 V more at the pad, read 0.016107 mA in one sign-off run and 0.015621 mA in the next, with its pad 1.3 mV apart.
+
+A case's own value is the figure that it alone would give: its gate peak or reverse current on the chain, its rate (0 where it fails) on the rx bench. A tlp point has no bound of its own, so only the two levels around 6 A run again.
+
 ## Bench times
 
-A later CI machine may have two cores, so every bench is timed on two. signoff starts as many commands side by side as it has cores, and each bench runs a quarter of the cores as ngspice workers, at least one, so on two cores every bench runs one ngspice at a time on a core of its own. The times below are each bench's own time in `taskset -c 0,1 signoff sim signoff/isr.toml BENCH --corner C`, without the extraction before it (55 to 100 s), with nothing else on those two cores. Each time-out (`minutes` in signoff/isr.toml) is at least twice the longer corner.
+A later CI machine may have two cores, so every bench is timed on two. signoff starts as many commands side by side as it has cores, and each bench runs a quarter of the cores as ngspice workers, at least one, so on two cores every bench runs one ngspice at a time on a core of its own. The times below are each bench's own time, run as signoff runs it (its variables set, OMP_NUM_THREADS=1) under `taskset` on two cores of its own, on the netlists and headers that `signoff sim` had written, so without the extraction (55 to 100 s). The KLU column is the bench as it is, worst-case check included, and the next column is that check's share. The default column is the same bench with the KLU rungs taken out of both ladders, which leaves its check nothing to run again. Each time-out (`minutes` in signoff/isr.toml) is at least twice the longer corner of either column.
 
-| Bench | tt | ss | Time-out |
-|---|---|---|---|
-| chain | 550 s | 550 s | 20 min |
-| tlp | 472 s | 491 s | 18 min |
-| clamp, each of its two runs | 155 s | 180 s | 10 min |
-| padcap | 0.4 s | 0.5 s | signoff's own |
-| term | 1.8 s | 1.9 s | signoff's own |
-| bias | 12 s | 11 s | 5 min |
-| rx | 527 s | 540 s | 20 min |
-| offset, each sample | 6.3 s | 5.9 s | 5 min |
+| Bench | tt, KLU | of which the check | tt, default | ss, KLU | of which the check | ss, default | Time-out |
+|---|---|---|---|---|---|---|---|
+| chain | 106 s | 37 s | 293 s | 116 s | 37 s | 313 s | 20 min |
+| tlp | 117 s | 42 s | 275 s | 131 s | 46 s | 282 s | 18 min |
+| clamp, each of its two runs | 66 s | 42 s | 88 s | 77 s | 49 s | 109 s | 10 min |
+| leak | 3.4 s | none | 3.0 s | 3.5 s | none | 3.4 s | signoff's own |
+| padcap | 0.8 s | 0.3 s | 0.5 s | 1.4 s | 0.4 s | 0.6 s | signoff's own |
+| term | 0.8 s | 0.1 s | 0.6 s | 1.1 s | 0.2 s | 0.7 s | signoff's own |
+| bias | 17 s | 9 s | 9 s | 21 s | 9 s | 11 s | 5 min |
+| rx | 288 s | 134 s | 193 s | 326 s | 164 s | 203 s | 20 min |
+| offset, each sample | 7.0 s | 2.6 s | 2.5 s | 4.4 s | 2.4 s | 2.6 s | 5 min |
 
-The clamp bench runs twice at each corner, once more at 125 C for clamp_lv_leak_hot (at ss the same temperature again). Its ramps took 2000 time points each, and one run took 657 s at tt and 730 s at ss on two cores, against a time-out of 15 minutes. At 500 points the four ramp peaks of the extracted clamps at ss agree with 2000 points within 0.03%, in 155 s of ngspice against 569 s, so the ramps now take 500 points (tests/clamp.test holds the peaks at four times the points within 1%). A run now takes 155 s at tt and 180 s at ss on two cores.
+KLU alone, the KLU column less its check, runs the pulse benches about four times faster than the default solver: the chain 69 s against 293 s at tt, the tlp sweep 75 s against 275 s, the clamp bench 24 s against 88 s. On the receiver it gains less (154 s against 193 s at tt), and on the small decks of operating points and sweeps it gains nothing. The offset sweep is slower on KLU (4.4 s against 2.5 s at tt). The check costs most on the rx bench, which runs six PRBS runs again at each corner (the run at each condition's rate and the one at 1.0 Gb/s), so that bench takes longer than before. offset runs 30 samples at tt only, each with its check.
 
-The logic check runs each cell's named bench once more. A cell with no logic names the cheapest bench that holds it: padcap for isr_esd_dual and isr_esd_sec, clamp for both clamps, term and bias. Every row still runs on its own bench. padcap's pad_cap row is pending, so the two primaries' logic items stand on the pending list with it.
+The clamp bench runs twice at each corner, once more at 125 C for clamp_lv_leak_hot (at ss the same temperature again). Its ramps take 500 time points each (tests/clamp.test holds the peaks at four times the points within 1%).
+
+The logic check runs each cell's named bench once more. A cell with no logic names the cheapest bench that holds it: padcap for isr_esd_dual and isr_esd_sec, leak (the clamp bench's leakage runs alone, rows leak_hv and leak_lv) for both clamps, term and bias. Every row still runs on its own bench. padcap's pad_cap row is pending, so the two primaries' logic items stand on the pending list with it.
+
+The whole of `.ci/run` on a clean clone of main with an empty HOME, which prints its wall time and CPU-minutes at its end, took 18 min 19 s and 44.0 CPU-minutes on four cores (`taskset -c 4-7`, commit c448de3), against 26 min 13 s and 62.7 CPU-minutes for the tree before KLU (ae3c2a0) on the same cores, taken by `/usr/bin/time` since that tree's .ci/run printed none. On two cores (`taskset -c 0,1`) the same run at c448de3 took 24 min 28 s and 44.0 CPU-minutes, against 34 min 29 s and 59.1 CPU-minutes at ae3c2a0. Both two-core runs had other work on the remaining cores.
 
 ## Area
 
