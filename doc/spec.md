@@ -467,7 +467,7 @@ A KLU run that finishes with a wrong figure would pass the ladder, so each bench
 | rx | rx_max_rate, rx_vic_low, rx_vic_high | for each condition, the run at the figure's rate, the first failing rate, and the run at 1.0 Gb/s |
 | offset | rx_offset | its one sweep, in each sample |
 
-On one netlist the two solvers gave every transient figure that the check ran again to the printed digit. One operating point does not hold to 0.1%: the hv clamp's leakage at tt, 0.9 nA at 3.6 V against its 10 uA bound, read 0.28 to 0.88% apart in the three sign-off runs so far, so clamp_recheck stands on the pending list. On the rc-extracted clamp that supply current is resolved only to about 8 pA, because the rounding of nodes joined by 2.2 mOhm resistors is worth picoamperes. KLU read 0.908101 nA in every run, and the default solver 0.900 to 0.908 nA as the node order of the extraction or its pivoting changed. The node order changes from one extraction of the same layout to the next, and so do the figures that hang on the time steps: the chain's reverse current at ss, which grows tenfold for about 0.15 V more at the pad, read 0.016107 mA in one sign-off run and 0.015621 mA in the next, with its pad 1.3 mV apart.
+On one netlist the two solvers gave every transient figure that the check ran again to the printed digit. One operating point does not hold to 0.1%: the hv clamp's leakage at tt, 0.9 nA at 3.6 V against its 10 uA bound, read 0.28 to 0.88% apart in three runs (two sign-off runs and one run of the bench on the netlist of `signoff sim`), so clamp_recheck stands on the pending list. On the rc-extracted clamp that supply current is resolved only to about 8 pA, because the rounding of nodes joined by 2.2 mOhm resistors is worth picoamperes. KLU read 0.906 to 0.908 nA and the default solver 0.900 to 0.908 nA, as the node order of the extraction or the pivoting changed. The node order changes from one extraction of the same layout to the next, and so do the figures that hang on the time steps: the chain's reverse current at ss, which grows tenfold for about 0.15 V more at the pad, read 0.016107 mA in one sign-off run and 0.015621 mA in the next, with its pad 1.3 mV apart.
 
 A case's own value is the figure that it alone would give: its gate peak or reverse current on the chain, its rate (0 where it fails) on the rx bench. A tlp point has no bound of its own, so only the two levels around 6 A run again.
 
@@ -487,7 +487,7 @@ A later CI machine may have two cores, so every bench is timed on two. signoff s
 | rx | 288 s | 134 s | 193 s | 326 s | 164 s | 203 s | 20 min |
 | offset, each sample | 7.0 s | 2.6 s | 2.5 s | 4.4 s | 2.4 s | 2.6 s | 5 min |
 
-KLU alone, the KLU column less its check, runs the pulse benches about four times faster than the default solver: the chain 69 s against 293 s at tt, the tlp sweep 75 s against 275 s, the clamp bench 24 s against 88 s. On the receiver it gains less (154 s against 193 s at tt), and on the small decks of operating points and sweeps it gains nothing. The offset sweep is slower on KLU (4.4 s against 2.5 s at tt). The check costs most on the rx bench, which runs six PRBS runs again at each corner (the run at each condition's rate and the one at 1.0 Gb/s), so that bench takes longer than before. offset runs 30 samples at tt only, each with its check.
+KLU alone, the KLU column less its check, runs the pulse benches about four times faster than the default solver: the chain 69 s against 293 s at tt, the tlp sweep 75 s against 275 s, the clamp bench 24 s against 88 s. On the receiver it gains less (154 s against 193 s at tt), and on the small decks of operating points and sweeps it gains nothing. The offset sweep is slower on KLU (4.4 s against 2.5 s at tt). The check costs most on the rx bench, which runs PRBS runs again for each condition (the run at its rate, the first failing rate above it and the run at 1.0 Gb/s: six runs at tt and eight at ss), so that bench takes longer than on the default solver alone. offset runs 30 samples at tt only, each with its check.
 
 The clamp bench runs twice at each corner, once more at 125 C for clamp_lv_leak_hot (at ss the same temperature again). Its ramps take 500 time points each (tests/clamp.test holds the peaks at four times the points within 1%).
 
