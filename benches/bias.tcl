@@ -288,12 +288,8 @@ proc bias::measure {options} {
 # The figures for the worst-case check: name -> {value cases each}, each
 # set by the one run that gives it.
 proc bias::figures {cases results} {
-    set figures [dict create]
-    dict for {name figure} [figures_of $cases $results] {
-        set key [expr {[string match ibias_* $name] ? "dc" : [regsub {_us$} $name ""]}]
-        dict set figures $name [recheck::one_run [lindex $figure 0] $key]
-    }
-    return $figures
+    recheck::one_run_each [figures_of $cases $results] \
+        {apply {name {expr {[string match ibias_* $name] ? "dc" : [regsub {_us$} $name ""]}}}}
 }
 
 # REPORT

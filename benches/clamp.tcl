@@ -137,11 +137,7 @@ proc clamp::measure {options} {
 
 # The figures for the worst-case check: name -> {value cases each}.
 proc clamp::figures {cases results} {
-    set figures [dict create]
-    dict for {name figure} [figures_of $cases $results] {
-        dict set figures $name [recheck::one_run [lindex $figure 0] [regsub {_(ua|ma)$} $name ""]]
-    }
-    return $figures
+    recheck::one_run_each [figures_of $cases $results] {apply {name {regsub {_(ua|ma)$} $name ""}}}
 }
 
 # REPORT

@@ -107,11 +107,9 @@ proc term::measure {options} {
 # The figures for the worst-case check: name -> {value cases each}.
 proc term::figures {results} {
     variable decks
-    set figures [dict create]
-    foreach {kind name} $decks {
-        dict set figures $name [recheck::one_run [lindex [dict get [figures_of $results] $name] 0] $kind]
-    }
-    return $figures
+    set kinds [dict create]
+    foreach {kind name} $decks {dict set kinds $name $kind}
+    recheck::one_run_each [figures_of $results] [list dict get $kinds]
 }
 
 # REPORT

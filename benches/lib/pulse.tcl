@@ -95,11 +95,10 @@ proc pulse::default_rung {rung} {
 # ngspice names its linear solver at every analysis. A run that names none,
 # or another one than its rung asked for, fails.
 proc pulse::solver_fault {rung text} {
-    lassign [rung $rung] method solver
-    set names {klu KLU sparse SPARSE}
+    set solver [lindex [rung $rung] 1]
     set used [lsort -unique [regexp -all -inline -line {Using (?:KLU|SPARSE)} $text]]
     if {![llength $used]} {return "ngspice named no linear solver"}
-    if {$used ne [list "Using [dict get $names $solver]"]} {
+    if {$used ne [list "Using [string toupper $solver]"]} {
         return "asked for $solver, ngspice said [join $used {, }]"
     }
     return ""

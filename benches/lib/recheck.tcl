@@ -152,6 +152,16 @@ proc recheck::one_run {value key} {
     dict create value $value cases [list $key] each [list $key $value]
 }
 
+# The same for each figure of a bench's {value note} figures, case_of
+# giving the run that sets a figure from its name.
+proc recheck::one_run_each {figures case_of} {
+    set found [dict create]
+    dict for {name figure} $figures {
+        dict set found $name [one_run [lindex $figure 0] [{*}$case_of $name]]
+    }
+    return $found
+}
+
 proc recheck::near {value bound} {
     variable near
     expr {$bound ne "" && abs($value - $bound) <= $near * abs($bound)}
