@@ -20,8 +20,9 @@ views: $(CELLS:%=build/gds/%.gds) $(ESD_CELLS:%=build/abstract/%.spice) xschem
 
 test: check lvs-klayout fingers signoff
 
-# tests/fingers.test plants a fault against the extracted lv clamp
-check: views build/extracted/isr_clamp_rc_lv.spice
+# tests/fingers.test plants a fault against the extracted lv clamp, and
+# tests/clamp.test reads the extracted hv clamp's leakage
+check: views build/extracted/isr_clamp_rc_lv.spice build/extracted/isr_clamp_rc_hv.spice
 	$(TCLSH) tests/all.tcl
 
 # LAYOUT

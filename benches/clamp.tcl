@@ -35,23 +35,29 @@ proc clamp::options {argv} {
 }
 
 # CIRCUIT
+# The clamps' iovss returns to ground through Vreturn, a 0 V source that
+# reads their current there.
 proc clamp::body {cells side source} {
     variable sides
     dict with sides $side {}
-    set lines [list "Vsupply supply 0 $source"]
+    set lines [list "Vsupply supply 0 $source" "Vreturn return 0 0"]
     for {set index 1} {$index <= $instances} {incr index} {
-        lappend lines [netlist::instance $cells $cell x$side$index [list $supply supply iovss 0]]
+        lappend lines [netlist::instance $cells $cell x$side$index [list $supply supply iovss return]]
     }
     return [join $lines \n]
 }
 
+# The leakage is read where it returns on iovss. The supply's own branch
+# current is resolved only to a few pA on the rc-extracted hv clamp, because
+# it is summed over 2.2 mOhm resistors from nodes at 3.6 V, whose rounding is
+# worth that much; the return network sits at 0 V, where it is not.
 proc clamp::leak_deck {options cells side rung steps} {
     variable sides
     set lines [list "* clamp: $side leakage" \
         ".include [dict get $options header]" ".include [dict get $options wiring path]" \
         [body $cells $side [dict get $sides $side volts]] [pulse::options $rung] \
         ".control" "set num_threads=1" "op" \
-        "let leak_ua = -i(vsupply) * 1e6" \
+        "let leak_ua = i(vreturn) * 1e6" \
         "echo \"leak_ua = \$&leak_ua\"" \
         "quit" ".endc" ".end"]
     return [join $lines \n]\n

@@ -254,6 +254,28 @@ test clamp-19 {an unknown measure fails} -body {
     clamp::options [list --header $header --dir $work --netlist [file join $cases clamp_stand_in.spice] --measure ramps]
 } -returnCodes error -result {clamp: unknown measure 'ramps', not all or leak}
 
+# The extracted hv clamp's leakage at tt, read where it returns on iovss, on
+# each solver alone; a second figure from the same runs is the supply's own
+# branch current, which must agree with it by Kirchhoff within 2%.
+test clamp-20 {the extracted hv clamp's leakage reads the same on both solvers, and matches the supply's current} -body {
+    set netlist [file join $root build extracted isr_clamp_rc_hv.spice]
+    set options [clamp::options [list --header $header --dir [file join $work extracted] --netlist $netlist --only hv]]
+    set cells [netlist::read $netlist]
+    set deck {apply {{options cells rung steps} {
+        string map [list "quit\n" "let supply_ua = -i(vsupply) * 1e6\necho \"supply_ua = \$&supply_ua\"\nquit\n"] \
+            [clamp::leak_deck $options $cells hv $rung $steps]}}}
+    set cases [dict create hv_leak [list [file join $work extracted] [list {*}$deck $options $cells] {leak_ua supply_ua}]]
+    set values {}
+    foreach rung {klu sparse} {
+        lappend values [lindex [dict get [pulse::ladder $cases 1 "" [list $rung]] hv_leak] 2]
+    }
+    lassign $values klu sparse
+    list [expr {[dict get $klu leak_ua] == [dict get $sparse leak_ua]}] \
+        [within [dict get $klu supply_ua] [dict get $klu leak_ua] 0.02] \
+        [within [dict get $sparse supply_ua] [dict get $sparse leak_ua] 0.02] \
+        [expr {[dict get $klu leak_ua] > 5e-4 && [dict get $klu leak_ua] < 2e-3}]
+} -result {1 1 1 1}
+
 # SOLVERS
 test clamp-solvers {the hv clamp's leakage and ramps on KLU and on the default solver: every printed figure within 0.1%} -body {
     solvers::both [file join $root benches clamp.tcl] clamp [list --header $header --dir [file join $work solvers] \

@@ -467,7 +467,7 @@ A KLU run that finishes with a wrong figure would pass the ladder, so each bench
 | rx | rx_max_rate, rx_vic_low, rx_vic_high | for each condition, the run at the figure's rate, the first failing rate, and the run at 1.0 Gb/s |
 | offset | rx_offset | its one sweep, in each sample |
 
-On one netlist the two solvers gave every transient figure that the check ran again to the printed digit. One operating point does not hold to 0.1%: the hv clamp's leakage at tt, 0.9 nA at 3.6 V against its 10 uA bound, read 0.28 to 0.88% apart in three runs (two sign-off runs and one run of the bench on the netlist of `signoff sim`), so clamp_recheck stands on the pending list. On the rc-extracted clamp that supply current is resolved only to about 8 pA, because the rounding of nodes joined by 2.2 mOhm resistors is worth picoamperes. KLU read 0.906 to 0.908 nA and the default solver 0.900 to 0.908 nA, as the node order of the extraction or the pivoting changed. The node order changes from one extraction of the same layout to the next, and so do the figures that hang on the time steps: the chain's reverse current at ss, which grows tenfold for about 0.15 V more at the pad, read 0.016107 mA in one sign-off run and 0.015621 mA in the next, with its pad 1.3 mV apart.
+On one netlist the two solvers gave every transient figure that the check ran again to the printed digit. The clamps' leakage is read where it returns on iovss, through a 0 V source. Read as the supply's own branch current, the hv clamp's 0.9 nA at tt came out 0.06 to 0.88% apart on the two solvers, and 0.900 to 0.909 nA on either as the node order of the extraction changed: that current is summed over 2.2 mOhm resistors from nodes at 3.6 V, whose rounding is worth picoamperes. The return network sits at 0 V, and there both solvers read 0.907945 nA on each of four extractions (tests/clamp.test holds the two solvers equal on the extracted clamp, and the supply's current within 2% of it). The node order changes from one extraction of the same layout to the next, and so do the figures that hang on the time steps: the chain's reverse current at ss, which grows tenfold for about 0.15 V more at the pad, read 0.016107 mA in one sign-off run and 0.015621 mA in the next, with its pad 1.3 mV apart.
 
 A case's own value is the figure that it alone would give: its gate peak or reverse current on the chain, its rate (0 where it fails) on the rx bench. A tlp point has no bound of its own, so only the two levels around 6 A run again.
 
