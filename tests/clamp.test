@@ -264,10 +264,10 @@ test clamp-20 {the extracted hv clamp's leakage reads the same on both solvers, 
     set deck {apply {{options cells rung steps} {
         string map [list "quit\n" "let supply_ua = -i(vsupply) * 1e6\necho \"supply_ua = \$&supply_ua\"\nquit\n"] \
             [clamp::leak_deck $options $cells hv $rung $steps]}}}
-    set cases [dict create hv_leak [list [file join $work extracted] [list {*}$deck $options $cells] {leak_ua supply_ua}]]
+    set leak [dict create hv_leak [list [file join $work extracted] [list {*}$deck $options $cells] {leak_ua supply_ua}]]
     set values {}
     foreach rung {klu sparse} {
-        lappend values [lindex [dict get [pulse::ladder $cases 1 "" [list $rung]] hv_leak] 2]
+        lappend values [lindex [dict get [pulse::ladder $leak 1 "" [list $rung]] hv_leak] 2]
     }
     lassign $values klu sparse
     list [expr {[dict get $klu leak_ua] == [dict get $sparse leak_ua]}] \

@@ -298,18 +298,18 @@ test pulse-16 {a run whose log names another solver, two solvers or none fails} 
 # A deck that prints its figure garbled on KLU: the ladder falls to the
 # default solver on the same method.
 test pulse-17 {a case that KLU fails runs on the default solver, and the reasons name each rung} -body {
-    set cases [dict create fallback [list [file join $work fallback] \
+    set fallback [dict create fallback [list [file join $work fallback] \
         {apply {{rung steps} {string map [list "quit\n" "echo \"x = [expr {[string match *klu $rung] ? {1.0q} : {1.0}}]\"\nquit\n"] \
             [pulse::deck "* fallback" [list $::header] "Vslow slow 0 pwl(0 0 600e-9 1)\nRslow slow 0 1e3" {v(slow)} {} $rung $steps]}}} x]]
-    set result [dict get [pulse::ladder $cases 1] fallback]
+    set result [dict get [pulse::ladder $fallback 1] fallback]
     lrange $result 0 1
 } -result {ok gear-sparse}
 
 test pulse-18 {a deck with no transient runs on the static ladder and is judged without an end time} -body {
-    set cases [dict create static [list [file join $work static] \
+    set static [dict create static [list [file join $work static] \
         {apply {{rung steps} {join [list "* static" "Vsource a 0 2" "Rload a 0 1k" [pulse::options $rung] \
             ".control" "op" "let x = v(a)" "echo \"x = \$&x\"" "quit" ".endc" ".end"] \n}}} x]]
-    dict get [pulse::ladder $cases 1 "" $pulse::static_ladder] static
+    dict get [pulse::ladder $static 1 "" $pulse::static_ladder] static
 } -result {ok klu {x 2.0}}
 
 # OPERATING POINT

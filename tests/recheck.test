@@ -152,9 +152,9 @@ test recheck-10 {an equal rerun passes; a garbled, missing or far rerun figure f
 } -result {{0 {{recheck_apart_pct = 0.000000}}} {1 {{no figure recheck_apart_pct: a rerun or a figure is missing}}} {1 {{no figure recheck_apart_pct: a rerun or a figure is missing}}} {1 {{recheck_apart_pct = 0.109879}}} {0 {{recheck_apart_pct = 0.089919}}}}
 
 test recheck-11 {a case that finished on the default solver is judged without running again} -body {
-    set cases [dict create kept [list [file join $work kept] {error "no deck should be written"} x]]
+    set kept [dict create kept [list [file join $work kept] {error "no deck should be written"} x]]
     set results [dict create kept {ok gear-sparse {x 2.0}}]
-    pulse::rerun $cases $results kept 1
+    pulse::rerun $kept $results kept 1
 } -result {kept {ok gear-sparse {x 2.0}}}
 
 test recheck-12 {a case that did not finish cannot run again} -body {
