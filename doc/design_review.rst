@@ -266,7 +266,7 @@ Findings of the review of the lane's body row
      - A KLU run that finishes with a wrong figure was accepted, since the fallback starts only where a run fails, and the two-solver test held one fixed case per bench, not the case that sets the worst figure.
      - medium
      - benches/lib/recheck.tcl: each bench runs again on the default solver, on the same method, every case that sets a binding row's figure and every case within 5% of a bound, and prints recheck_apart_pct, the largest difference in percent. Rows chain_recheck to offset_recheck hold it at 0.1% at every corner.
-     - tests/recheck.test: the cases picked with unequal worsts in both orders, on the chain and on the tlp bracket; cases just inside and just outside 5% of a maximum and of a minimum; figures just past and just inside 0.1% in both orders; a garbled, missing or far rerun figure; a case already on the default solver. tests/pulse.test: a case that KLU fails finishing on the default solver, and logs that name another solver or none. Each bench's test file runs one case or sweep on each solver alone within 0.1%. At c448de3 clamp_recheck failed at tt (0.88%): the hv clamp's 0.9 nA leakage, read as the supply's branch current, was resolved only to a few pA, and another clean-clone run passed it at 0.06%. The clamp bench now reads its leakage where it returns on iovss, which both solvers give as 0.907945 nA on four extractions, and every recheck row passes at both corners in the clean-clone run at @FIX@. Closed.
+     - tests/recheck.test: the cases picked with unequal worsts in both orders, on the chain and on the tlp bracket; cases just inside and just outside 5% of a maximum and of a minimum; figures just past and just inside 0.1% in both orders; a garbled, missing or far rerun figure; a case already on the default solver. tests/pulse.test: a case that KLU fails finishing on the default solver, and logs that name another solver or none. Each bench's test file runs one case or sweep on each solver alone within 0.1%. At c448de3 clamp_recheck failed at tt (0.88%): the hv clamp's 0.9 nA leakage, read as the supply's branch current, was resolved only to a few pA, and another clean-clone run passed it at 0.06%. The clamp bench now reads its leakage where it returns on iovss, which both solvers give as 0.907945 nA on four extractions, and every recheck row passes at both corners in the clean-clone run at 8b0f2b6 (0.0001% at most). Closed.
 
 Our own findings
 ----------------

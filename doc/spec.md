@@ -493,7 +493,7 @@ The clamp bench runs twice at each corner, once more at 125 C for clamp_lv_leak_
 
 The logic check runs each cell's named bench once more. A cell with no logic names the cheapest bench that holds it: padcap for isr_esd_dual and isr_esd_sec, leak (the clamp bench's leakage runs alone, rows leak_hv and leak_lv) for both clamps, term and bias. Every row still runs on its own bench. padcap's pad_cap row is pending, so the two primaries' logic items stand on the pending list with it.
 
-The whole of `.ci/run` on a clean clone of main with an empty HOME, which prints its wall time and CPU-minutes at its end, took 18 min 19 s and 44.0 CPU-minutes on four cores (`taskset -c 4-7`, commit c448de3), against 26 min 13 s and 62.7 CPU-minutes for the tree before KLU (ae3c2a0) on the same cores, taken by `/usr/bin/time` since that tree's .ci/run printed none. On two cores (`taskset -c 0,1`) the same run at c448de3 took 24 min 28 s and 44.0 CPU-minutes, against 34 min 29 s and 59.1 CPU-minutes at ae3c2a0. Both two-core runs had other work on the remaining cores.
+The whole of `.ci/run` on a clean clone of main with an empty HOME, which prints its wall time and CPU-minutes at its end, took 18 min 19 s and 44.0 CPU-minutes on four cores (`taskset -c 4-7`, commit c448de3), against 26 min 13 s and 62.7 CPU-minutes for the tree before KLU (ae3c2a0) on the same cores, taken by `/usr/bin/time` since that tree's .ci/run printed none. On two cores (`taskset -c 0,1`) the same run at c448de3 took 24 min 28 s and 44.0 CPU-minutes, against 34 min 29 s and 59.1 CPU-minutes at ae3c2a0. Both two-core runs had other work on the remaining cores. After the clamp bench took its leakage from the iovss return, the run at 8b0f2b6 took 11 min 18 s and 41.2 CPU-minutes on all eight cores, and every recheck row passed at both corners.
 
 ## Area
 
