@@ -9,16 +9,20 @@ CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_term100 is
 ESD_CELLS := isr_esd_dual isr_esd_sec
 CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
-.PHONY: all views test check fingers signoff spec clean
+.PHONY: all views test check fingers signoff signoff-ff lib specify datasheets spec clean
 
-all: views
+all: views lib specify
 
 include mk/xschem.mk
 include mk/lvs.mk
 
 views: $(CELLS:%=build/gds/%.gds) $(ESD_CELLS:%=build/abstract/%.spice) xschem
 
+# the datasheets come from the library run, and the fast corner's run
+# holds them equal to the committed ones
 test: check lvs-klayout fingers signoff
+	$(MAKE) datasheets
+	$(MAKE) signoff-ff
 
 # tests/fingers.test plants a fault against the extracted lv clamp, and
 # tests/clamp.test reads the extracted hv clamp's leakage
@@ -88,11 +92,46 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/isr.toml
 fingers: $(MOS_CELLS:%=build/extracted/%.spice)
 	$(TCLSH) tools/fingers.tcl $(MOS_CELLS)
 
+# LIBERTY
+# The characteriser simulates the netlist that signoff extract writes, with
+# isr_bias beside it as the receiver's bias, as signoff's own checks do.
+LIB_CORNERS := tt ss ff
+
+lib: $(LIB_CORNERS:%=build/lib/isr_%.lib)
+
+build/char/isr_rx_lvds.spice: build/extracted/isr_rx_lvds.spice build/extracted/isr_bias.spice
+	mkdir -p build/char
+	cat $^ > $@
+
+build/lib/isr_%.lib: build/char/isr_rx_lvds.spice char/char.tcl benches/lib/pulse.tcl benches/lib/netlist.tcl lef/isr_rx_lvds.lef
+	mkdir -p build/log
+	$(TCLSH) char/char.tcl --corner $* --netlist $< --bias $< --out $@ --dir build/char/$* \
+	    > build/log/char_$*.txt 2>&1 || { tail -n 20 build/log/char_$*.txt; exit 1; }
+
+# the specify block holds the typical corner at the nominal point; other
+# corners come from their Liberty through SDF
+specify: build/verilog/isr_rx_lvds.v
+
+build/verilog/isr_rx_lvds.v: verilog/isr_rx_lvds.v build/lib/isr_tt.lib char/specify.tcl char/lib/liberty.tcl
+	mkdir -p build/verilog
+	$(TCLSH) char/specify.tcl --model $< --lib build/lib/isr_tt.lib --slew 0.1 --load 0.02 --out $@
+
+# DATASHEETS
+# written from the last library run
+datasheets:
+	test -s build/signoff/isr/report.json || { echo "no library run in build/signoff/isr: make signoff first" >&2; exit 1; }
+	$(TCLSH) tools/datasheet.tcl --run build/signoff/isr --out build/datasheets $(CELLS)
+	$(TCLSH) tools/prbs_svg.tcl --run build/signoff/isr --corner ss --rate 1.0 --out build/datasheets/isr_rx_lvds_prbs_ss.svg
+
 # SIGNOFF
 # the verdict is the last line; only SIGNOFF PASS is signed off, OPEN means every failure is pending
-signoff: views
+signoff: views lib specify
 	signoff run signoff/isr.toml | tee build/signoff_isr.txt
 	tail -n 1 build/signoff_isr.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+signoff-ff: lib specify build/char/isr_rx_lvds.spice
+	signoff run signoff/isr_ff.toml | tee build/signoff_isr_ff.txt
+	tail -n 1 build/signoff_isr_ff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 spec:
 	$(TCLSH) tools/slice_template.tcl

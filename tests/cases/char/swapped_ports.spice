@@ -1,0 +1,7 @@
+* inp and inn in the other order
+.subckt isr_rx_lvds inn inp out ibias vdd33 vdd iovss
+X1 out inp iovss iovss sg13_lv_nmos w=1u l=0.13u
+.ends isr_rx_lvds
+.subckt isr_bias ibias vdd33 iovss
+R1 ibias iovss 50k
+.ends isr_bias

@@ -1,0 +1,41 @@
+library (isr_ss) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.4");
+    index_2 ("0.01, 0.05");
+  }
+  cell (isr_rx_lvds) {
+    pin (inp) { direction : input; capacitance : 0.125; }
+    pin (inn) { direction : input; capacitance : 0.125; }
+    pin (out) {
+      direction : output;
+      function : "inp & !inn";
+      timing () {
+        related_pin : "inp";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) { values ("0.650, 0.690", "0.750, 0.790"); }
+        cell_fall (delay_2x2) { values ("0.550, 0.590", "0.650, 0.690"); }
+        rise_transition (delay_2x2) { values ("0.03, 0.1", "0.03, 0.1"); }
+        fall_transition (delay_2x2) { values ("0.03, 0.1", "0.03, 0.1"); }
+      }
+      timing () {
+        related_pin : "inn";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) { values ("0.670, 0.710", "0.770, 0.810"); }
+        cell_fall (delay_2x2) { values ("0.570, 0.610", "0.670, 0.710"); }
+        rise_transition (delay_2x2) { values ("0.03, 0.1", "0.03, 0.1"); }
+        fall_transition (delay_2x2) { values ("0.03, 0.1", "0.03, 0.1"); }
+      }
+    }
+  }
+  cell (isr_bias) {
+    pin (ibias) { direction : output; }
+  }
+}

@@ -1,0 +1,11 @@
+// LVDS receiver whose output follows inp while inp and inn differ.
+module isr_rx_lvds (
+    input inp,
+    input inn,
+    output out,
+    inout ibias,
+    inout vdd33,
+    inout vdd,
+    inout iovss
+);
+    assign out = (inp != inn) ? inp : 1'bx;

@@ -430,6 +430,45 @@ From `signoff run signoff/isr.toml` on the extracted netlist, with isr_bias:
 
 2.0 Gb/s is the top of the bench's list, so at tt the rates are bounds, not the receiver's limit. The delay is taken from the input's crossing to out crossing vdd/2 on a slow square wave, the mean of the rising and falling edge. The currents are the receiver's own, without isr_bias's. With inp high the NMOS pair's tail follows inp, which hides part of its gate capacitance, so the pin capacitance is given at both points. The offset samples spread from 0.13 to 8.85 mV, or -3.36 to +8.85 mV with their sign (sigma 3.42 mV).
 
+### Liberty and Verilog
+
+The receiver's Liberty (lib/isr_tt.lib, lib/isr_ss.lib and lib/isr_ff.lib) is written by our characteriser, char/char.tcl. It simulates in ngspice the netlist that `signoff extract` writes for isr_rx_lvds, with the extracted isr_bias on ibias, as signoff's own liberty and arcs checks do. inp and inn switch together in antiphase, between 1.025 and 1.375 V (350 mV about 1.2 V), each edge a straight ramp on both pins. The tables hold that condition only. The delays at 100 mV and at the ends of the common-mode range are in the table of figures above.
+
+| Corner | Process | vdd | vdd33 | Temperature | Judged by |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 3.3 V | 25 C | `signoff run signoff/isr.toml` |
+| ss | ss, res and cap wcs | 1.08 V | 3.0 V | 125 C | `signoff run signoff/isr.toml` |
+| ff | ff, res and cap bcs | 1.32 V | 3.6 V | -40 C | `signoff run signoff/isr_ff.toml` |
+
+| Table index | Values |
+|---|---|
+| input_net_transition (20 to 80% of the differential edge) | 0.05, 0.1, 0.2, 0.5, 1.0 ns |
+| total_output_net_capacitance | 0.005, 0.01, 0.02, 0.05, 0.1 pF |
+
+Delays are taken from the inputs' crossing to out at half of vdd, and transitions from 20 to 80% of vdd. Each edge runs from the operating point of the state before it, for 10 ns, because the common-mode loop takes nanoseconds to settle and the delay of a slow edge follows the offset that it leaves. A first version that ran both edges in one run, 5 ns apart, read the falling delay at 0.5 ns slew 28 ps short of signoff's own simulation. The time step follows the truncation error closely (trtol 0.15) with a largest step of 20 ps. tests/char.test holds the nominal point's rising delay and falling transition at a step ten times finer within 1 ps.
+
+The other figures are defined as follows.
+
+- Pin capacitance is each input's charge over the 350 mV swing, the mean over the grid and both edges.
+- Leakage is the power of every source in each state, the two states being inp above inn and below it. The receiver's static bias current dominates it, and isr_bias's own current is counted too, because it is the receiver's bias.
+- Internal power is booked on inp only, since inn switches with it. An edge's energy is what vdd33 and vdd deliver over its 10 ns, less the load's C vdd^2 on a rising edge and less the static power of each state. The static power changes when the comparator switches, and the load does not move that time, so the split between the two states is taken at the crossing with the least load of the same slew.
+
+The two edges' energies are held against a second simulation in tests/char.test. A square wave of the nominal slew and load with a 20 ns period gives 0.286 pJ a cycle beyond the two states' static power and the load, and the characteriser's rising and falling edges give 0.213 + 0.043 = 0.255 pJ. The characteriser cuts each edge's tail off after 10 ns, and the square wave keeps it. signoff's arcs check reports 59 fJ at tt for the same sum at 0.05 ns and 5 fF, against our 257 fJ, and passes it as compared only roughly. We have not found which part of its window the difference comes from.
+
+| Figure at 0.1 ns and 0.02 pF | tt | ss | ff |
+|---|---|---|---|
+| Delay, out rising | 606.0 ps | 721.5 ps | 512.1 ps |
+| Delay, out falling | 554.8 ps | 654.0 ps | 475.2 ps |
+| Transition, out rising | 43.9 ps | 68.2 ps | 29.4 ps |
+| Transition, out falling | 42.9 ps | 69.4 ps | 29.9 ps |
+| Capacitance of inp and inn | 127.1 and 129.5 fF | 131.0 and 133.0 fF | 127.0 and 129.6 fF |
+| Leakage, mean of the two states | 4.48 mW | 4.46 mW | 5.02 mW |
+| Internal energy, out rising and falling | 0.213 and 0.043 pJ | | |
+
+These figures are read from the committed Liberty, which `make lib` wrote. signoff's arcs check ran each table again at one grid point per arc and edge, and the fast corner's run also between grid points, and found every delay and transition within 0.7 ps of the table at the grid points and within 4 ps between them. The rx bench's delay at tt (544 ps, the mean of both edges) is 36 ps below the Liberty's mean at about the same slew, because that bench switches every 5 ns, before the common-mode loop has settled.
+
+The Verilog model's specify block is written from the typical Liberty at 0.1 ns and 0.02 pF by char/specify.tcl. signoff holds each specify delay within the range of the tables of every corner in its configuration, so one value must lie within both the tt and ss tables and the ff tables, and a min:typ:max triple taken from the three corners fails both runs. The ss and ff delays therefore reach a timing simulation as SDF from their Liberty.
+
 ## Lane
 
 Each signal slice of isr_lane_lvds holds one isr_clamp_rc_lv on vdd, and the clamp slice holds isr_clamp_rc_hv on vdd33. The two isr_clamp_rc_lv are sized together on their rc-extracted netlists for the textbook pulse, so that every sg13_lv device of the lane meets the thin-oxide row of the Limits table in every pin pair and polarity. The lane is not built yet, and its cases stand on the pending list.
