@@ -24,9 +24,11 @@ test: check lvs-klayout fingers signoff
 	$(MAKE) datasheets
 	$(MAKE) signoff-ff
 
-# tests/fingers.test plants a fault against the extracted lv clamp, and
-# tests/clamp.test reads the extracted hv clamp's leakage
-check: views build/extracted/isr_clamp_rc_lv.spice build/extracted/isr_clamp_rc_hv.spice
+# tests/fingers.test plants a fault against the extracted lv clamp,
+# tests/clamp.test reads the extracted hv clamp's leakage, and
+# tests/char.test characterises the extracted receiver
+check: views build/extracted/isr_clamp_rc_lv.spice build/extracted/isr_clamp_rc_hv.spice \
+    build/extracted/isr_rx_lvds.spice build/extracted/isr_bias.spice
 	$(TCLSH) tests/all.tcl
 
 # LAYOUT
@@ -103,7 +105,7 @@ build/char/isr_rx_lvds.spice: build/extracted/isr_rx_lvds.spice build/extracted/
 	mkdir -p build/char
 	cat $^ > $@
 
-build/lib/isr_%.lib: build/char/isr_rx_lvds.spice char/char.tcl benches/lib/pulse.tcl benches/lib/netlist.tcl lef/isr_rx_lvds.lef
+build/lib/isr_%.lib: build/char/isr_rx_lvds.spice char/char.tcl benches/lib/pulse.tcl benches/lib/netlist.tcl benches/lib/waveform.tcl lef/isr_rx_lvds.lef
 	mkdir -p build/log
 	$(TCLSH) char/char.tcl --corner $* --netlist $< --bias $< --out $@ --dir build/char/$* \
 	    > build/log/char_$*.txt 2>&1 || { tail -n 20 build/log/char_$*.txt; exit 1; }

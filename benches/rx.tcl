@@ -4,6 +4,7 @@ source [file join $here lib netlist.tcl]
 source [file join $here lib options.tcl]
 source [file join $here lib prbs.tcl]
 source [file join $here lib recheck.tcl]
+source [file join $here lib waveform.tcl]
 
 namespace eval rx {
     variable subcircuits {isr_rx_lvds isr_bias}
@@ -206,33 +207,8 @@ proc rx::offset_deck {options cells rung steps} {
 }
 
 # WAVEFORMS
-# Columns of numbers, the first never falling from line to line: ngspice
-# takes steps near a breakpoint that may print as the same time.
 proc rx::waveform {path columns} {
-    if {[catch {open $path} channel]} {error "rx: cannot read the waveform $path"}
-    set text [read $channel]
-    close $channel
-    for {set i 0} {$i < $columns} {incr i} {set column($i) {}}
-    set number 0
-    set previous ""
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $columns} {error "rx: $path:$number: unreadable line '$line'"}
-        foreach word $words {
-            if {![string is double -strict $word]} {error "rx: $path:$number: unreadable line '$line'"}
-        }
-        if {$previous ne "" && [lindex $words 0] < $previous} {
-            error "rx: $path:$number: the first column falls"
-        }
-        set previous [lindex $words 0]
-        for {set i 0} {$i < $columns} {incr i} {lappend column($i) [lindex $words $i]}
-    }
-    if {[llength $column(0)] < 2} {error "rx: $path holds fewer than two points"}
-    set table {}
-    for {set i 0} {$i < $columns} {incr i} {lappend table $column($i)}
-    return $table
+    return [waveform::read $path $columns rx]
 }
 
 # Crossings of level by values over times, each {time direction}, interpolated.

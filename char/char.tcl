@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches lib pulse.tcl]
 source [file join $root benches lib netlist.tcl]
+source [file join $root benches lib waveform.tcl]
 
 namespace eval char {
     variable cell isr_rx_lvds
@@ -191,30 +192,8 @@ proc char::static_deck {options state rung steps} {
 }
 
 # WAVEFORMS
-# Columns of numbers whose first never falls.
 proc char::waveform {path columns} {
-    if {[catch {open $path} channel]} {error "char: cannot read the waveform $path"}
-    set text [read $channel]
-    close $channel
-    set table [lrepeat $columns {}]
-    set number 0
-    set previous ""
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $columns} {error "char: $path:$number: unreadable line '$line'"}
-        foreach word $words {
-            if {![string is double -strict $word]} {error "char: $path:$number: unreadable line '$line'"}
-        }
-        if {$previous ne "" && [lindex $words 0] < $previous} {error "char: $path:$number: the time falls"}
-        set previous [lindex $words 0]
-        for {set i 0} {$i < $columns} {incr i} {
-            lset table $i [concat [lindex $table $i] [list [lindex $words $i]]]
-        }
-    }
-    if {[llength [lindex $table 0]] < 2} {error "char: $path holds fewer than two points"}
-    return $table
+    return [waveform::read $path $columns char]
 }
 
 # First time after 'after' that values cross level in direction (rise or fall).

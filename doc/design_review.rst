@@ -69,7 +69,7 @@ Findings of the first review
      - The lane macro needs a fast-corner Liberty.
      - not ranked
      - A configuration of its own, signoff/isr_ff.toml.
-     - The lane. Open.
+     - signoff/isr_ff.toml runs the models checks at ff (1.32 V, 3.6 V, -40 C) on lib/isr_ff.lib, which char/char.tcl writes for isr_rx_lvds, and its liberty, logic and arcs pass. The lane's own fast-corner Liberty comes with the lane. Open.
    * - Noted
      - The receiver rows hold the common mode at 1.2 V only.
      - not ranked
@@ -142,7 +142,7 @@ Findings of the review of the changed plan
      - The CI budget does not hold on two cores.
      - medium
      - The fast corner in a configuration of its own; the ring fixture's clamp as one instance; 15 pin pairs.
-     - Lane and demonstrator. Open.
+     - signoff/isr_ff.toml holds the fast corner's models checks, so the pulse sweeps run at tt and ss only. The rest comes with the lane and the demonstrator. Open.
    * - CR-5
      - The lv clamp's leakage row ran hot only at ss.
      - medium
