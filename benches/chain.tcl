@@ -15,13 +15,19 @@ namespace eval chain {
 # OPTIONS
 # Defaults come from signoff's environment; the study passes its own files.
 # Without --clamp the chain uses the netlist's isr_clamp_rc_hv; --clamp WIDTH
-# draws the stand-in of that width in um in the deck instead.
+# draws the stand-in of that width in um in the deck instead. --series OHM
+# puts a resistor into vdd33 between the protection and the clamp, for the
+# loop budget.
 proc chain::options {argv} {
     set esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
-    set options [options::parse chain $argv [dict create esd $esd steps "" only "" clamp "" config $recheck::config] \
-        {} {esd config}]
+    set options [options::parse chain $argv \
+        [dict create esd $esd steps "" only "" clamp "" series "" config $recheck::config] {} {esd config}]
     if {[dict get $options clamp] ne ""} {
         pulse::number [dict get $options clamp]
+    }
+    set series [dict get $options series]
+    if {$series ne "" && (![string is double -strict $series] || $series <= 0 || !($series < Inf))} {
+        error "chain: a series resistance of '$series' ohm is not a number above 0"
     }
     dict set options wiring [wiring::prepare $options]
     return $options
@@ -48,24 +54,30 @@ proc chain::junctions {cells kit} {
     return $found
 }
 
-# The vdd33 clamp: {description lines}. An empty width takes the netlist's
-# isr_clamp_rc_hv, a width the stand-in.
-proc chain::clamp {cells width} {
+# The vdd33 clamp on node: {description lines}. An empty width takes the
+# netlist's isr_clamp_rc_hv, a width the stand-in.
+proc chain::clamp {cells width {node vdd33}} {
     if {$width ne ""} {
-        return [list "stand-in of $width um in the deck" [fixture::clamp_hv vdd33 iovss $width]]
+        return [list "stand-in of $width um in the deck" [fixture::clamp_hv $node iovss $width]]
     }
     if {![dict exists $cells isr_clamp_rc_hv]} {
         error "chain: the netlist holds no isr_clamp_rc_hv, and no --clamp WIDTH was given for the stand-in"
     }
     return [list "isr_clamp_rc_hv from the netlist" \
-        [netlist::instance $cells isr_clamp_rc_hv xclamp {vdd33 vdd33 iovss iovss}]]
+        [netlist::instance $cells isr_clamp_rc_hv xclamp [list vdd33 $node iovss iovss]]]
 }
 
-proc chain::body {cells clamp reference polarity network} {
+proc chain::body {cells clamp reference polarity network {series ""}} {
+    set node vdd33
+    set loop {}
+    if {$series ne ""} {
+        set node clamp_vdd33
+        set loop [list "Rloop vdd33 clamp_vdd33 $series"]
+    }
     set lines [list \
         [netlist::instance $cells isr_esd_dual xdual {pad pad vdd33 vdd33 iovss iovss}] \
         [netlist::instance $cells isr_esd_sec xsec {pad pad gate gate vdd33 vdd33 iovss iovss}] \
-        [lindex [clamp $cells $clamp] 1] \
+        {*}$loop [lindex [clamp $cells $clamp $node] 1] \
         [fixture::rx_input gate rx_ref vdd33 iovss 0] \
         "* the other input, unzapped, held between the rails" \
         "Rrefh vdd33 rx_ref 100e3" \
@@ -102,7 +114,8 @@ proc chain::measures {junctions} {
 proc chain::deck {options cells case reference polarity network saves lets method steps} {
     return [pulse::deck "* chain: $case" \
         [list [dict get $options header] [dict get $options wiring path]] \
-        [body $cells [dict get $options clamp] $reference $polarity $network] $saves $lets $method $steps]
+        [body $cells [dict get $options clamp] $reference $polarity $network [dict get $options series]] \
+        $saves $lets $method $steps]
 }
 
 # RUN
@@ -136,6 +149,9 @@ proc chain::main {argv} {
     set rows [recheck::bench_rows [recheck::limits [dict get $options config]] chain]
     set results [pulse::ladder $cases [pulse::cores] [dict get $options steps]]
     puts stdout "vdd33 clamp: $clamp"
+    if {[dict get $options series] ne ""} {
+        puts stdout "vdd33 loop: [dict get $options series] ohm between the protection and the clamp"
+    }
     puts stdout [wiring::describe [dict get $options wiring]]
     set code [report stdout $results $oxide $reverse $junctions]
     recheck::run stdout $rows $cases $results [list chain::figures $oxide $reverse] \

@@ -195,6 +195,21 @@ test chain-19 {an isr_clamp_rc_hv whose ports are not the chain's nets is refuse
     chain::body [netlist::read [cells_with_clamp wrong_clamp {vdd iovss}]] "" iovss pos textbook
 } -returnCodes error -result {netlist: no net for port vdd of isr_clamp_rc_hv}
 
+test chain-20 {a series resistance goes into vdd33 between the protection and the clamp} -body {
+    set cells [netlist::read [cells_with_clamp series_clamp {vdd33 iovss}]]
+    set plain [chain::body $cells "" iovss pos textbook]
+    set series [chain::body $cells "" iovss pos textbook 0.05]
+    list [regexp -line {^Rloop } $plain] [regexp -line {^Rloop vdd33 clamp_vdd33 0.05$} $series] \
+        [regexp -line {^xclamp clamp_vdd33 iovss isr_clamp_rc_hv$} $series] \
+        [regexp -line {^xdual pad vdd33 iovss isr_esd_dual$} $series]
+} -result {0 1 1 1}
+
+test chain-21 {a series resistance of zero, below zero or garbled fails} -body {
+    lmap value {0 -0.1 0.1ohm inf} {
+        catch {chain::options [list --header $header --netlist $header --dir $work --series $value]}
+    }
+} -result {1 1 1 1}
+
 # SOLVERS
 test chain-solvers {one chain case on KLU and on the default solver: every printed figure within 0.1%} -body {
     solvers::both [file join $root benches chain.tcl] chain [list --header $header --dir [file join $work solvers] \

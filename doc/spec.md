@@ -203,6 +203,24 @@ The chain bench on these netlists, with the rc-extracted isr_clamp_rc_hv fed at 
 
 The worst case at both corners is the positive textbook zap against iovss. The reverse current flows in the down diode D6 while the pad stands at 11.94 V, past the 11.75 V from which the down diodes begin to break down. It is 16 uA, under the row but 2,700 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
 
+### Loop budget
+
+What the slice and the lane may add to the pulse loop is measured on the chain at ss (review finding BR-1). `benches/chain.tcl --series OHM` puts a resistor into vdd33 between the protection and the rc-extracted hv clamp, and study/budget/sweep.tcl steps it over the two textbook zaps whose current returns through the clamp, on the netlist and header that `signoff sim signoff/isr.toml chain --corner ss` wrote (the sweep's table is study/budget/results.txt). The positive zap against iovss sets every figure.
+
+| Series resistance | gate_peak_v | pad_peak_v | reverse_ma |
+|---|---|---|---|
+| 0 | 5.212 V | 11.945 V | 0.016 |
+| 5 mohm | 5.240 V | 11.974 V | 0.030 |
+| 10 mohm | 5.268 V | 12.002 V | 0.057 |
+| 15 mohm | 5.296 V | 12.031 V | 0.107 |
+| 20 mohm | 5.325 V | 12.060 V | 0.199 |
+| 30 mohm | 5.382 V | 12.115 V | 0.655 |
+| 35 mohm | 5.410 V | 12.141 V | 1.128 |
+| 40 mohm | 5.438 V | 12.166 V | 1.861 |
+| 100 mohm | 5.748 V | 12.372 V | 27.97 |
+
+The reverse current reaches 1 mA at 34 mohm, interpolated in its logarithm. The gate binds first. It rises 5.6 V per ohm, the loop's current times the resistance, because the secondary stage and the receiver take vdd33 on the protection's side of the resistor, and it reaches 5.3 V at 16 mohm. The loop budget at ss is therefore 16 mohm, hot, for everything that the slice and the lane put between the primaries and the hv clamp and back on iovss. A reference for the secondaries and the receiver taken on the clamp's side of that resistance (review finding PR-1) would leave the gate to the clamp's own voltage, and the budget to the reverse current's 34 mohm. Both figures are for the default stage of four up and three down diodes with the hv clamp as drawn.
+
 The extracted pad capacitance is the sum of every capacitor on pad in the abstract-view netlist. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes. The table is from builds of each count with `make BUILD=... ISR_UP=... ISR_DOWN=...`.
 
 | ISR_UP, ISR_DOWN | Pad capacitance | Kit diodes' metal | Our wiring | Wiring per diode |
@@ -465,7 +483,7 @@ The two edges' energies are held against a second simulation in tests/char.test.
 | Leakage, mean of the two states | 4.48 mW | 4.46 mW | 5.02 mW |
 | Internal energy, out rising and falling | 0.213 and 0.043 pJ | | |
 
-These figures are read from the committed Liberty, which `make lib` wrote. signoff's arcs check ran each table again at one grid point per arc and edge, and the fast corner's run also between grid points, and found every delay and transition within 0.7 ps of the table at the grid points and within 4 ps between them. The rx bench's delay at tt (544 ps, the mean of both edges) is 36 ps below the Liberty's mean at about the same slew, because that bench switches every 5 ns, before the common-mode loop has settled.
+These figures are read from the committed Liberty, which `make lib` wrote. signoff's arcs check ran each table again at one grid point per arc and edge, and the fast corner's run also between grid points, and found every delay and transition within 0.3 ps of the table at the grid points and within 3.8 ps (0.7%) between them (clean-clone run at de5408c). The rx bench's delay at tt (544 ps, the mean of both edges) is 36 ps below the Liberty's mean at about the same slew, because that bench switches every 5 ns, before the common-mode loop has settled.
 
 The Verilog model's specify block is written from the typical Liberty at 0.1 ns and 0.02 pF by char/specify.tcl. signoff holds each specify delay within the range of the tables of every corner in its configuration, so one value must lie within both the tt and ss tables and the ff tables, and a min:typ:max triple taken from the three corners fails both runs. The ss and ff delays therefore reach a timing simulation as SDF from their Liberty.
 
