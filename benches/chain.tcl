@@ -17,11 +17,18 @@ namespace eval chain {
 # Without --clamp the chain uses the netlist's isr_clamp_rc_hv; --clamp WIDTH
 # draws the stand-in of that width in um in the deck instead. --series OHM
 # puts a resistor into vdd33 between the protection and the clamp, for the
-# loop budget.
+# loop budget, and --quiet 1 moves the secondary stage's and the receiver's
+# vdd33 to the clamp's side of it.
 proc chain::options {argv} {
     set esd [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
     set options [options::parse chain $argv \
-        [dict create esd $esd steps "" only "" clamp "" series "" config $recheck::config] {} {esd config}]
+        [dict create esd $esd steps "" only "" clamp "" series "" quiet 0 config $recheck::config] {} {esd config}]
+    if {[dict get $options quiet] ni {0 1}} {
+        error "chain: --quiet takes 0 or 1, not '[dict get $options quiet]'"
+    }
+    if {[dict get $options quiet] && [dict get $options series] eq ""} {
+        error "chain: --quiet 1 needs a --series resistance"
+    }
     if {[dict get $options clamp] ne ""} {
         pulse::number [dict get $options clamp]
     }
@@ -67,20 +74,21 @@ proc chain::clamp {cells width {node vdd33}} {
         [netlist::instance $cells isr_clamp_rc_hv xclamp [list vdd33 $node iovss iovss]]]
 }
 
-proc chain::body {cells clamp reference polarity network {series ""}} {
+proc chain::body {cells clamp reference polarity network {series ""} {quiet 0}} {
     set node vdd33
     set loop {}
     if {$series ne ""} {
         set node clamp_vdd33
         set loop [list "Rloop vdd33 clamp_vdd33 $series"]
     }
+    set supply [expr {$quiet ? $node : "vdd33"}]
     set lines [list \
         [netlist::instance $cells isr_esd_dual xdual {pad pad vdd33 vdd33 iovss iovss}] \
-        [netlist::instance $cells isr_esd_sec xsec {pad pad gate gate vdd33 vdd33 iovss iovss}] \
+        [netlist::instance $cells isr_esd_sec xsec [list pad pad gate gate vdd33 $supply iovss iovss]] \
         {*}$loop [lindex [clamp $cells $clamp $node] 1] \
-        [fixture::rx_input gate rx_ref vdd33 iovss 0] \
+        [fixture::rx_input gate rx_ref $supply iovss 0] \
         "* the other input, unzapped, held between the rails" \
-        "Rrefh vdd33 rx_ref 100e3" \
+        "Rrefh $supply rx_ref 100e3" \
         "Rrefl rx_ref iovss 100e3" \
         "Vref $reference 0 0" \
         [pulse::source $network $polarity pad 0]]
@@ -114,7 +122,8 @@ proc chain::measures {junctions} {
 proc chain::deck {options cells case reference polarity network saves lets method steps} {
     return [pulse::deck "* chain: $case" \
         [list [dict get $options header] [dict get $options wiring path]] \
-        [body $cells [dict get $options clamp] $reference $polarity $network [dict get $options series]] \
+        [body $cells [dict get $options clamp] $reference $polarity $network [dict get $options series] \
+            [dict get $options quiet]] \
         $saves $lets $method $steps]
 }
 
@@ -151,6 +160,9 @@ proc chain::main {argv} {
     puts stdout "vdd33 clamp: $clamp"
     if {[dict get $options series] ne ""} {
         puts stdout "vdd33 loop: [dict get $options series] ohm between the protection and the clamp"
+        if {[dict get $options quiet]} {
+            puts stdout "the secondary stage and the receiver take vdd33 on the clamp's side"
+        }
     }
     puts stdout [wiring::describe [dict get $options wiring]]
     set code [report stdout $results $oxide $reverse $junctions]

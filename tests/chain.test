@@ -204,6 +204,20 @@ test chain-20 {a series resistance goes into vdd33 between the protection and th
         [regexp -line {^xdual pad vdd33 iovss isr_esd_dual$} $series]
 } -result {0 1 1 1}
 
+test chain-20b {with --quiet the secondary stage and the receiver take vdd33 on the clamp's side} -body {
+    set cells [netlist::read [cells_with_clamp quiet_clamp {vdd33 iovss}]]
+    set quiet [chain::body $cells "" iovss pos textbook 0.05 1]
+    list [regexp -line {^xsec pad gate clamp_vdd33 iovss isr_esd_sec$} $quiet] \
+        [regexp -line {^XRPT rx_ptail rx_pbias clamp_vdd33 clamp_vdd33 } $quiet] \
+        [regexp -line {^Rrefh clamp_vdd33 rx_ref } $quiet] [regexp -line {^xdual pad vdd33 iovss isr_esd_dual$} $quiet]
+} -result {1 1 1 1}
+
+test chain-20c {--quiet takes 0 or 1, and needs a series resistance} -body {
+    list [catch {chain::options [list --header $header --netlist $header --dir $work --series 0.01 --quiet 2]}] \
+        [catch {chain::options [list --header $header --netlist $header --dir $work --quiet 1]}] \
+        [catch {chain::options [list --header $header --netlist $header --dir $work --series 0.01 --quiet 1]}]
+} -result {1 1 0}
+
 test chain-21 {a series resistance of zero, below zero or garbled fails} -body {
     lmap value {0 -0.1 0.1ohm inf} {
         catch {chain::options [list --header $header --netlist $header --dir $work --series $value]}

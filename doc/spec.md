@@ -205,21 +205,44 @@ The worst case at both corners is the positive textbook zap against iovss. The r
 
 ### Loop budget
 
-What the slice and the lane may add to the pulse loop is measured on the chain at ss (review finding BR-1). `benches/chain.tcl --series OHM` puts a resistor into vdd33 between the protection and the rc-extracted hv clamp, and study/budget/sweep.tcl steps it over the two textbook zaps whose current returns through the clamp, on the netlist and header that `signoff sim signoff/isr.toml chain --corner ss` wrote (the sweep's table is study/budget/results.txt). The positive zap against iovss sets every figure.
+What the slice and the lane may add to the pulse loop is measured on the chain at ss (review finding BR-1). `benches/chain.tcl --series OHM` puts a resistor into vdd33 between the protection and the rc-extracted hv clamp, and study/budget/sweep.tcl steps it from 0 to 200 mohm over the two textbook zaps whose current returns through the clamp, on the netlist and header that `signoff sim signoff/isr.toml chain --corner ss` wrote (the sweep's table is study/budget/results.txt). The positive zap against iovss sets every figure of the drawn stage.
 
 | Series resistance | gate_peak_v | pad_peak_v | reverse_ma |
 |---|---|---|---|
 | 0 | 5.212 V | 11.945 V | 0.016 |
-| 5 mohm | 5.240 V | 11.974 V | 0.030 |
 | 10 mohm | 5.268 V | 12.002 V | 0.057 |
-| 15 mohm | 5.296 V | 12.031 V | 0.107 |
 | 20 mohm | 5.325 V | 12.060 V | 0.199 |
 | 30 mohm | 5.382 V | 12.115 V | 0.655 |
-| 35 mohm | 5.410 V | 12.141 V | 1.128 |
 | 40 mohm | 5.438 V | 12.166 V | 1.861 |
+| 60 mohm | 5.548 V | 12.250 V | 7.816 |
 | 100 mohm | 5.748 V | 12.372 V | 27.97 |
+| 200 mohm | 6.185 V | 12.608 V | 86.32 |
 
-The reverse current reaches 1 mA at 34 mohm, interpolated in its logarithm. The gate binds first. It rises 5.6 V per ohm, the loop's current times the resistance, because the secondary stage and the receiver take vdd33 on the protection's side of the resistor, and it reaches 5.3 V at 16 mohm. The loop budget at ss is therefore 16 mohm, hot, for everything that the slice and the lane put between the primaries and the hv clamp and back on iovss. A reference for the secondaries and the receiver taken on the clamp's side of that resistance (review finding PR-1) would leave the gate to the clamp's own voltage, and the budget to the reverse current's 34 mohm. Both figures are for the default stage of four up and three down diodes with the hv clamp as drawn.
+The reverse current reaches 1 mA at 34 mohm, interpolated in its logarithm. The gate binds first. It rises 5.6 V per ohm, the loop's current times the resistance, because the secondary stage and the receiver take vdd33 on the protection's side of the resistor, and it reaches 5.3 V at 16 mohm. The loop budget of the drawn stage at ss is therefore 16 mohm, hot, for everything that the slice and the lane put between the primaries and the hv clamp and back on iovss.
+
+The same sweep weighs the ways out that review finding BR-1 names, each at ss with hot wiring (study/budget/results.txt).
+
+| Variant | pad_peak_v at 0 ohm | Gate reaches 5.3 V at | Reverse current reaches 1 mA at | Budget |
+|---|---|---|---|---|
+| drawn: four up and three down, secondaries and receiver on the protection's vdd33 | 11.945 V | 15.6 mohm | 34.1 mohm | 15.6 mohm |
+| quiet references: the same, secondaries and receiver on the clamp's vdd33 (review finding PR-1) | 11.945 V | over 200 mohm | 34.2 mohm | 34.2 mohm |
+| five up diodes | 11.478 V | 20.5 mohm | 184 mohm | 20.5 mohm |
+| five up diodes and quiet references | 11.478 V | over 200 mohm | 185 mohm | 185 mohm |
+
+With quiet references the gate stays at 5.16 to 5.22 V up to 200 mohm, because the secondary stage then clamps it to the clamp's own voltage. The fifth up diode is a copy of the fourth with its straps, since four up diodes fill the 80 um width of isr_esd_dual. It lowers the positive zap's pad from 11.945 to 10.597 V, about the 6 A share that one more diode's 4.1 ohm takes off the stage. The negative zap against vdd33 then sets the pad (11.478 V, unchanged), and from 150 mohm also the reverse current, in the up diodes. The fifth diode costs about 62 fF of pad capacitance (review finding BR-1) on a pad_cap that is already over its bound. The sweep also ran the deck's stand-in clamp at 10,000 and 15,000 um, which put the gate over 5.3 V with no resistance at all (5.60 and 5.35 V), so a stand-in cannot weigh a wider clamp. That needs a drawn variant of isr_clamp_rc_hv.
+
+Before layout, the loop's pieces are estimated from the slice template and Magic's typical sheet and via resistances (section Pulse paths, with TopMetal1 at 18 and TopMetal2 at 11 mohm per square, 2.2 ohm per TopVia1 cut and 1.1 ohm per TopVia2 cut). Via arrays are counted at 4.3 cuts per um2 for Via2 to Via4, 1.42 for TopVia1 and 0.26 for TopVia2. Each piece is in series in the positive zap's loop.
+
+| Piece | Geometry assumed | 25 C | 125 C |
+|---|---|---|---|
+| pad pin to the primaries' pad trunk | Metal2, 70 um wide and 4 um long, from the pin's top edge at y = 3 um | 5.0 mohm | 6.9 mohm |
+| vdd33 from the primaries' bus to the TopMetal2 track | Via2 to TopVia2 over a 60 x 18 um landing at y = 140 to 158 um, where the vdd band keeps Metal3 and the vss band Metal4 to TopMetal1 at y = 160 to 178 um | 11.1 mohm | 15.3 mohm |
+| the track to the hv clamp | TopMetal2, 42.5 um deep, about 60 um on average from the landing to the clamp's feed along its 212 um edge | 15.5 mohm | 21.4 mohm |
+| TopMetal2 down to the clamp's bus | TopVia2 and TopVia1 over a 200 x 5 um strip | 5.8 mohm | 8.0 mohm |
+| iovss from the clamp to the ring's iovss band | Metal2 columns 200 um wide in all under the vdd and vss bands, 46 um from the inner edge to the band at y = 126 to 134 um, and Via2 into it over 200 x 8 um | 21.5 mohm | 29.7 mohm |
+| Total | | 58.9 mohm | 81.3 mohm |
+
+The estimate is five times the drawn stage's budget and more than twice the budget with quiet references alone. Of the variants swept, only five up diodes with quiet references leave room (185 mohm, 2.3 times the estimate). The slice is therefore drawn with that choice, or with a drawn wider hv clamp that the study shows to do as well, and the pieces are extracted from its layout and held to the budget of its choice.
 
 The extracted pad capacitance is the sum of every capacitor on pad in the abstract-view netlist. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes. The table is from builds of each count with `make BUILD=... ISR_UP=... ISR_DOWN=...`.
 
@@ -479,6 +502,7 @@ The two edges' energies are held against a second simulation in tests/char.test.
 | Delay, out falling | 554.8 ps | 654.0 ps | 475.2 ps |
 | Transition, out rising | 43.9 ps | 68.2 ps | 29.4 ps |
 | Transition, out falling | 42.9 ps | 69.4 ps | 29.9 ps |
+| Delay per load from 20 to 100 fF (drive), out rising and falling | 0.80 and 0.81 ps/fF | 1.25 and 1.34 ps/fF | 0.51 and 0.55 ps/fF |
 | Capacitance of inp and inn | 127.1 and 129.5 fF | 131.0 and 133.0 fF | 127.0 and 129.6 fF |
 | Leakage, mean of the two states | 4.48 mW | 4.46 mW | 5.02 mW |
 | Internal energy, out rising and falling | 0.213 and 0.043 pJ | | |
