@@ -55,6 +55,11 @@ switch -- $variant {
     }
     default {error "ISR_VARIANT must be hv or lv, not '$variant'"}
 }
+# the loop budget's study draws the hv clamp wider (ISR_HV_FINGERS)
+if {$variant eq "hv" && [info exists ::env(ISR_HV_FINGERS)]} {
+    isr::count ISR_HV_FINGERS $::env(ISR_HV_FINGERS) 240 400
+    set rows [list $::env(ISR_HV_FINGERS)]
+}
 set cell isr_clamp_rc_$variant
 if {$feed eq "edge" && [llength $rows] != 1} {error "$cell: the edge feed reaches the drain bus of one row only"}
 

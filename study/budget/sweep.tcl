@@ -12,14 +12,17 @@ foreach path [list $header $netlist] {
 }
 
 # VARIANTS
-# name: chain flags, and whether isr_esd_dual gains a fifth up diode
+# name: chain flags, whether isr_esd_dual gains a fifth up diode, and the hv
+# clamp's finger count where it is drawn wider than the library's 240
 set variants {
-    drawn       {{} 0}
-    quiet       {{--quiet 1} 0}
-    five_up     {{} 1}
-    five_quiet  {{--quiet 1} 1}
-    stand_10000 {{--clamp 10000} 0}
-    stand_15000 {{--clamp 15000} 0}
+    drawn       {{} 0 240}
+    quiet       {{--quiet 1} 0 240}
+    five_up     {{} 1 240}
+    five_quiet  {{--quiet 1} 1 240}
+    wide        {{} 0 300}
+    wide_quiet  {{--quiet 1} 0 300}
+    stand_10000 {{--clamp 10000} 0 240}
+    stand_15000 {{--clamp 15000} 0 240}
 }
 set series {0 0.01 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.15 0.2}
 if {[llength $argv]} {set variants [dict filter $variants key {*}$argv]}
@@ -70,20 +73,75 @@ proc five_up {netlist path} {
     return $path
 }
 
+# The hv clamp drawn with more fingers by the library's generator, its
+# schematic given the trigger that the generator prints, and extracted with
+# resistance by signoff as the library's own.
+proc wide_clamp {fingers} {
+    set folder [file join $::run clamp_$fingers]
+    file mkdir $folder
+    exec env ISR_HV_FINGERS=$fingers make -C $::root BUILD=study/budget/run/clamp_$fingers \
+        study/budget/run/clamp_$fingers/gds/isr_clamp_rc_hv.gds > [file join $folder make.txt] 2>@1
+    set channel [open [file join $folder log magic_isr_clamp_rc_hv.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {rhigh ([0-9.]+) um} $text -> length] || ![regexp {MIM w ([0-9.]+) um, trigger l ([0-9.]+) um} $text -> width trigger]} {
+        error "sweep: the generator printed no trigger for $fingers fingers"
+    }
+    set channel [open [file join $::root build xschem isr_clamp_rc_hv.spice]]
+    set text [read $channel]
+    close $channel
+    set count 0
+    incr count [regsub -line {^(XR1 .* rhigh .*)l=\S+} $text "\\1l=${length}e-6" text]
+    incr count [regsub -line {^(XC1 .* cap_cmim )w=\S+ l=\S+} $text "\\1w=${width}e-6 l=${trigger}e-6" text]
+    incr count [regsub -line {^(XM3 .* sg13_hv_nmos )w=\S+ (l=\S+) ng=\S+} $text "\\1w=[expr {$fingers * 50}]e-6 \\2 ng=$fingers" text]
+    if {$count != 3} {error "sweep: the hv clamp's schematic netlist has no XR1, XC1 or XM3 to change"}
+    set channel [open [file join $folder isr_clamp_rc_hv.spice] w]
+    puts -nonewline $channel $text
+    close $channel
+    exec signoff extract [file join $::root study budget clamp.toml] -D fingers=$fingers \
+        --out [file join $folder extract] --to [file join $folder net] isr_clamp_rc_hv > [file join $folder extract.txt] 2>@1
+    return [file join $folder net isr_clamp_rc_hv.spice]
+}
+
+# The chain's cells with isr_clamp_rc_hv swapped for another extraction
+proc swap_clamp {netlist clamp path} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regsub -nocase {\n\.subckt isr_clamp_rc_hv .*?\n\.ends[^\n]*} $text "" text]} {
+        error "sweep: no isr_clamp_rc_hv in $netlist"
+    }
+    set channel [open $clamp]
+    append text \n [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # RUNS
 # One chain bench per variant and resistance, each in its own folder, three
 # at a time with two ngspice runs each.
 file mkdir $run
 set five [five_up $netlist [file join $run five_up.spice]]
+set netlists [dict create 0,240 $netlist 1,240 $five]
+dict for {name variant} $variants {
+    lassign $variant flags fifth fingers
+    if {![dict exists $netlists $fifth,$fingers]} {
+        dict set netlists $fifth,$fingers [swap_clamp [expr {$fifth ? $five : $netlist}] [wide_clamp $fingers] \
+            [file join $run cells_${fifth}_$fingers.spice]]
+    }
+}
 set jobs {}
 dict for {name variant} $variants {
-    lassign $variant flags fifth
+    lassign $variant flags fifth fingers
     foreach ohms $series {
         set extra [expr {$ohms == 0 ? {} : [list --series $ohms]}]
         if {$ohms == 0 && [lsearch $flags --quiet] >= 0} {set extra [list --series 1e-6]}
         set key ${name}_$ohms
         lappend jobs $key [list env ISR_JOBS=2 tclsh [file join $root benches chain.tcl] {*}$flags {*}$extra \
-            --header $header --netlist [expr {$fifth ? $five : $netlist}] --only $cases \
+            --header $header --netlist [dict get $netlists $fifth,$fingers] --only $cases \
             --config [file join $root study budget no_rows.toml] --dir [file join $run $key] \
             > [file join $run $key.txt] 2>@1]
     }
