@@ -251,7 +251,7 @@ Findings of the review of the lane's body row
      - With the path's metal and hot wiring the chain at ss already puts the pad at 11.945 V, past the down diodes' breakdown onset, with 0.016 mA in reverse, so the 0.5 V that the plan left to the slice and the lane would pass a loop carrying of the order of 100 mA in reverse.
      - high
      - The budget is measured: a series resistance stepped into the chain's vdd33 path at ss until chain_reverse reaches 1 mA, split in the spec between the slice's riser, the vdd33 track's vias and the iovss crossing before the slice is drawn; five up diodes or a wider hv clamp if the pieces do not fit.
-     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 16 mohm and chain_reverse 1 mA at 34 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 34 mohm, with a drawn 15,000 um hv clamp and quiet references 101 mohm, and with five up diodes and quiet references 185 mohm. The loop's pieces, estimated before layout, come to 81 mohm hot, so the slice takes five up diodes and quiet references. Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
+     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 16 mohm and chain_reverse 1 mA at 34 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 34 mohm, with a drawn 15,000 um hv clamp and quiet references 101 mohm, and with five up diodes and quiet references 185 mohm. The loop's pieces, estimated before layout, come to 81 mohm hot, so the slice takes quiet references and either a fifth up diode or the wider clamp, neither of which fits as drawn (four up diodes fill the 80 um row, and the 300-finger clamp is 262 um wide). Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
    * - BR-2
      - isr_rx_lvds routes risers on Metal5 across the cell, so the termination's cap_cmim cannot stack over it as drawn, and a Metal5 plate on ct would face the receiver's channel at about 12 V during a pad zap.
      - high

@@ -244,7 +244,12 @@ Before layout, the loop's pieces are estimated from the slice template and Magic
 | iovss from the clamp to the ring's iovss band | Metal2 columns 200 um wide in all under the vdd and vss bands, 46 um from the inner edge to the band at y = 126 to 134 um, and Via2 into it over 200 x 8 um | 21.5 mohm | 29.7 mohm |
 | Total | | 58.9 mohm | 81.3 mohm |
 
-The estimate is five times the drawn stage's budget and more than twice the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 2.3 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.2 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. The slice is therefore drawn with five up diodes and quiet references, and its pieces are extracted from its layout and held to that budget.
+The estimate is five times the drawn stage's budget and more than twice the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 2.3 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.2 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. Quiet references are needed either way. Neither of the other two fits as drawn today:
+
+- A diodevdd_4kv is 17.8 x 37.05 um, so four fill the 80 um row of isr_esd_dual. A second row of up diodes takes about 45 um more depth than the slice's protection has below the core-side bars at y = 147.73 um.
+- The 300-finger clamp is 261.76 um wide against the lane's 240 um, and its edge feed reaches the drain bus of one row only.
+
+The slice's layout therefore decides between a fifth up diode outside the 80 um row and a clamp of two fed rows. Its pieces are then extracted from the layout and held to the budget of that choice.
 
 The extracted pad capacitance is the sum of every capacitor on pad in the abstract-view netlist. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes. The table is from builds of each count with `make BUILD=... ISR_UP=... ISR_DOWN=...`.
 
