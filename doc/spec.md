@@ -246,7 +246,7 @@ Before layout, the loop's pieces are estimated from the slice template and Magic
 
 The estimate is five times the drawn stage's budget and more than twice the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 2.3 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.2 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. Quiet references are needed either way. Neither of the other two fits as drawn today:
 
-- A diodevdd_4kv is 17.8 x 37.05 um, so four fill the 80 um row of isr_esd_dual. A second row of up diodes takes about 45 um more depth than the slice's protection has below the core-side bars at y = 147.73 um.
+- A diodevdd_4kv is 17.8 x 37.05 um, so four fill the 80 um row of isr_esd_dual. A second row of up diodes takes about 45 um of depth, and isr_esd_dual (137.5 um deep, placed at y = 3.5 um) leaves about 7 um below the core-side bars at y = 147.73 um, before the double-ring strip.
 - The 300-finger clamp is 261.76 um wide against the lane's 240 um, and its edge feed reaches the drain bus of one row only.
 
 The slice's layout therefore decides between a fifth up diode outside the 80 um row and a clamp of two fed rows. Its pieces are then extracted from the layout and held to the budget of that choice.
