@@ -583,6 +583,8 @@ The logic check runs each cell's named bench once more. A cell with no logic nam
 
 The whole of `.ci/run` on a clean clone of main with an empty HOME, which prints its wall time and CPU-minutes at its end, took 18 min 19 s and 44.0 CPU-minutes on four cores (`taskset -c 4-7`, commit c448de3), against 26 min 13 s and 62.7 CPU-minutes for the tree before KLU (ae3c2a0) on the same cores, taken by `/usr/bin/time` since that tree's .ci/run printed none. On two cores (`taskset -c 0,1`) the same run at c448de3 took 24 min 28 s and 44.0 CPU-minutes, against 34 min 29 s and 59.1 CPU-minutes at ae3c2a0. Both two-core runs had other work on the remaining cores. After the clamp bench took its leakage from the iovss return, the run at 8b0f2b6 took 11 min 18 s and 41.2 CPU-minutes on all eight cores, and every recheck row passed at both corners.
 
+The receiver's characteriser runs 50 transients and two operating points at each of its three corners, one ngspice each, about 2 CPU-minutes a corner. `make lib` took 59 s and 6.1 CPU-minutes on eight cores. With it, tests/char.test, the models checks of both configurations and the fault char_slew_thresholds, the clean-clone run at de5408c took 14 min 52 s and 58.3 CPU-minutes on eight cores, and 32 min 36 s and 59.8 CPU-minutes on two (`taskset -c 0,1`, with the loop budget's sweeps on the other cores).
+
 ## Area
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.

@@ -13,7 +13,7 @@ Self-biased current reference on vdd33 for IHP SG13G2: a beta multiplier of sg13
 
 ## Figures
 
-From `signoff sim signoff/isr.toml bias` on the extracted netlist, with ibias held at 1.0 V.
+From `signoff run signoff/isr.toml` on the extracted netlist, with ibias held at 1.0 V.
 
 <!-- FIGURES FROM THE RUN -->
 
