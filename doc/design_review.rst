@@ -218,7 +218,7 @@ Findings of the review of the lane floor plan
      - The 6 A loop between the rows had no legal low-resistance path.
      - high
      - The lane's pulse loop budgeted by hand in the spec before the slice is drawn, the track's vias where they are legal, and five up diodes if the budget fails.
-     - Carried by isr_slice_in. The primaries' pins now sit where that plan lands the riser, the track and the band. Pending row plan:budget:lane_loop.
+     - The track's stack is placed in doc/spec.md, section Via landing: Via2 to Via4 in the free row at y 134.6 to 139.4 um, TopVia1 and TopVia2 in a window where the vdd band leaves Metal5 and TopMetal1 (21.0 mohm at 25 C). The loop's pieces total 94.9 mohm hot against the measured budgets (section Loop budget). The primaries' pins sit where that plan lands the riser, the track and the band. Carried by isr_slice_in. Pending row plan:budget:lane_loop.
    * - PR-3
      - A clamp with one pin per net cannot show how the lane feeds it.
      - high
@@ -233,7 +233,7 @@ Findings of the review of the lane floor plan
      - The signal slice had no room at its inner edge.
      - medium
      - A depth budget for isr_slice_in, with the protection below the kit's core-side bars and a double-ring strip at the inner edge.
-     - Carried by isr_slice_in. isr_esd_dual is 137.5 um high and spans y 3.5 to 141.0 um of the slice, 6.7 um under the NWell bar at 147.73 um. Pending row plan:budget:slice_depth.
+     - The depth budget is in doc/spec.md, section Depth budget: isr_esd_dual spans y 3.5 to 141.0 um, the double-ring strip y 141.5 to 145.9 um, then 1.8 um (NW.b1) to the kit's NWell bar at 147.73 um, and isr_esd_sec moves to the lane. The slice is not drawn yet. Pending row plan:budget:slice_depth.
 
 Findings of the review of the lane's body row
 ---------------------------------------------
@@ -251,7 +251,7 @@ Findings of the review of the lane's body row
      - With the path's metal and hot wiring the chain at ss already puts the pad at 11.945 V, past the down diodes' breakdown onset, with 0.016 mA in reverse, so the 0.5 V that the plan left to the slice and the lane would pass a loop carrying of the order of 100 mA in reverse.
      - high
      - The budget is measured: a series resistance stepped into the chain's vdd33 path at ss until chain_reverse reaches 1 mA, split in the spec between the slice's riser, the vdd33 track's vias and the iovss crossing before the slice is drawn; five up diodes or a wider hv clamp if the pieces do not fit.
-     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 16 mohm and chain_reverse 1 mA at 34 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 34 mohm, with a drawn 15,000 um hv clamp and quiet references 101 mohm, and with five up diodes and quiet references 185 mohm. The loop's pieces, estimated before layout, come to 81 mohm hot, so the slice takes quiet references and either a fifth up diode or the wider clamp, neither of which fits as drawn (four up diodes fill the 80 um row, and the 300-finger clamp is 262 um wide). Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
+     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 16 mohm and chain_reverse 1 mA at 34 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 34 mohm, with a drawn 15,000 um hv clamp and quiet references 101 mohm, and with five up diodes and quiet references 185 mohm. The loop's pieces, estimated before layout, come to 95 mohm hot, so the slice takes quiet references and either a fifth up diode or the wider clamp, neither of which fits as drawn (four up diodes fill the 80 um row, and the 300-finger clamp is 262 um wide). Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
    * - BR-2
      - isr_rx_lvds routes risers on Metal5 across the cell, so the termination's cap_cmim cannot stack over it as drawn, and a Metal5 plate on ct would face the receiver's channel at about 12 V during a pad zap.
      - high

@@ -238,18 +238,45 @@ Before layout, the loop's pieces are estimated from the slice template and Magic
 | Piece | Geometry assumed | 25 C | 125 C |
 |---|---|---|---|
 | pad pin to the primaries' pad trunk | Metal2, 70 um wide and 4 um long, from the pin's top edge at y = 3 um | 5.0 mohm | 6.9 mohm |
-| vdd33 from the primaries' bus to the TopMetal2 track | Via2 to TopVia2 over a 60 x 18 um landing at y = 140 to 158 um, where the vdd band keeps Metal3 and the vss band Metal4 to TopMetal1 at y = 160 to 178 um | 11.1 mohm | 15.3 mohm |
+| vdd33 from the primaries' bus to the TopMetal2 track | Via2, Via3 and Via4 in the free row, TopVia1 and TopVia2 in the window where the vdd band leaves Metal5 and TopMetal1 (below) | 21.0 mohm | 29.0 mohm |
 | the track to the hv clamp | TopMetal2, 42.5 um deep, about 60 um on average from the landing to the clamp's feed along its 212 um edge | 15.5 mohm | 21.4 mohm |
 | TopMetal2 down to the clamp's bus | TopVia2 and TopVia1 over a 200 x 5 um strip | 5.8 mohm | 8.0 mohm |
 | iovss from the clamp to the ring's iovss band | Metal2 columns 200 um wide in all under the vdd and vss bands, 46 um from the inner edge to the band at y = 126 to 134 um, and Via2 into it over 200 x 8 um | 21.5 mohm | 29.7 mohm |
-| Total | | 58.9 mohm | 81.3 mohm |
+| Total | | 68.8 mohm | 94.9 mohm |
 
-The estimate is five times the drawn stage's budget and more than twice the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 2.3 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.2 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. Quiet references are needed either way. Neither of the other two fits as drawn today:
+The estimate is six times the drawn stage's budget and nearly three times the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 1.9 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.06 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. Quiet references are needed either way. Neither of the other two fits as drawn today:
 
 - A diodevdd_4kv is 17.8 x 37.05 um, so four fill the 80 um row of isr_esd_dual. A second row of up diodes takes about 45 um of depth, and isr_esd_dual (137.5 um deep, placed at y = 3.5 um) leaves about 7 um below the core-side bars at y = 147.73 um, before the double-ring strip.
 - The 300-finger clamp is 261.76 um wide against the lane's 240 um, and its edge feed reaches the drain bus of one row only.
 
 The slice's layout therefore decides between a fifth up diode outside the 80 um row and a clamp of two fed rows. Its pieces are then extracted from the layout and held to the budget of that choice.
+
+### Via landing
+
+No one layer is free of the bands from Metal2 to the vdd33 track, so the track's stack climbs in two places (review finding PR-2). The rule values are those of the kit's DRC deck (Metal3 to Metal5 spacing 0.6 um beside wide metal, Via2 to Via4 0.19 um at 0.29 um in arrays, TopVia1 0.42 um at 0.42 um with TopMetal1 enclosing by 0.42 um, TopMetal1 spacing 1.64 um, TopVia2 0.9 um at 1.06 um with 0.5 um enclosures by TopMetal1 and TopMetal2).
+
+| Level | Where | Cuts per slice | 25 C |
+|---|---|---|---|
+| Via2, Via3, Via4 | the free row, Metal3 to Metal5 at y = 134.6 to 139.4 um (0.6 um from the iovss band below and the vss and vdd bands above), x = 2 to 78 um: 10 rows of 158 | 1,580 each | 5.7 mohm each |
+| TopVia1 | Metal5 continues up into the window at y = 140 to 158 um, where the vdd band leaves Metal5 and TopMetal1 and stays on Metal4; TopMetal1 at y = 135.64 to 158.36 um: 26 rows of 89 | 2,300 | 1.0 mohm |
+| TopVia2 | under the track from y = 138.0 to 157.86 um (0.5 um inside the track and the TopMetal1): 10 rows of 38 | 380 | 2.9 mohm |
+
+The stack comes to 21.0 mohm at 25 C. The vdd band keeps Metal4 across the window, and the vss band keeps all its layers, so both stay continuous. TopMetal1 alone in the free row would span only y = 135.64 to 138.36 um and could not enclose a TopVia2 under a track that starts at y = 137.5 um, which is why TopVia1 and TopVia2 land in the window.
+
+### Depth budget
+
+The kit's pad cells and fillers run NWell bars across their side edges at y = 147.73 to 149.27 um and 166.23 to 167.77 um (section Edge bars below Metal2), and a slice continues them. The protection therefore ends below the first bar, with a double ring toward the core (review finding PR-5).
+
+| y | Holds |
+|---|---|
+| 0 to 3 um | the pad pin |
+| 3.5 to 141.0 um | isr_esd_dual as drawn (137.5 um) |
+| 141.5 to 142.8 um | p+ isolator ring (ptap1 on iovss, 1.3 um) |
+| 143.1 to 145.9 um | NWell isolator ring (ntap1 on vdd33, 1.3 um, in NWell 0.31 um around it) |
+| 145.9 to 147.73 um | NWell spacing to the kit's bar at another potential (NW.b1, 1.8 um) |
+| 147.73 to 180 um | the kit's core-side bars and the core pins on Metal2, nothing else of ours below Metal3 |
+
+isr_esd_dual as drawn leaves about 0.5 um to spare. isr_esd_sec (36.49 x 53.65 um) does not fit, so it moves to the lane (the middle position or the body row beside the receiver's inputs), and the slice's inner pin is the protected pad node. A second row of up diodes does not fit either (section Loop budget).
 
 The extracted pad capacitance is the sum of every capacitor on pad in the abstract-view netlist. It includes the kit diodes' own metal, 21.3 fF in each diodevdd_4kv and 16.7 fF in each diodevss_4kv, which no wiring change removes. The table is from builds of each count with `make BUILD=... ISR_UP=... ISR_DOWN=...`.
 
