@@ -68,6 +68,21 @@ What decided:
 - The isolation resistor moves the gate by 0.08 to 0.18 V between 300 ohm and 1 kohm, and the pad capacitance by 50 fF. We keep 500 ohm, because 1 kohm with the receiver's input (about 110 fF plus the secondaries and wiring, near 190 fF) puts the input pole near 0.8 GHz, below what the 2 Gb/s goal needs.
 - No candidate with a clean reverse margin meets 500 fF. Three up and two down come closest and still miss at ss (503 fF). The bound and the kit devices cannot both be met with the primaries this study allows, so pad_cap stays pending.
 
+### On the drawn clamp with the path's metal
+
+The same sweep with the library's rc-extracted isr_clamp_rc_hv in place of the stand-in (`tclsh study/chain/sweep.tcl --out study/chain/results_rc.txt '4 3 7.44 rc' ...`, 3.5 minutes and 17 CPU-minutes on eight cores) runs each variant on netlists with the primaries' metal and hot wiring at ss. Its first row repeats the sign-off run's chain and padcap figures. The fifth up diode does not fit the drawn cell (ISR_UP runs from 2 to 4), so it is weighed in doc/spec.md, section Loop budget, and 5, 3 above is the stand-in study's.
+
+| Up, down | rppd l (um) | Gate tt / ss (V) | Pad tt / ss (V) | Reverse tt / ss (mA) | Pad cap tt / ss (fF) |
+|---|---|---|---|---|---|
+| 4, 3 | 7.44 (500 ohm) | 4.56 / 5.21 | 11.07 / 11.94 | 0 / 0.016 | 632.5 / 639.8 |
+| 4, 3 | 11.3 (750 ohm) | 4.52 / 5.16 | 11.08 / 11.95 | 0 / 0.018 | 613.3 / 618.3 |
+| 4, 3 | 15.14 (1 kohm) | 4.49 / 5.14 | 11.08 / 11.95 | 0 / 0.020 | 595.5 / 599.6 |
+| 4, 2 | 7.44 | 4.56 / 5.21 | 13.03 / 13.32 | 69 / 144 | 558.2 / 564.3 |
+| 4, 2 | 15.14 | 4.49 / 5.14 | 13.04 / 13.32 | 71 / 145 | 521.2 / 524.1 |
+| 3, 3 | 7.44 | 4.45 / 5.08 | 12.37 / 12.98 | 147 / 191 | 562.1 / 567.4 |
+
+With the path's metal, two down diodes or three up put tens to hundreds of mA into breakdown, where the stand-in study showed microamperes, so four up and three down stay. A longer isolation resistor is the one lever left. At 1 kohm it takes 40 fF off the pad and 77 mV off the gate at ss, which is 14 mohm more of the drawn stage's loop budget, and leaves pad_cap at 600 fF. The receiver's rows behind 1 kohm are not run yet, and the input pole near 0.8 GHz found above still stands against the 2 Gb/s goal.
+
 ## Isolation resistor current
 
 The largest voltage across the resistor is 6.77 V (ss, zap against vdd33, positive, textbook, in the run above), so about 13.5 mA, or 3.4 mA per um of its 4 um width. IMRPPD (SG13G2 Process Specification, section 2.8) is 1.2 mA per um, a DC lifetime limit. We report the ratio as a caveat and do not limit it.

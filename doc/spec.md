@@ -231,7 +231,7 @@ The same sweep weighs the ways out that review finding BR-1 names, each at ss wi
 | hv clamp drawn with 300 fingers (15,000 um) | 11.562 V | 24.9 mohm | 100 mohm | 24.9 mohm |
 | the same with quiet references | 11.562 V | 171 mohm | 101 mohm | 101 mohm |
 
-With quiet references the gate stays at 5.16 to 5.22 V up to 200 mohm, because the secondary stage then clamps it to the clamp's own voltage. The fifth up diode is a copy of the fourth with its straps, since four up diodes fill the 80 um width of isr_esd_dual. It lowers the positive zap's pad from 11.945 to 10.597 V, about the 6 A share that one more diode's 4.1 ohm takes off the stage. The negative zap against vdd33 then sets the pad (11.478 V, unchanged), and from 150 mohm also the reverse current, in the up diodes. The fifth diode costs about 62 fF of pad capacitance (review finding BR-1) on a pad_cap that is already over its bound. The wider hv clamp is the library's generator with 300 fingers in its one row (ISR_HV_FINGERS, 261.76 um wide, beyond the lane's 240 um), its trigger redrawn by the generator to about the same RC and its inverter unchanged, extracted with resistance by `signoff extract` (study/budget/clamp.toml). It lowers the pad by 0.38 V but raises the gate at no resistance from 5.212 to 5.271 V, since the same inverter drives a quarter more gate. The deck's stand-in clamp at 10,000 and 15,000 um put the gate over 5.3 V with no resistance at all (5.60 and 5.35 V), so a stand-in cannot weigh the clamp's width.
+With quiet references the gate stays at 5.16 to 5.22 V up to 200 mohm, because the secondary stage then clamps it to the clamp's own voltage. The fifth up diode is a copy of the fourth with its straps, since four up diodes fill the 80 um width of isr_esd_dual. It lowers the positive zap's pad from 11.945 to 10.597 V, about the 6 A share that one more diode's 4.1 ohm takes off the stage. The negative zap against vdd33 then sets the pad (11.478 V, unchanged), and from 150 mohm also the reverse current, in the up diodes. The fifth diode costs 60 fF of pad capacitance in the protection study's sweep (707.7 against 647.7 fF at tt, study/chain/results.txt), on a pad_cap that is already over its bound. The wider hv clamp is the library's generator with 300 fingers in its one row (ISR_HV_FINGERS, 261.76 um wide, beyond the lane's 240 um), its trigger redrawn by the generator to about the same RC and its inverter unchanged, extracted with resistance by `signoff extract` (study/budget/clamp.toml). It lowers the pad by 0.38 V but raises the gate at no resistance from 5.212 to 5.271 V, since the same inverter drives a quarter more gate. The deck's stand-in clamp at 10,000 and 15,000 um put the gate over 5.3 V with no resistance at all (5.60 and 5.35 V), so a stand-in cannot weigh the clamp's width.
 
 Before layout, the loop's pieces are estimated from the slice template and Magic's typical sheet and via resistances (section Pulse paths, with TopMetal1 at 18 and TopMetal2 at 11 mohm per square, 2.2 ohm per TopVia1 cut and 1.1 ohm per TopVia2 cut). Via arrays are counted at 4.3 cuts per um2 for Via2 to Via4, 1.42 for TopVia1 and 0.26 for TopVia2. Each piece is in series in the positive zap's loop.
 
