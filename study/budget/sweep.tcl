@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root study budget lib.tcl]
 set run [file join $root study budget run]
 
 # INPUTS
@@ -25,53 +26,23 @@ set variants {
     stand_15000 {{--clamp 15000} 0 240}
 }
 set series {0 0.01 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.15 0.2}
-if {[llength $argv]} {set variants [dict filter $variants key {*}$argv]}
+
+# A first argument --out FILE writes the table there instead of
+# results.txt, and further arguments name the variants to run.
+set out [file join $root study budget results.txt]
+if {[lindex $argv 0] eq "--out"} {
+    set out [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv]} {
+    foreach name $argv {
+        if {![dict exists $variants $name]} {error "sweep: no variant $name"}
+    }
+    set variants [dict filter $variants key {*}$argv]
+}
 
 # The two textbook zaps whose current returns through the hv clamp
 set cases {iovss_pos_textbook vdd33_neg_textbook}
-
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
-        error "sweep: no $name in\n$text"
-    }
-    return $value
-}
-
-# A fifth up diode as a copy of XD4 with its own straps to pad and vdd33 of
-# XD4's resistance and its guard on XD4's. No such cell is drawn: four up
-# diodes fill the 80 um width, so this is the study's estimate.
-proc five_up {netlist path} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    set inside 0
-    set added 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+isr_esd_dual\M} $line]} {set inside 1}
-        if {$inside && [regexp -nocase {^XD4\s+(\S+)\s+(\S+)\s+(\S+)\s+diodevdd_4kv} $line -> vdd pad vss]} {
-            lappend lines $line "XD8 vdd33_xd8_vdd pad_xd8_pad $vss diodevdd_4kv"
-            continue
-        }
-        if {$inside && [regexp -nocase {^R\S+\s+pad\s+pad_xd4_pad\s+(\S+)} $line -> ohms]} {
-            lappend lines $line "Rfive_pad pad pad_xd8_pad $ohms"
-            incr added
-            continue
-        }
-        if {$inside && [regexp -nocase {^R\S+\s+vdd33\s+vdd33_xd4_vdd\s+(\S+)} $line -> ohms]} {
-            lappend lines $line "Rfive_vdd33 vdd33 vdd33_xd8_vdd $ohms"
-            incr added
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {set inside 0}
-        lappend lines $line
-    }
-    if {$added != 2} {error "sweep: XD4's straps to pad and vdd33 not found in $netlist"}
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    return $path
-}
 
 # The hv clamp drawn with more fingers by the library's generator, its
 # schematic given the trigger that the generator prints, and extracted with
@@ -103,33 +74,16 @@ proc wide_clamp {fingers} {
     return [file join $folder net isr_clamp_rc_hv.spice]
 }
 
-# The chain's cells with isr_clamp_rc_hv swapped for another extraction
-proc swap_clamp {netlist clamp path} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    if {![regsub -nocase {\n\.subckt isr_clamp_rc_hv .*?\n\.ends[^\n]*} $text "" text]} {
-        error "sweep: no isr_clamp_rc_hv in $netlist"
-    }
-    set channel [open $clamp]
-    append text \n [read $channel]
-    close $channel
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # RUNS
 # One chain bench per variant and resistance, each in its own folder, three
 # at a time with two ngspice runs each.
 file mkdir $run
-set five [five_up $netlist [file join $run five_up.spice]]
+set five [budget::five_up $netlist [file join $run five_up.spice]]
 set netlists [dict create 0,240 $netlist 1,240 $five]
 dict for {name variant} $variants {
     lassign $variant flags fifth fingers
     if {![dict exists $netlists $fifth,$fingers]} {
-        dict set netlists $fifth,$fingers [swap_clamp [expr {$fifth ? $five : $netlist}] [wide_clamp $fingers] \
+        dict set netlists $fifth,$fingers [budget::swap_clamp [expr {$fifth ? $five : $netlist}] [wide_clamp $fingers] \
             [file join $run cells_${fifth}_$fingers.spice]]
     }
 }
@@ -159,28 +113,7 @@ while {[llength $jobs] || [llength $running]} {
     }]
 }
 
-# CROSSINGS
-# Where a figure first reaches its bound over the resistances, linear in the
-# gate and in the logarithm of the reverse current.
-proc crossing {points bound logarithmic} {
-    set previous {}
-    foreach {ohms value} $points {
-        if {$value >= $bound} {
-            if {![llength $previous]} {return 0}
-            lassign $previous low below
-            if {$logarithmic} {
-                set share [expr {(log($bound) - log($below)) / (log($value) - log($below))}]
-            } else {
-                set share [expr {($bound - $below) / ($value - $below)}]
-            }
-            return [format %.1f [expr {($low + $share * ($ohms - $low)) * 1e3}]]
-        }
-        set previous [list $ohms $value]
-    }
-    return "over [format %.0f [expr {[lindex $points end-1] * 1e3}]]"
-}
-
-set channel [open [file join $root study budget results.txt] w]
+set channel [open $out w]
 puts $channel "# generated by study/budget/sweep.tcl: variant, series ohm in vdd33 between the protection and the hv clamp, then gate_peak_v pad_peak_v reverse_ma at ss over $cases"
 set summary {}
 dict for {name variant} $variants {
@@ -191,12 +124,12 @@ dict for {name variant} $variants {
         set log [open $path]
         set text [read $log]
         close $log
-        set row [list $name $ohms [figure $text gate_peak_v] [figure $text pad_peak_v] [figure $text reverse_ma]]
+        set row [list $name $ohms [budget::figure $text gate_peak_v] [budget::figure $text pad_peak_v] [budget::figure $text reverse_ma]]
         puts $channel [join $row " "]
         lappend gates $ohms [lindex $row 2]
         lappend reverses $ohms [expr {max([lindex $row 4], 1e-9)}]
     }
-    lappend summary "$name: gate at 5.3 V at [crossing $gates 5.3 0] mohm, reverse at 1 mA at [crossing $reverses 1.0 1] mohm"
+    lappend summary "$name: gate at 5.3 V at [budget::crossing $gates 5.3 0] mohm, reverse at 1 mA at [budget::crossing $reverses 1.0 1] mohm"
 }
 foreach line $summary {puts $channel "# $line"}
 close $channel
