@@ -101,13 +101,15 @@ LIB_CORNERS := tt ss ff
 
 lib: $(LIB_CORNERS:%=build/lib/isr_%.lib)
 
+# signoff/isr_ff.toml reads both cells from one file
 build/char/isr_rx_lvds.spice: build/extracted/isr_rx_lvds.spice build/extracted/isr_bias.spice
 	mkdir -p build/char
 	cat $^ > $@
 
-build/lib/isr_%.lib: build/char/isr_rx_lvds.spice char/char.tcl benches/lib/pulse.tcl benches/lib/netlist.tcl benches/lib/waveform.tcl lef/isr_rx_lvds.lef
+build/lib/isr_%.lib: build/extracted/isr_rx_lvds.spice build/extracted/isr_bias.spice char/char.tcl \
+    benches/lib/pulse.tcl benches/lib/netlist.tcl benches/lib/waveform.tcl lef/isr_rx_lvds.lef
 	mkdir -p build/log
-	$(TCLSH) char/char.tcl --corner $* --netlist $< --bias $< --out $@ --dir build/char/$* \
+	$(TCLSH) char/char.tcl --corner $* --netlist $< --bias $(word 2,$^) --out $@ --dir build/char/$* \
 	    > build/log/char_$*.txt 2>&1 || { tail -n 20 build/log/char_$*.txt; exit 1; }
 
 # the specify block holds the typical corner at the nominal point; other

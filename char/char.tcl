@@ -39,7 +39,7 @@ namespace eval char {
     # later, each edge a straight ramp of slew / 0.6 on both pins.
     variable start 0.2e-9
     variable half 10e-9
-    variable settle 0.5e-9 ;# tail of each half period read as its static power
+    variable settle 0.5e-9 ;# out must settle this long before a run ends
     variable tmax 20e-12
     # the output's edge is some 30 ps long, so the time step follows the
     # truncation error closely rather than a small largest step over the run
@@ -275,7 +275,6 @@ proc char::edge {options slew load edge path} {
 # load of the same slew.
 proc char::energy {options result slew load edge} {
     variable loads
-    variable start
     set vdd [corner $options vdd]
     set point [dict get $result points [point_key $slew $load]]
     set split [expr {[dict get $result points [point_key $slew [lindex $loads 0]] delay_$edge] * 1e-9
@@ -386,14 +385,14 @@ proc char::row {values} {
 }
 
 # A table's values: one row per slew, one column per load.
-proc char::table {result figure {scale 1.0}} {
+proc char::table {result figure} {
     variable slews
     variable loads
     set rows {}
     foreach slew $slews {
         set row {}
         foreach load $loads {
-            lappend row [expr {[dict get $result points [point_key $slew $load] $figure] * $scale}]
+            lappend row [dict get $result points [point_key $slew $load] $figure]
         }
         lappend rows [row $row]
     }

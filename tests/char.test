@@ -92,7 +92,7 @@ test char-7 {out must settle half a nanosecond before the run ends} -body {
         [catch {char::edge $options 0.1 0.02 rise [file join $::inputs edge_late_past.txt]}]
 } -result {0 1}
 
-test char-8 {a garbled or short waveform fails} -body {
+test char-8 {a garbled, short, infinite or undefined waveform fails} -body {
     set garbled [file join $::work garbled.txt]
     set channel [open $garbled w]
     puts $channel "0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6"
@@ -101,9 +101,18 @@ test char-8 {a garbled or short waveform fails} -body {
     set channel [open $short w]
     puts $channel "0 1 2 3 4 5 6"
     close $channel
+    set infinite [file join $::work infinite.txt]
+    set channel [open $infinite w]
+    puts $channel "0 1 2 3 4 5 6\n1e-9 1 2 3 Inf 5 6"
+    close $channel
+    set undefined [file join $::work undefined.txt]
+    set channel [open $undefined w]
+    puts $channel "0 1 2 3 4 5 6\n1e-9 1 nan 3 4 5 6"
+    close $channel
     list [catch {char::waveform $garbled 7}] [catch {char::waveform $short 7}] \
-        [catch {char::waveform [file join $::work none.txt] 7}]
-} -result {1 1 1}
+        [catch {char::waveform [file join $::work none.txt] 7}] [catch {char::waveform $infinite 7}] \
+        [catch {char::waveform $undefined 7}]
+} -result {1 1 1 1 1}
 
 # ENERGY
 # Static power 1 mW in state 0 and 2 mW in state 1, 50 pJ supplied over

@@ -89,16 +89,6 @@ proc prbs_svg::read_wave {path} {
         error "prbs_svg: $path has [llength $words] columns, not 3 (time, v(out), v(inp) - v(inn))"
     }
     if {[catch {rx::waveform $path 3} table]} {error "prbs_svg: $table"}
-
-    # rx::waveform takes nan and inf as numbers
-    lassign $table times
-    foreach column $table {
-        foreach time $times value $column {
-            if {$value != $value || abs($value) == Inf} {
-                error "prbs_svg: $path holds $value at [format %.3f [expr {$time * 1e9}]] ns"
-            }
-        }
-    }
     return $table
 }
 

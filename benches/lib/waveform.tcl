@@ -1,8 +1,10 @@
 namespace eval waveform {}
 
-# Columns of numbers from ngspice's wrdata, the first never falling from
-# line to line: ngspice takes steps near a breakpoint that may print as the
-# same time. Errors name the caller (who).
+# Columns of finite numbers from ngspice's wrdata, the first never falling
+# from line to line: ngspice takes steps near a breakpoint that may print as
+# the same time. Tcl reads nan and inf as doubles, and arithmetic on nan
+# raises an error, so both are refused by trying it. Errors name the caller
+# (who).
 proc waveform::read {path columns who} {
     if {[catch {open $path} channel]} {error "$who: cannot read the waveform $path"}
     set text [::read $channel]
@@ -16,7 +18,9 @@ proc waveform::read {path columns who} {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != $columns} {error "$who: $path:$number: unreadable line '$line'"}
         foreach word $words {
-            if {![string is double -strict $word]} {error "$who: $path:$number: unreadable line '$line'"}
+            if {![string is double -strict $word] || [catch {expr {abs($word) < Inf}} finite] || !$finite} {
+                error "$who: $path:$number: unreadable line '$line'"
+            }
         }
         if {$previous ne "" && [lindex $words 0] < $previous} {
             error "$who: $path:$number: the first column falls"
