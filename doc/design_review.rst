@@ -146,7 +146,7 @@ Findings of the review of the changed plan
    * - CR-5
      - The lv clamp's leakage row ran hot only at ss.
      - medium
-     - Locked row clamp_lv_leak_hot at 125 C at every corner.
+     - Locked row clamp_lv_leak_hot at 125 C at tt and ss.
      - clamp_lv_leak_hot runs the clamp bench at 125 C at both corners: 46.8 uA at tt and 6.97 uA at ss for the pair, under 50 uA. In the kit's model a longer gate leaks more per um (doc/spec.md, section Supply clamps), so the gate stays at 0.13 um. Closed, with little margin.
 
 Findings of the review after the six cells

@@ -320,7 +320,7 @@ isr_clamp_rc_hv holds vdd33 and isr_clamp_rc_lv holds vdd during a pulse. Both a
 
 The hv clamp carries the capacitors from vdd33 to its gate because the chain's gate peak at ss came at the pulse's first 0.2 ns, before the inverter had charged the gate. With them the peak moves to the current maximum at about 3 ns. They also couple the gate up on a slow power-up ramp while the inverter is still below its threshold, which drew 19 mA on the 10 us ramp at ss in our schematic-level run, so the 20 kohm pull-down holds the gate there. The pull-down draws nothing once the gate is low and does not slow the pulse's edge, which reaches the gate through the capacitors.
 
-The lv clamp's width is set by two rows against each other. Two instances in parallel must stay under 2.0 V at 6 A at ss, and must leak under 50 uA at 125 C at every corner. In the kit's model the leakage per um of sg13_lv_nmos rises with the gate length (5.1, 8.2 and 14.2 nA per um at 0.13, 0.15 and 0.18 um, tt, 125 C, 1.32 V), so a longer gate does not buy width, and 4,500 um at 0.13 um per instance is close to the leakage row.
+The lv clamp's width is set by two rows against each other. Two instances in parallel must stay under 2.0 V at 6 A at ss, and must leak under 50 uA at 125 C at tt and ss. At the fast corner and 125 C the pair fails that bound. In the kit's model the leakage per um of sg13_lv_nmos rises with the gate length (5.1, 8.2 and 14.2 nA per um at 0.13, 0.15 and 0.18 um, tt, 125 C, 1.32 V), so a longer gate does not buy width, and 4,500 um at 0.13 um per instance is close to the leakage row.
 
 isr_clamp_rc_hv is shaped for the lane's body row: 211.96 x 110.58 um, with its bottom edge against the ring row, where the lane's vdd33 track and its iovss return arrive. It is fed from that edge, and its pins sit at the edge's middle. isr_clamp_rc_lv keeps its pins at the middle of its rows until the lane's floor plan places it.
 

@@ -43,6 +43,6 @@ Snapback, second breakdown and It2 are outside what the kit's models describe an
 
 ## Use
 
-- Place exactly two per lane. The 6 A figure leaves 0.16 V under the limit at ss with hot wiring and the hot leakage 3.2 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows.
+- Place exactly two per lane. The 6 A figure leaves 0.16 V under the limit at ss with hot wiring and the hot leakage 3.2 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows. At the fast corner and 125 C the pair leaks more than the 50 uA of clamp_lv_leak_hot.
 - The supply must rise no faster than 0 to 1.32 V in 10 us.
 - The cell does not fit beside isr_esd_dual and isr_esd_sec in a signal slice as the plan has it.
