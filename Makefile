@@ -9,7 +9,7 @@ CELLS := isr_esd_dual isr_esd_sec isr_clamp_rc_hv isr_clamp_rc_lv isr_term100 is
 ESD_CELLS := isr_esd_dual isr_esd_sec
 CLAMP_CELLS := isr_clamp_rc_hv isr_clamp_rc_lv
 
-.PHONY: all views test check fingers signoff signoff-ff lib specify datasheets spec clean
+.PHONY: all views test check fingers latchup signoff signoff-ff lib specify datasheets spec clean
 
 all: views lib specify
 
@@ -20,7 +20,7 @@ views: $(CELLS:%=build/gds/%.gds) $(ESD_CELLS:%=build/abstract/%.spice) xschem
 
 # the datasheets come from the library run, and the fast corner's run
 # holds them equal to the committed ones
-test: check lvs-klayout fingers signoff
+test: check lvs-klayout fingers latchup signoff
 	$(MAKE) datasheets
 	$(MAKE) signoff-ff
 
@@ -93,6 +93,12 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/isr.toml
 
 fingers: $(MOS_CELLS:%=build/extracted/%.spice)
 	$(TCLSH) tools/fingers.tcl $(MOS_CELLS)
+
+# LATCH-UP
+# The kit's deck flags an N+Activ shape only when none of it is within 20 um
+# of a substrate tie, while LU.b bounds every part of it.
+latchup: $(CELLS:%=build/gds/%.gds)
+	status=0; for cell in $(CELLS); do $(PYTHON_EXE) tools/latchup.py build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # LIBERTY
 # The characteriser simulates the netlist that signoff extract writes, with

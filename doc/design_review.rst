@@ -132,7 +132,7 @@ Findings of the review of the changed plan
      - The lv clamp's margin is lost in its finger strips.
      - high
      - Both clamps rc-extracted, fingers of about 25 um, two instances per lane.
-     - Both clamps are rc-extracted in signoff; the lv clamp has fingers of 25 um and the lane holds two. On the extracted pair the wiring adds 0.33 V at 6 A (1.63 V on the schematic, 1.96 V extracted, ss), leaving 40 mV under 2.0 V. The width cannot grow because of clamp_lv_leak_hot (46.8 uA of 50 uA). Since finding PR-1 the source strips join the iovss plane along their length: 1.84 V at ss with hot wiring, 0.16 V of margin. Closed.
+     - Both clamps are rc-extracted in signoff; the lv clamp has fingers of 25 um and the lane holds two. On the extracted pair the wiring adds 0.33 V at 6 A (1.63 V on the schematic, 1.96 V extracted, ss), leaving 40 mV under 2.0 V. The width cannot grow because of clamp_lv_leak_hot (46.8 uA of 50 uA). Since finding PR-1 the source strips join the iovss plane along their length: 1.82 V at ss with hot wiring, 0.18 V of margin. Closed.
    * - CR-3
      - A dead forwarded-clock lane freezes every checker as locked.
      - high
@@ -170,12 +170,12 @@ Findings of the review after the six cells
      - The reverse-current row passed only because the up path had no metal.
      - high
      - The ESD cells' netlists carry the resistance of every pulse path (tools/pulse_paths.py), and vdd33's pin is on the bus at the inner edge, where the track's vias land.
-     - chain_reverse in ``signoff run signoff/isr.toml``: 0 mA (tt), 0.0161 mA (ss, hot wiring), where the old clamp with the primaries' metal and hot wiring gave 2.18 mA. Met, with a current 2,700 times the old 6 nA; the slice's study weighs five up diodes (finding PR-2). tests/pulse_paths.test holds a Metal2 strip to its hand value. Closed for the cells.
+     - chain_reverse in ``signoff run signoff/isr.toml``: 0 mA (tt), 0.0112 mA (ss, hot wiring), where the old clamp with the primaries' metal and hot wiring gave 2.18 mA. Met, with a current 1,900 times the old 6 nA; the slice's study weighs five up diodes (finding PR-2). tests/pulse_paths.test holds a Metal2 strip to its hand value. Closed for the cells.
    * - LR-3
      - The hv clamp's figures came from pins in the middle of its planes, which the lane cannot reach.
      - high
-     - isr_clamp_rc_hv reshaped for the body row (one row of 240 fingers, 211.96 x 110.58 um). vdd33 is a TopMetal2 pin at the middle of its bottom edge, on a plate that comes down through a gap in the MIMs over the drain bus. iovss is a Metal2 pin at the same place, and every source strip joins the Metal3 plane along its length.
-     - tlp_hv_6a 3.61 V (tt) and 4.36 V (ss, hot), chain_gate_peak 4.56 V and 5.21 V, clamp_hv_leak and clamp_hv_ramp in ``signoff run signoff/isr.toml``; all met. The pin is one point where the lane feeds a whole edge (finding PR-3). Closed for the cell.
+     - isr_clamp_rc_hv reshaped for the body row (one row of 240 fingers, 217.96 x 110.58 um since the tie columns). vdd33 is a TopMetal2 pin at the middle of its bottom edge, on a plate that comes down through a gap in the MIMs over the drain bus. iovss is a Metal2 pin at the same place, and every source strip joins the Metal3 plane along its length.
+     - tlp_hv_6a 3.59 V (tt) and 4.35 V (ss, hot), chain_gate_peak 4.55 V and 5.23 V, clamp_hv_leak and clamp_hv_ramp in ``signoff run signoff/isr.toml``; all met. The pin is one point where the lane feeds a whole edge (finding PR-3). Closed for the cell.
    * - LR-4
      - The slow corner ran hot devices on cold metal.
      - high
@@ -212,8 +212,8 @@ Findings of the review of the lane floor plan
    * - PR-1
      - Hot metal took the signed-off clamps over their rows, and the lane's supply drops sat inside the gate's loop.
      - high
-     - The lv clamp's plane-to-bus step is explained: an island of 3 x 3 um holds 36 cuts of each via, not 64, so 0.50 ohm, and the 1.2 to 1.5 ohm resistors are parallel pieces of it. Taller islands (60 cuts) and Via2 cuts along every source strip bring the lv pair to 1.84 V hot at ss with the same FET. The hv clamp was sized again on its edge-fed netlist (finding LR-3). The supply references that carry no pulse current wait for the slice and the lane.
-     - tlp_lv_6a 1.50 V (tt) and 1.84 V (ss, hot), clamp_lv_leak_hot 46.8 uA, in ``signoff run signoff/isr.toml``; doc/spec.md, section Drop at 6 A. Closed for the clamps; the references stand in pending row plan:case:quiet_references.
+     - The lv clamp's plane-to-bus step is explained: an island of 3 x 3 um holds 36 cuts of each via, not 64, so 0.50 ohm, and the 1.2 to 1.5 ohm resistors are parallel pieces of it. Taller islands (60 cuts) and Via2 cuts along every source strip bring the lv pair to 1.82 V hot at ss with the same FET. The hv clamp was sized again on its edge-fed netlist (finding LR-3). The supply references that carry no pulse current wait for the slice and the lane.
+     - tlp_lv_6a 1.49 V (tt) and 1.82 V (ss, hot), clamp_lv_leak_hot 46.8 uA, in ``signoff run signoff/isr.toml``; doc/spec.md, section Drop at 6 A. Closed for the clamps; the references stand in pending row plan:case:quiet_references.
    * - PR-2
      - The 6 A loop between the rows had no legal low-resistance path.
      - high
@@ -251,7 +251,7 @@ Findings of the review of the lane's body row
      - With the path's metal and hot wiring the chain at ss already puts the pad at 11.945 V, past the down diodes' breakdown onset, with 0.016 mA in reverse, so the 0.5 V that the plan left to the slice and the lane would pass a loop carrying of the order of 100 mA in reverse.
      - high
      - The budget is measured: a series resistance stepped into the chain's vdd33 path at ss until chain_reverse reaches 1 mA, split in the spec between the slice's riser, the vdd33 track's vias and the iovss crossing before the slice is drawn; five up diodes or a wider hv clamp if the pieces do not fit.
-     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 16 mohm and chain_reverse 1 mA at 34 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 34 mohm, with a drawn 15,000 um hv clamp and quiet references 101 mohm, and with five up diodes and quiet references 185 mohm. The loop's pieces, estimated before layout, come to 95 mohm hot, so the slice takes quiet references and either a fifth up diode or the wider clamp, neither of which fits as drawn (four up diodes fill the 80 um row, and the 300-finger clamp is 262 um wide). Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
+     - The budget is measured (doc/spec.md, section Loop budget, from study/budget/sweep.tcl with `benches/chain.tcl --series`): chain_gate_peak reaches 5.3 V at 18 mohm and chain_reverse 1 mA at 37 mohm in series at ss, so the gate binds while the secondaries take vdd33 on the protection's side. With quiet references the budget is 37 mohm, with a drawn 15,000 um hv clamp and quiet references 116 mohm, and with five up diodes and quiet references 187 mohm. The loop's pieces, estimated before layout, come to 95 mohm hot, so the slice takes quiet references and either a fifth up diode or the wider clamp, neither of which fits as drawn (four up diodes fill the 80 um row, and the 300-finger clamp is 270 um wide). Its extracted pieces come with isr_slice_in, and pending row plan:budget:lane_loop holds them. Open.
    * - BR-2
      - isr_rx_lvds routes risers on Metal5 across the cell, so the termination's cap_cmim cannot stack over it as drawn, and a Metal5 plate on ct would face the receiver's channel at about 12 V during a pad zap.
      - high
@@ -308,7 +308,7 @@ Our own findings
    * - OF-6
      - Magic's resistance network starts at each pin's label, a point. With the hv clamp's pins at its bottom bus, the planes' spread put the chain's gate at 5.50 V at ss (textbook, positive, against iovss), over the 5.3 V limit.
      - medium
-     - First the pins sat at the middle of the rows (5.16 V). Since finding LR-3 the reshaped clamp is fed at the middle of its bottom edge, where the lane feeds it, and reaches 5.21 V at ss with hot wiring.
+     - First the pins sat at the middle of the rows (5.16 V). Since finding LR-3 the reshaped clamp is fed at the middle of its bottom edge, where the lane feeds it, and reaches 5.23 V at ss with hot wiring.
      - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane (finding PR-3).
    * - OF-7
      - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.

@@ -71,9 +71,18 @@ set riser 1.0
 set bus 3.0
 set bus_gap 0.3
 proc row_length {nf} {
-    expr {2 * $clamp::sd_outer + $nf * $::length + ($nf - 1) * $clamp::sd_inner}
+    clamp::row_length $nf $::length
 }
-set row_width [row_length [tcl::mathfunc::max {*}$rows]]
+
+# Tie columns split the rows into segments of at most 34 um, so that no part
+# of the clamp's N+Activ stands more than about 18 um from a tie (LU.b: 20 um).
+set tie_reach 34.0
+set seg_max 2
+while {[row_length [expr {$seg_max + 2}]] <= $tie_reach} {incr seg_max 2}
+proc tied_length {nf} {
+    clamp::tied_length $nf $::seg_max $::length
+}
+set row_width [tied_length [tcl::mathfunc::max {*}$rows]]
 
 # x: edge, ring, gap, gate riser, gap, rows, gap, resistor column, gap, ring, edge
 set ring_x0 $edge
@@ -96,18 +105,20 @@ set source_buses {}
 set drain_buses {}
 set gate_buses {}
 set row_bodies {}
+set row_sources {}
+set tie_labels {}
 set flip 0
 lappend source_buses [list $y [expr {$y + $bus}]]
 set y [expr {$y + $bus}]
 foreach nf $rows {
-    set rx0 [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}]
+    set rx0 [expr {$x0 + ($row_width - [tied_length $nf]) / 2.0}]
     if {!$flip} {
         set source_to [expr {$y - 0.5}]
         set ya [expr {$y + $bus_gap}]
         set yt [expr {$ya + $finger}]
         set gate [list [expr {$yt + 0.14}] [expr {$yt + 0.14 + $gate_bus}]]
         set drain [list [expr {[lindex $gate 1] + 0.4}] [expr {[lindex $gate 1] + 0.4 + $bus}]]
-        clamp::fet_row $n $rx0 $ya $nf $finger $length 0 $gate_bus $source_to [expr {[lindex $drain 0] + 0.5}]
+        set drawn [clamp::tied_row $n $rx0 $ya $nf $seg_max $finger $length 0 $gate_bus $source_to [expr {[lindex $drain 0] + 0.5}]]
         lappend row_bodies [list $ya $yt]
         lappend drain_buses $drain
         set y [lindex $drain 1]
@@ -116,10 +127,14 @@ foreach nf $rows {
         set ya [expr {[lindex $gate 1] + 0.14}]
         set yt [expr {$ya + $finger}]
         set source [list [expr {$yt + $bus_gap}] [expr {$yt + $bus_gap + $bus}]]
-        clamp::fet_row $n $rx0 $ya $nf $finger $length 1 $gate_bus [expr {[lindex $source 0] + 0.5}] [expr {$y - 0.5}]
+        set drawn [clamp::tied_row $n $rx0 $ya $nf $seg_max $finger $length 1 $gate_bus [expr {[lindex $source 0] + 0.5}] [expr {$y - 0.5}]]
         lappend row_bodies [list $ya $yt]
         lappend source_buses $source
         set y [lindex $source 1]
+    }
+    lappend row_sources [lindex $drawn 2]
+    foreach tie_x [lindex $drawn 3] {
+        lappend tie_labels sub! $tie_x [expr {$ya + $finger / 2.0}]
     }
     lappend gate_buses $gate
     set flip [expr {!$flip}]
@@ -164,10 +179,18 @@ set well_y1 [expr {[lindex $gate_net 1] + $inner_gap + $ring_width}]
 
 clamp::fet_row $p $p_x0 $p_ya $p_fingers $p_width $length 0 $gate_bus [expr {[lindex $low_bus 1] - 0.5}] [expr {[lindex $gate_net 0] + 0.5}]
 clamp::fet_row $n $n_x0 $n_ya $n_fingers $n_width $length 0 $gate_bus [expr {[lindex $low_bus 1] - 0.5}] [expr {[lindex $gate_net 0] + 0.5}]
+
+# the NMOS's tie on its left, down to its source bus
+set tie_x0 [expr {$n_x0 - $clamp::tie_gap - $clamp::tie_width}]
+if {$tie_x0 - $p_ring_x1 < 0.62} {error "$cell: the driver's tie stands [format %.2f [expr {$tie_x0 - $p_ring_x1}]] um from the NWell, under NW.f1's 0.62 um"}
+if {$n_x1 - $tie_x0 > $tie_reach / 2.0} {error "$cell: the driver's NMOS reaches [format %.2f [expr {$n_x1 - $tie_x0}]] um from its tie"}
+clamp::tie_column $n $tie_x0 $n_ya $yt [expr {[lindex $low_bus 1] - 0.5}] [expr {$yt - 0.07}]
+lappend tie_labels sub! [expr {$tie_x0 + $clamp::tie_width / 2.0}] [expr {($n_ya + $yt) / 2.0}]
 foreach {bx0 bx1} [list $p_x0 $p_x1 $n_x0 $n_x1] {
     isr::rect metal1 $bx0 [lindex $low_bus 0] $bx1 [lindex $low_bus 1]
     isr::rect metal2 $bx0 [lindex $low_bus 0] $bx1 [lindex $low_bus 1]
 }
+isr::rect metal1 $tie_x0 [lindex $low_bus 0] $n_x0 [lindex $low_bus 1]
 
 isr::tap_ring ntap $p_ring_x0 $well_y0 $p_ring_x1 $well_y1 $ring_width
 isr::rect nwell $p_ring_x0 $well_y0 $p_ring_x1 $well_y1
@@ -314,6 +337,11 @@ if {$pulldown > 0} {
 # TAP RING
 isr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width
 lappend taps sub! [expr {$ring_x0 + $ring_width / 2.0}] [expr {($ring_y0 + $ring_y1) / 2.0}]
+
+# Each tie column carries the label too: the kit's LVS deck takes an
+# unlabelled one for a plain substrate contact, which shorts iovss to the
+# substrate net and folds the ring's ptap1 away.
+lappend taps {*}$tie_labels
 
 # SUPPLY PLANES
 # iovss on Metal3 and the supply on Metal4 over the whole cell, each joined to
@@ -492,17 +520,8 @@ slots metal4 [concat $ys [list [expr {$well_y0 + $ring_width + $inner_gap / 2.0}
 # Single Via2 cuts along each source strip up to the iovss plane, clear of the
 # slots. They stand 0.29 um apart so that Magic extracts each on its own: at
 # 0.22 um it reads a column back as one via region, joined at its middle only.
-proc source_cuts {x0 nf ya yt} {
-    set pitch [expr {$::length + $clamp::sd_inner}]
-    set x1 [expr {$x0 + [row_length $nf]}]
-    for {set j 0} {$j <= $nf} {incr j 2} {
-        if {$j == 0} {
-            set xc [expr {$x0 + 0.15}]
-        } elseif {$j == $nf} {
-            set xc [expr {$x1 - 0.15}]
-        } else {
-            set xc [expr {$x0 + $clamp::sd_outer + $j * $pitch - $clamp::sd_inner / 2.0}]
-        }
+proc source_cuts {sources ya yt} {
+    foreach xc $sources {
         for {set yc [expr {$ya + 0.4}]} {$yc <= $yt - 0.4} {set yc [expr {$yc + 0.48}]} {
             set clear 1
             foreach sy $::ys {
@@ -517,8 +536,8 @@ proc source_cuts {x0 nf ya yt} {
     }
 }
 if {$source_cuts} {
-    foreach nf $rows body $row_bodies {
-        source_cuts [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}] $nf {*}$body
+    foreach sources $row_sources body $row_bodies {
+        source_cuts $sources {*}$body
     }
 }
 
@@ -569,23 +588,13 @@ if {$feed eq "edge"} {
     # Each source strip also goes up into the Metal3 plane along its length,
     # in pieces between the slot rows, so that iovss spreads from the edge
     # over the plane rather than along the source bus alone.
-    set nf [lindex $rows 0]
     lassign [lindex $row_bodies 0] ya yt
-    set rx0 [expr {$x0 + ($row_width - [row_length $nf]) / 2.0}]
-    set rx1 [expr {$rx0 + [row_length $nf]}]
     set pieces [list [expr {$ya + 0.3}]]
     foreach y [lsort -real $ys] {
         if {$y > $ya && $y < $yt} {lappend pieces [expr {$y - 0.8}] [expr {$y + 0.8}]}
     }
     lappend pieces [expr {$yt - 0.3}]
-    for {set j 0} {$j <= $nf} {incr j 2} {
-        if {$j == 0} {
-            set xc [expr {$rx0 + 0.15}]
-        } elseif {$j == $nf} {
-            set xc [expr {$rx1 - 0.15}]
-        } else {
-            set xc [expr {$rx0 + $clamp::sd_outer + $j * ($length + $clamp::sd_inner) - $clamp::sd_inner / 2.0}]
-        }
+    foreach xc [lindex $row_sources 0] {
         foreach {v0 v1} $pieces {
             isr::rect via2 [expr {$xc - 0.15}] $v0 [expr {$xc + 0.15}] $v1
         }

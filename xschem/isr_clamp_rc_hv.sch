@@ -5,11 +5,14 @@ K {}
 V {}
 S {}
 E {}
+T {The trigger's sizes are those that magic/isr_clamp_rc.tcl prints. The w and
+l of R2 and R3 give the area and perimeter that the kit's LVS deck extracts
+for the ntap1 ring and for the ptap1 ring with its tie columns.} -300 300 0 0 0.3 0.3 {}
 C {iopin.sym} -320 -140 0 1 {name=p1 lab=vdd33}
 C {iopin.sym} -320 -100 0 1 {name=p2 lab=iovss}
 C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R1
 w=0.5e-6
-l=63.33e-6
+l=61.53e-6
 model=rhigh
 body=sub
 spiceprefix=X
@@ -21,7 +24,7 @@ C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C1
 model=cap_cmim
-w=203.93e-6
+w=209.93e-6
 l=18.7e-6
 m=1
 spiceprefix=X
@@ -30,8 +33,8 @@ C {lab_pin.sym} -100 -130 0 0 {name=l3 sig_type=std_logic lab=iovss}
 C {lab_pin.sym} -100 -70 0 0 {name=l4 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C2
 model=cap_cmim
-w=203.93e-6
-l=27.58e-6
+w=209.93e-6
+l=26.79e-6
 m=1
 spiceprefix=X
 }
@@ -39,8 +42,8 @@ C {lab_pin.sym} 0 70 0 0 {name=l5 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 0 130 0 0 {name=l6 sig_type=std_logic lab=vdd33}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C3
 model=cap_cmim
-w=203.93e-6
-l=27.58e-6
+w=209.93e-6
+l=26.79e-6
 m=1
 spiceprefix=X
 }
@@ -94,8 +97,8 @@ C {lab_pin.sym} 400 -70 0 0 {name=l22 sig_type=std_logic lab=well}
 C {sg13g2_pr/ptap1.sym} 500 -100 0 0 {name=R3
 model=ptap1
 spiceprefix=X
-w=626.85729841e-6
-l=1.30270159e-6
+w=926.96966770e-6
+l=0.99033230e-6
 lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * ( @w + @l ) \} ] )"
 }
 C {lab_pin.sym} 500 -130 0 0 {name=l23 sig_type=std_logic lab=iovss}

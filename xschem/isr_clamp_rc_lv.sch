@@ -5,11 +5,14 @@ K {}
 V {}
 S {}
 E {}
+T {The trigger's sizes are those that magic/isr_clamp_rc.tcl prints. The w and
+l of R2 and R3 give the area and perimeter that the kit's LVS deck extracts
+for the ntap1 ring and for the ptap1 ring with its tie columns.} -300 300 0 0 0.3 0.3 {}
 C {iopin.sym} -320 -140 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -320 -100 0 1 {name=p2 lab=iovss}
 C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R1
 w=0.5e-6
-l=47.56e-6
+l=46.47e-6
 model=rhigh
 body=sub
 spiceprefix=X
@@ -21,7 +24,7 @@ C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C1
 model=cap_cmim
-w=50.63e-6
+w=51.83e-6
 l=101.02e-6
 m=1
 spiceprefix=X
@@ -76,8 +79,8 @@ C {lab_pin.sym} 400 -70 0 0 {name=l18 sig_type=std_logic lab=well}
 C {sg13g2_pr/ptap1.sym} 500 -100 0 0 {name=R3
 model=ptap1
 spiceprefix=X
-w=305.53444507e-6
-l=1.30555493e-6
+w=384.03459960e-6
+l=1.10540040e-6
 lvs_format="tcleval(R@name @pinlist @model A=[ev7 \{ @w * @l \} ] P=[ev7 \{ 2 * ( @w + @l ) \} ] )"
 }
 C {lab_pin.sym} 500 -130 0 0 {name=l19 sig_type=std_logic lab=iovss}

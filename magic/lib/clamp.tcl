@@ -1,14 +1,18 @@
 namespace eval clamp {
     # device types, gate pitch rules and strip widths of each kind of FET
     variable kinds {
-        hvn {gate hvnmos diff hvndiff contact hvndiffc well 0 head 0.45 metal 0.5 metal2 0.5}
+        hvn {gate hvnmos diff hvndiff contact hvndiffc well 0 head 0.45 metal 0.5 metal2 0.5 tie hvptap tiec hvptapc}
         hvp {gate hvpmos diff hvpdiff contact hvpdiffc well 1 head 0.45 metal 0.5 metal2 0.5}
-        lvn {gate nmos diff ndiff contact ndiffc well 0 head 0.30 metal 0.30 metal2 0.28}
+        lvn {gate nmos diff ndiff contact ndiffc well 0 head 0.30 metal 0.30 metal2 0.28 tie ptap tiec ptapc}
         lvp {gate pmos diff pdiff contact pdiffc well 1 head 0.30 metal 0.30 metal2 0.28}
     }
     # Cont 0.16 at 0.11 from the gate, Activ 0.07 past the outer contact
     variable sd_inner 0.38
     variable sd_outer 0.34
+    # a tie column's Activ, and its space to a row's Activ: Magic grows the
+    # tie's pSD by 0.03 um, which leaves pSD.d's 0.18 um with margin
+    variable tie_width 0.3
+    variable tie_gap 0.3
 }
 
 proc clamp::kind {kind key} {
@@ -97,6 +101,94 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
         isr::rect via1 [expr {$xc - 0.1}] [expr {$c0 + 0.05}] [expr {$xc + 0.1}] [expr {$c1 - 0.05}]
     }
     return [list $x0 $x1]
+}
+
+proc clamp::row_length {nf l} {
+    variable sd_inner
+    variable sd_outer
+    expr {2 * $sd_outer + $nf * $l + ($nf - 1) * $sd_inner}
+}
+
+# TIED ROWS
+# A long NMOS row is split into segments of at most seg_max fingers with a
+# substrate tie column between neighbours, because the kit's LU.b bounds
+# every part of N+Activ to 20 um from a tie. Each segment has an even count,
+# so a source strip ends it on both sides. The fingers are shared as evenly
+# as even counts allow.
+proc clamp::segments {nf seg_max} {
+    if {$nf < 2 || $nf % 2} {error "clamp: a row needs an even number of fingers, not $nf"}
+    if {$seg_max < 2} {error "clamp: a segment of at most $seg_max fingers holds no pair"}
+    set pairs [expr {$nf / 2}]
+    set per [expr {$seg_max / 2}]
+    set count [expr {($pairs + $per - 1) / $per}]
+    set counts {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend counts [expr {2 * ($pairs / $count + ($i < $pairs % $count))}]
+    }
+    return $counts
+}
+
+proc clamp::tied_length {nf seg_max l} {
+    variable tie_width
+    variable tie_gap
+    set counts [segments $nf $seg_max]
+    set total [expr {([llength $counts] - 1) * ($tie_width + 2 * $tie_gap)}]
+    foreach n $counts {set total [expr {$total + [row_length $n $l]}]}
+    return $total
+}
+
+# A tie column of the n kind's tie from ya to yt, its Activ from x0, and its
+# Metal1 from m0 to m1. The Metal1 stays 0.3 um wide and apart from the
+# source strips beside it: joined to them it would be a wide line, which
+# M1.e holds 0.22 um from the drain strips.
+proc clamp::tie_column {kind x0 ya yt m0 m1} {
+    variable tie_width
+    set xc [expr {$x0 + $tie_width / 2.0}]
+    isr::rect [kind $kind tie] $x0 $ya [expr {$x0 + $tie_width}] $yt
+    isr::rect [kind $kind tiec] [expr {$xc - 0.08}] [expr {$ya + 0.07}] [expr {$xc + 0.08}] [expr {$yt - 0.07}]
+    isr::rect metal1 [expr {$xc - 0.15}] $m0 [expr {$xc + 0.15}] $m1
+}
+
+# The row as fet_row draws it, in segments with tie columns. Returns the
+# x extent of its Activ, the centres of its source strips and those of its
+# tie columns.
+proc clamp::tied_row {kind x0 ya nf seg_max w l flip gate_bus source_to drain_to} {
+    variable sd_inner
+    variable sd_outer
+    variable tie_width
+    variable tie_gap
+    set pitch [expr {$l + $sd_inner}]
+    set yt [expr {$ya + $w}]
+    if {$flip} {
+        set m0 [expr {$ya + 0.07}]
+        set m1 $source_to
+    } else {
+        set m0 $source_to
+        set m1 [expr {$yt - 0.07}]
+    }
+    set counts [segments $nf $seg_max]
+    set last [expr {[llength $counts] - 1}]
+    set x $x0
+    set sources {}
+    set ties {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set n [lindex $counts $index]
+        lassign [fet_row $kind $x $ya $n $w $l $flip $gate_bus $source_to $drain_to] sx0 sx1
+        for {set j 0} {$j <= $n} {incr j 2} {
+            if {$j == 0} {
+                lappend sources [expr {$sx0 + 0.15}]
+            } elseif {$j == $n} {
+                lappend sources [expr {$sx1 - 0.15}]
+            } else {
+                lappend sources [expr {$sx0 + $sd_outer + $j * $pitch - $sd_inner / 2.0}]
+            }
+        }
+        if {$index == $last} {return [list $x0 $sx1 $sources $ties]}
+
+        tie_column $kind [expr {$sx1 + $tie_gap}] $ya $yt $m0 $m1
+        lappend ties [expr {$sx1 + $tie_gap + $tie_width / 2.0}]
+        set x [expr {$sx1 + 2 * $tie_gap + $tie_width}]
+    }
 }
 
 # VIA ARRAYS

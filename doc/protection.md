@@ -11,18 +11,18 @@ We sized three things against the 5.3 V gate limit (BVDSSNHV045 minimum, SG13G2 
 | Primaries | 4 diodevdd_4kv up, 3 diodevss_4kv down (isr_esd_dual defaults) |
 | Isolation resistor | rppd w 4.0 um, l 7.44 um, 499.7 ohm typical |
 | Secondaries | one diodevdd_2kv, one diodevss_2kv |
-| vdd33 clamp | isr_clamp_rc_hv: 12,000 um of sg13_hv_nmos, l 0.45 um, 240 fingers in one row, with about 17 pF from vdd33 to its gate, fed at its bottom edge and extracted with resistance |
+| vdd33 clamp | isr_clamp_rc_hv: 12,000 um of sg13_hv_nmos, l 0.45 um, 240 fingers in one row of six segments between substrate tie columns, with about 17 pF from vdd33 to its gate, fed at its bottom edge and extracted with resistance |
 
 Figures of `signoff run signoff/isr.toml`, chain and padcap benches. Since the review after the six cells (findings LR-1 to LR-4) the netlists of isr_esd_dual and isr_esd_sec carry the resistance of every pulse path, the hv clamp is fed at the edge where the lane feeds it, and every wiring resistor is scaled to 125 C at ss:
 
 | Corner | gate_peak_v | pad_peak_v | reverse_ma | pad_cap_ff |
 |---|---|---|---|---|
-| tt | 4.563 | 11.074 | 0.000000 | 632.50 |
-| ss | 5.212 | 11.945 | 0.016107 | 639.84 |
+| tt | 4.551 | 11.065 | 0.000000 | 632.50 |
+| ss | 5.234 | 11.928 | 0.011201 | 639.84 |
 
-The same bench before the metal went in (old cells, clamp pins at the middle of its rows, cold wiring) gave 4.711 and 5.158 V of gate, 10.749 and 11.249 V of pad and 0 and 0.000006 mA in reverse. Step by step at ss, each on the old clamp: the primaries' metal alone (cold) gave 5.170 V, 11.741 V and 0.000183 mA; with hot wiring as well, 5.448 V, 12.174 V and 2.18 mA, over both rows. The reshaped clamp fed at its edge, with its source strips joined to the iovss plane along their length, brings the rows back under their limits, with 88 mV on the gate and a reverse current that is small but 2,700 times the old one.
+The same bench before the metal went in (old cells, clamp pins at the middle of its rows, cold wiring) gave 4.711 and 5.158 V of gate, 10.749 and 11.249 V of pad and 0 and 0.000006 mA in reverse. Step by step at ss, each on the old clamp: the primaries' metal alone (cold) gave 5.170 V, 11.741 V and 0.000183 mA; with hot wiring as well, 5.448 V, 12.174 V and 2.18 mA, over both rows. The reshaped clamp fed at its edge, with its source strips joined to the iovss plane along their length, brings the rows back under their limits, with 66 mV on the gate and a reverse current that is small but 1,900 times the old one.
 
-At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.61 V (tt) and 4.36 V (ss) at 6 A.
+At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.59 V (tt) and 4.35 V (ss) at 6 A.
 
 The pad capacitance is 133 to 140 fF over the 500 fF bound, so pad_cap stays on the pending list with its figure. Removing the pad bus and its column took 15 fF off the primaries' wiring (227.1 to 212.1 fF in the abstract-view netlist). About 300 fF of the rest are the primaries' junctions, 135 fF the metal inside the kit diode cells, 77 fF our wiring in isr_esd_dual and the rest the secondary stage and the receiver's input pair behind the resistor.
 
@@ -70,18 +70,18 @@ What decided:
 
 ### On the drawn clamp with the path's metal
 
-The same sweep with the library's rc-extracted isr_clamp_rc_hv in place of the stand-in (`tclsh study/chain/sweep.tcl --out study/chain/results_rc.txt '4 3 7.44 rc' ...`, 3.5 minutes and 17 CPU-minutes on eight cores) runs each variant on netlists with the primaries' metal and hot wiring at ss. Its first row repeats the sign-off run's chain and padcap figures. The fifth up diode does not fit the drawn cell (ISR_UP runs from 2 to 4), so it is weighed in doc/spec.md, section Loop budget, and 5, 3 above is the stand-in study's.
+The same sweep with the library's rc-extracted isr_clamp_rc_hv in place of the stand-in (`tclsh study/chain/sweep.tcl --out study/chain/results_rc.txt '4 3 7.44 rc' ...`, 4.5 minutes and 18 CPU-minutes on eight cores beside the loop budget's sweep) runs each variant on netlists with the primaries' metal and hot wiring at ss. Its first row repeats the sign-off run's chain and padcap figures. The fifth up diode does not fit the drawn cell (ISR_UP runs from 2 to 4), so it is weighed in doc/spec.md, section Loop budget, and 5, 3 above is the stand-in study's.
 
 | Up, down | rppd l (um) | Gate tt / ss (V) | Pad tt / ss (V) | Reverse tt / ss (mA) | Pad cap tt / ss (fF) |
 |---|---|---|---|---|---|
-| 4, 3 | 7.44 (500 ohm) | 4.56 / 5.21 | 11.07 / 11.94 | 0 / 0.016 | 632.5 / 639.8 |
-| 4, 3 | 11.3 (750 ohm) | 4.52 / 5.16 | 11.08 / 11.95 | 0 / 0.018 | 613.3 / 618.3 |
-| 4, 3 | 15.14 (1 kohm) | 4.49 / 5.14 | 11.08 / 11.95 | 0 / 0.020 | 595.5 / 599.6 |
-| 4, 2 | 7.44 | 4.56 / 5.21 | 13.03 / 13.32 | 69 / 144 | 558.2 / 564.3 |
-| 4, 2 | 15.14 | 4.49 / 5.14 | 13.04 / 13.32 | 71 / 145 | 521.2 / 524.1 |
-| 3, 3 | 7.44 | 4.45 / 5.08 | 12.37 / 12.98 | 147 / 191 | 562.1 / 567.4 |
+| 4, 3 | 7.44 (500 ohm) | 4.55 / 5.23 | 11.06 / 11.93 | 0 / 0.011 | 632.5 / 639.8 |
+| 4, 3 | 11.3 (750 ohm) | 4.50 / 5.15 | 11.07 / 11.93 | 0 / 0.013 | 613.3 / 618.3 |
+| 4, 3 | 15.14 (1 kohm) | 4.48 / 5.12 | 11.07 / 11.94 | 0 / 0.014 | 595.5 / 599.6 |
+| 4, 2 | 7.44 | 4.55 / 5.23 | 13.03 / 13.31 | 69 / 143 | 558.2 / 564.3 |
+| 4, 2 | 15.14 | 4.48 / 5.12 | 13.03 / 13.32 | 70 / 144 | 521.2 / 524.1 |
+| 3, 3 | 7.44 | 4.55 / 5.29 | 12.37 / 12.97 | 146 / 190 | 562.1 / 567.4 |
 
-With the path's metal, two down diodes or three up put tens to hundreds of mA into breakdown, where the stand-in study showed microamperes, so four up and three down stay. A longer isolation resistor is the one lever left. At 1 kohm it takes 40 fF off the pad and 77 mV off the gate at ss, which is 14 mohm more of the drawn stage's loop budget, and leaves pad_cap at 600 fF. The receiver's rows behind 1 kohm are not run yet, and the input pole near 0.8 GHz found above still stands against the 2 Gb/s goal.
+With the path's metal, two down diodes or three up put tens to hundreds of mA into breakdown, where the stand-in study showed microamperes, so four up and three down stay. A longer isolation resistor is the one lever left. At 1 kohm it takes 40 fF off the pad and 113 mV off the gate at ss, and leaves pad_cap at 600 fF. The receiver's rows behind 1 kohm are not run yet, and the input pole near 0.8 GHz found above still stands against the 2 Gb/s goal.
 
 ## Isolation resistor current
 
@@ -102,4 +102,4 @@ The largest voltage across the resistor is 6.77 V (ss, zap against vdd33, positi
 
 ## Area
 
-Against the lane's 43,200 um2, the chosen protection does not fit with the rest of the lane. Two isr_esd_dual take 22,000 um2 (51%) and two isr_esd_sec 3,915 um2 (9%). The drawn isr_clamp_rc_hv takes 23,439 um2 (54%) and two isr_clamp_rc_lv 12,110 um2 (28%), 142% of the lane together (61,464 um2) before the termination, receiver and bias. The lane's floor plan must be revisited before the lane is drawn, and we record this as finding OF-3 in the review table.
+Against the lane's 43,200 um2, the chosen protection does not fit with the rest of the lane. Two isr_esd_dual take 22,000 um2 (51%) and two isr_esd_sec 3,915 um2 (9%). The drawn isr_clamp_rc_hv takes 24,102 um2 (56%) and two isr_clamp_rc_lv 12,357 um2 (29%), 144% of the lane together (62,375 um2) before the termination, receiver and bias. The lane's floor plan must be revisited before the lane is drawn, and we record this as finding OF-3 in the review table.

@@ -198,10 +198,10 @@ The chain bench on these netlists, with the rc-extracted isr_clamp_rc_hv fed at 
 
 | Corner | gate_peak_v (chain_gate_peak, 5.3 V) | pad_peak_v | reverse_ma (chain_reverse, 1 mA) |
 |---|---|---|---|
-| tt | 4.563 V | 11.074 V | 0 |
-| ss | 5.212 V | 11.945 V | 0.0161 |
+| tt | 4.551 V | 11.065 V | 0 |
+| ss | 5.234 V | 11.928 V | 0.0112 |
 
-The worst case at both corners is the positive textbook zap against iovss. The reverse current flows in the down diode D6 while the pad stands at 11.94 V, past the 11.75 V from which the down diodes begin to break down. It is 16 uA, under the row but 2,700 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
+The worst case at both corners is the positive textbook zap against iovss. The reverse current flows in the down diode D6 while the pad stands at 11.93 V, past the 11.75 V from which the down diodes begin to break down. It is 11 uA, under the row but 1,900 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
 
 ### Loop budget
 
@@ -209,29 +209,29 @@ What the slice and the lane may add to the pulse loop is measured on the chain a
 
 | Series resistance | gate_peak_v | pad_peak_v | reverse_ma |
 |---|---|---|---|
-| 0 | 5.212 V | 11.945 V | 0.016 |
-| 10 mohm | 5.268 V | 12.002 V | 0.057 |
-| 20 mohm | 5.325 V | 12.060 V | 0.199 |
-| 30 mohm | 5.382 V | 12.115 V | 0.655 |
-| 40 mohm | 5.438 V | 12.166 V | 1.861 |
-| 60 mohm | 5.548 V | 12.250 V | 7.816 |
-| 100 mohm | 5.748 V | 12.372 V | 27.97 |
-| 200 mohm | 6.185 V | 12.608 V | 86.32 |
+| 0 | 5.234 V | 11.928 V | 0.011 |
+| 10 mohm | 5.253 V | 11.986 V | 0.040 |
+| 20 mohm | 5.309 V | 12.043 V | 0.140 |
+| 30 mohm | 5.366 V | 12.100 V | 0.472 |
+| 40 mohm | 5.422 V | 12.153 V | 1.416 |
+| 60 mohm | 5.533 V | 12.240 V | 6.713 |
+| 100 mohm | 5.734 V | 12.365 V | 26.46 |
+| 200 mohm | 6.171 V | 12.602 V | 84.95 |
 
-The reverse current reaches 1 mA at 34 mohm, interpolated in its logarithm. The gate binds first. It rises 5.6 V per ohm, the loop's current times the resistance, because the secondary stage and the receiver take vdd33 on the protection's side of the resistor, and it reaches 5.3 V at 16 mohm. The loop budget of the drawn stage at ss is therefore 16 mohm, hot, for everything that the slice and the lane put between the primaries and the hv clamp and back on iovss.
+The reverse current reaches 1 mA at 37 mohm, interpolated in its logarithm. The gate binds first. From 10 to 60 mohm it rises 5.6 V per ohm, the loop's current times the resistance, because the secondary stage and the receiver take vdd33 on the protection's side of the resistor, and it reaches 5.3 V at 18 mohm. The loop budget of the drawn stage at ss is therefore 18 mohm, hot, for everything that the slice and the lane put between the primaries and the hv clamp and back on iovss.
 
 The same sweep weighs the ways out that review finding BR-1 names, each at ss with hot wiring (study/budget/results.txt).
 
 | Variant | pad_peak_v at 0 ohm | Gate reaches 5.3 V at | Reverse current reaches 1 mA at | Budget |
 |---|---|---|---|---|
-| drawn: four up and three down, secondaries and receiver on the protection's vdd33 | 11.945 V | 15.6 mohm | 34.1 mohm | 15.6 mohm |
-| quiet references: the same, secondaries and receiver on the clamp's vdd33 (review finding PR-1) | 11.945 V | over 200 mohm | 34.2 mohm | 34.2 mohm |
-| five up diodes | 11.478 V | 20.5 mohm | 184 mohm | 20.5 mohm |
-| five up diodes and quiet references | 11.478 V | over 200 mohm | 185 mohm | 185 mohm |
-| hv clamp drawn with 300 fingers (15,000 um) | 11.562 V | 24.9 mohm | 100 mohm | 24.9 mohm |
-| the same with quiet references | 11.562 V | 171 mohm | 101 mohm | 101 mohm |
+| drawn: four up and three down, secondaries and receiver on the protection's vdd33 | 11.928 V | 18.3 mohm | 36.8 mohm | 18.3 mohm |
+| quiet references: the same, secondaries and receiver on the clamp's vdd33 (review finding PR-1) | 11.928 V | over 200 mohm | 37.0 mohm | 37.0 mohm |
+| five up diodes | 11.465 V | 23.3 mohm | 187 mohm | 23.3 mohm |
+| five up diodes and quiet references | 11.465 V | over 200 mohm | 187 mohm | 187 mohm |
+| hv clamp drawn with 300 fingers (15,000 um) | 11.502 V | 87.1 mohm | 116 mohm | 87.1 mohm |
+| the same with quiet references | 11.502 V | over 200 mohm | 116 mohm | 116 mohm |
 
-With quiet references the gate stays at 5.16 to 5.22 V up to 200 mohm, because the secondary stage then clamps it to the clamp's own voltage. The fifth up diode is a copy of the fourth with its straps, since four up diodes fill the 80 um width of isr_esd_dual. It lowers the positive zap's pad from 11.945 to 10.597 V, about the 6 A share that one more diode's 4.1 ohm takes off the stage. The negative zap against vdd33 then sets the pad (11.478 V, unchanged), and from 150 mohm also the reverse current, in the up diodes. The fifth diode costs 60 fF of pad capacitance in the protection study's sweep (707.7 against 647.7 fF at tt, study/chain/results.txt), on a pad_cap that is already over its bound. The wider hv clamp is the library's generator with 300 fingers in its one row (ISR_HV_FINGERS, 261.76 um wide, beyond the lane's 240 um), its trigger redrawn by the generator to about the same RC and its inverter unchanged, extracted with resistance by `signoff extract` (study/budget/clamp.toml). It lowers the pad by 0.38 V but raises the gate at no resistance from 5.212 to 5.271 V, since the same inverter drives a quarter more gate. The deck's stand-in clamp at 10,000 and 15,000 um put the gate over 5.3 V with no resistance at all (5.60 and 5.35 V), so a stand-in cannot weigh the clamp's width.
+With quiet references the gate stays at 5.23 to 5.26 V up to 200 mohm, because the secondary stage then clamps it to the clamp's own voltage. The fifth up diode is a copy of the fourth with its straps, since four up diodes fill the 80 um width of isr_esd_dual. It lowers the positive zap's pad from 11.928 to 10.582 V, about the 6 A share that one more diode's 4.1 ohm takes off the stage. The negative zap against vdd33 then sets the pad (11.465 V, unchanged), and from 150 mohm also the reverse current, in the up diodes. The fifth diode costs 60 fF of pad capacitance in the protection study's sweep (707.7 against 647.7 fF at tt, study/chain/results.txt), on a pad_cap that is already over its bound. The wider hv clamp is the library's generator with 300 fingers in its one row (ISR_HV_FINGERS, 270.16 um wide, beyond the lane's 240 um), its trigger redrawn by the generator to about the same RC and its inverter unchanged, extracted with resistance by `signoff extract` (study/budget/clamp.toml). It lowers the pad by 0.43 V and the gate at no resistance from 5.234 to 5.157 V. The deck's stand-in clamp at 10,000 and 15,000 um put the gate over 5.3 V with no resistance at all (5.60 and 5.35 V), so a stand-in cannot weigh the clamp's width.
 
 Before layout, the loop's pieces are estimated from the slice template and Magic's typical sheet and via resistances (section Pulse paths, with TopMetal1 at 18 and TopMetal2 at 11 mohm per square, 2.2 ohm per TopVia1 cut and 1.1 ohm per TopVia2 cut). Via arrays are counted at 4.3 cuts per um2 for Via2 to Via4, 1.42 for TopVia1 and 0.26 for TopVia2. Each piece is in series in the positive zap's loop.
 
@@ -239,15 +239,15 @@ Before layout, the loop's pieces are estimated from the slice template and Magic
 |---|---|---|---|
 | pad pin to the primaries' pad trunk | Metal2, 70 um wide and 4 um long, from the pin's top edge at y = 3 um | 5.0 mohm | 6.9 mohm |
 | vdd33 from the primaries' bus to the TopMetal2 track | Via2, Via3 and Via4 in the free row, TopVia1 and TopVia2 in the window where the vdd band leaves Metal5 and TopMetal1 (below) | 21.0 mohm | 29.0 mohm |
-| the track to the hv clamp | TopMetal2, 42.5 um deep, about 60 um on average from the landing to the clamp's feed along its 212 um edge | 15.5 mohm | 21.4 mohm |
+| the track to the hv clamp | TopMetal2, 42.5 um deep, about 60 um on average from the landing to the clamp's feed along its 218 um edge | 15.5 mohm | 21.4 mohm |
 | TopMetal2 down to the clamp's bus | TopVia2 and TopVia1 over a 200 x 5 um strip | 5.8 mohm | 8.0 mohm |
 | iovss from the clamp to the ring's iovss band | Metal2 columns 200 um wide in all under the vdd and vss bands, 46 um from the inner edge to the band at y = 126 to 134 um, and Via2 into it over 200 x 8 um | 21.5 mohm | 29.7 mohm |
 | Total | | 68.8 mohm | 94.9 mohm |
 
-The estimate is six times the drawn stage's budget and nearly three times the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave room (185 mohm, 1.9 times the estimate), and the wider clamp with quiet references comes next (101 mohm, 1.06 times), at 5,500 um2 more clamp (28,945 against 23,439 um2) in a body row that is already over-full. Quiet references are needed either way. Neither of the other two fits as drawn today:
+The estimate is about five times the drawn stage's budget and two and a half times the budget with quiet references alone. Of the variants swept, five up diodes with quiet references leave the most room (187 mohm, 2.0 times the estimate), and the wider clamp with quiet references comes next (116 mohm, 1.22 times), at 5,800 um2 more clamp (29,874 against 24,102 um2) in a body row that is already over-full. The wider clamp alone reaches 87 mohm, 0.92 times the estimate, so quiet references are needed either way. Neither of the other two fits as drawn today:
 
 - A diodevdd_4kv is 17.8 x 37.05 um, so four fill the 80 um row of isr_esd_dual. A second row of up diodes takes about 45 um of depth, and isr_esd_dual (137.5 um deep, placed at y = 3.5 um) leaves about 7 um below the core-side bars at y = 147.73 um, before the double-ring strip.
-- The 300-finger clamp is 261.76 um wide against the lane's 240 um, and its edge feed reaches the drain bus of one row only.
+- The 300-finger clamp is 270.16 um wide against the lane's 240 um, and its edge feed reaches the drain bus of one row only.
 
 The slice's layout therefore decides between a fifth up diode outside the 80 um row and a clamp of two fed rows. Its pieces are then extracted from the layout and held to the budget of that choice.
 
@@ -311,18 +311,18 @@ isr_clamp_rc_hv holds vdd33 and isr_clamp_rc_lv holds vdd during a pulse. Both a
 
 | Part | isr_clamp_rc_hv | isr_clamp_rc_lv |
 |---|---|---|
-| Clamp FET | sg13_hv_nmos, 12,000 um, l 0.45 um, 240 fingers of 50 um in one row | sg13_lv_nmos, 4,500 um, l 0.13 um, 180 fingers of 25 um in 2 rows |
+| Clamp FET | sg13_hv_nmos, 12,000 um, l 0.45 um, 240 fingers of 50 um in one row of six segments of 40 | sg13_lv_nmos, 4,500 um, l 0.13 um, 180 fingers of 25 um in 2 rows, each in segments of 46 and 44 |
 | Inverter | sg13_hv_pmos 1,008 um (28 x 36 um), sg13_hv_nmos 288 um (8 x 36 um), l 0.45 um | sg13_lv_pmos 900 um (36 x 25 um), sg13_lv_nmos 250 um (10 x 25 um), l 0.13 um |
-| Trigger | rhigh w 0.5 um, l 63.33 um; cap_cmim 203.93 x 18.7 um (5.80 pF) | rhigh w 0.5 um, l 47.56 um; cap_cmim 50.63 x 101.02 um (7.73 pF) |
-| Supply to gate | two cap_cmim of 203.93 x 27.58 um (17.05 pF together) | none |
+| Trigger | rhigh w 0.5 um, l 61.53 um; cap_cmim 209.93 x 18.7 um (5.98 pF) | rhigh w 0.5 um, l 46.47 um; cap_cmim 51.83 x 101.02 um (7.91 pF) |
+| Supply to gate | two cap_cmim of 209.93 x 26.79 um (17.05 pF together) | none |
 | Gate to iovss | rhigh w 0.5 um, l 7.4 um (about 20 kohm) | none |
-| Tap rings | one ptap1 ring on iovss around every NMOS and the rhighs, one ntap1 ring on vdd33 around the PMOS | the same on vdd |
+| Substrate ties | one ptap1 ring on iovss around every NMOS and the rhighs, a tie column between neighbouring segments and one left of the inverter's NMOS, one ntap1 ring on vdd33 around the PMOS | the same on vdd |
 
 The hv clamp carries the capacitors from vdd33 to its gate because the chain's gate peak at ss came at the pulse's first 0.2 ns, before the inverter had charged the gate. With them the peak moves to the current maximum at about 3 ns. They also couple the gate up on a slow power-up ramp while the inverter is still below its threshold, which drew 19 mA on the 10 us ramp at ss in our schematic-level run, so the 20 kohm pull-down holds the gate there. The pull-down draws nothing once the gate is low and does not slow the pulse's edge, which reaches the gate through the capacitors.
 
 The lv clamp's width is set by two rows against each other. Two instances in parallel must stay under 2.0 V at 6 A at ss, and must leak under 50 uA at 125 C at tt and ss. At the fast corner and 125 C the pair fails that bound. In the kit's model the leakage per um of sg13_lv_nmos rises with the gate length (5.1, 8.2 and 14.2 nA per um at 0.13, 0.15 and 0.18 um, tt, 125 C, 1.32 V), so a longer gate does not buy width, and 4,500 um at 0.13 um per instance is close to the leakage row.
 
-isr_clamp_rc_hv is shaped for the lane's body row: 211.96 x 110.58 um, with its bottom edge against the ring row, where the lane's vdd33 track and its iovss return arrive. It is fed from that edge, and its pins sit at the edge's middle. isr_clamp_rc_lv keeps its pins at the middle of its rows until the lane's floor plan places it.
+isr_clamp_rc_hv is shaped for the lane's body row: 217.96 x 110.58 um, with its bottom edge against the ring row, where the lane's vdd33 track and its iovss return arrive. It is fed from that edge, and its pins sit at the edge's middle. isr_clamp_rc_lv keeps its pins at the middle of its rows until the lane's floor plan places it.
 
 | Pin | isr_clamp_rc_hv | isr_clamp_rc_lv |
 |---|---|---|
@@ -332,6 +332,8 @@ isr_clamp_rc_hv is shaped for the lane's body row: 211.96 x 110.58 um, with its 
 ### Layout
 
 The clamp rows share their buses: source bus, a row with its gates up, drain bus, a row with its gates down, and so on. Each finger's source and drain strip is Metal1 and Metal2 together, 0.5 um wide (hv) or 0.30 and 0.28 um (lv), with one column of Via1 along its length. Source strips run to the source bus past the row's foot, drain strips cross the Metal1 gate bus on Metal2 to the drain bus. The buses are Metal1 and Metal2, 3 um high. Every source bus joins the iovss plane through Via2 along its whole length, every drain bus the supply plane through Via2 and Via3 islands of 3 um every 5 um, where the iovss plane gives way. A gate riser on the left joins every row's gate bus to the inverter's output. The MIMs stand over the rows on Metal5 and TopMetal1, over most of the cell rather than in the regions reserved in section Capacitor regions, which the lane's floor plan takes up again. Their top plates come down in the left column, the trigger's to iovss and the coupling capacitors' to the gate riser, and the trigger's bottom plate comes down beside the rhigh in the right column. The planes carry 1 um openings on a grid of about 12 by 18 um, because Slt.c allows no metal wider than 30 um without a slit.
+
+The kit's latch-up rule LU.b holds every part of the N+Activ outside NWell within 20 um of a substrate tie, and the ring alone leaves the middle of a long row farther. Each row is therefore split into segments of at most 34 um (six of 40 fingers in the hv clamp, 46 and 44 in each lv row) with a tie column between neighbours, 0.3 um of p+ Activ at 0.3 um from the rows, with a Metal1 strip of its own to the source bus. The strip stays 0.3 um wide and apart from the source strips beside it, because joined to them it would be a wide line, which M1.e keeps 0.22 um from the drain strips. A column of the same kind stands left of the inverter's NMOS. The columns add 6.0 um to the hv clamp's width and 1.2 um to the lv clamp's. `make latchup` finds every part of the N+Activ within 18.5 um of a tie in the hv clamp and within 13.5 um in the lv clamp. The kit's deck flags a shape only when none of it is within 20 um, so it passed both clamps without the columns.
 
 In the hv clamp the supply comes down from its TopMetal2 plate through a gap that the MIMs leave over the drain bus, through a TopMetal1 and a Metal5 island onto the Metal4 plane right over the drain bus's islands. The plate carries 3 um openings, because Slt.c allows no metal wider than 30 um without a slit and Slt.e1 no slit over a MIM. Every source strip also joins the Metal3 plane through Via2 along its length, so that iovss spreads from the edge over the plane and not along the source bus alone. In the lv clamp each drain bus's Metal2 and its islands also cover both gate buses, where only the drain strips cross, and every source strip joins the iovss plane through single Via2 cuts 0.48 um apart, clear of the slots.
 
@@ -358,15 +360,15 @@ From `signoff run signoff/isr.toml` on the rc-extracted cells, with the wiring s
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| hv clamp at 6 A (tlp_hv_6a) | 3.61 V | 4.36 V | 5.3 V |
-| lv pair at 6 A (tlp_lv_6a) | 1.50 V | 1.84 V | 2.0 V |
+| hv clamp at 6 A (tlp_hv_6a) | 3.59 V | 4.35 V | 5.3 V |
+| lv pair at 6 A (tlp_lv_6a) | 1.49 V | 1.82 V | 2.0 V |
 | hv leakage at 3.6 V (clamp_hv_leak) | 0.0009 uA | 0.093 uA | 10 uA |
 | lv pair leakage at 1.32 V (clamp_lv_leak) | 0.90 uA | 6.97 uA | 20 uA |
 | The same at 125 C (clamp_lv_leak_hot) | 46.8 uA | 6.97 uA | 50 uA |
 | hv peak current on a 10 us ramp to 3.6 V (clamp_hv_ramp) | 0.029 mA | 0.12 mA | 10 mA |
 | lv pair peak current on a 10 us ramp to 1.32 V (clamp_lv_ramp) | 0.012 mA | 0.023 mA | 10 mA |
 
-Before the hv clamp was reshaped and fed at its edge, and before the lv clamp's source cuts, the same rows read 3.78 and 4.36 V (hv) and 1.68 and 1.96 V (lv) with cold wiring. With hot wiring the old lv pair read 2.09 V at ss, over its row. The hv clamp meets the chain's gate row at ss with 88 mV to spare (section Primary protection), and the lv pair meets tlp_lv_6a with 0.16 V. clamp_lv_leak_hot still has only 3.2 uA of margin, which some of the lv pair's new margin could buy back with a narrower FET. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
+Before the hv clamp was reshaped and fed at its edge, and before the lv clamp's source cuts, the same rows read 3.78 and 4.36 V (hv) and 1.68 and 1.96 V (lv) with cold wiring. With hot wiring the old lv pair read 2.09 V at ss, over its row. The hv clamp meets the chain's gate row at ss with 66 mV to spare (section Primary protection), and the lv pair meets tlp_lv_6a with 0.18 V. clamp_lv_leak_hot still has only 3.2 uA of margin, which some of the lv pair's new margin could buy back with a narrower FET. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
 
 ## Termination
 
@@ -620,17 +622,17 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/isr.toml`.
 |---|---|---|---|
 | isr_esd_dual | 80.00 x 137.50 um | 11,000.0 um2 | 25.5% |
 | isr_esd_sec | 36.49 x 53.65 um | 1,957.7 um2 | 4.5% |
-| isr_clamp_rc_hv | 211.96 x 110.58 um | 23,439.0 um2 | 54.3% |
-| isr_clamp_rc_lv | 58.66 x 103.22 um | 6,054.9 um2 | 14.0% (two in the lane: 28.0%) |
+| isr_clamp_rc_hv | 217.96 x 110.58 um | 24,102.0 um2 | 55.8% |
+| isr_clamp_rc_lv | 59.86 x 103.22 um | 6,178.7 um2 | 14.3% (two in the lane: 28.6%) |
 | isr_term100 | 149.40 x 88.70 um | 13,251.8 um2 | 30.7% |
 | isr_bias | 82.04 x 36.98 um | 3,033.8 um2 | 7.0% |
 | isr_rx_lvds | 166.52 x 62.54 um | 10,414.2 um2 | 24.1% |
 
 Neither clamp nor the termination fits where the plan puts it.
 
-- isr_clamp_rc_hv is shaped for the body row: its 240 fingers stand in one row 212 um wide, and it is 110.58 um deep. It grew from 17,436 to 23,439 um2, because one row leaves the inverter and the MIMs less room to share.
-- Each isr_clamp_rc_lv needs 6,055 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.2 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
+- isr_clamp_rc_hv is shaped for the body row: its 240 fingers stand in one row 218 um wide, and it is 110.58 um deep. It grew from 17,436 to 23,439 um2 in one row, because one row leaves the inverter and the MIMs less room to share, and to 24,102 um2 with the tie columns (section Layout).
+- Each isr_clamp_rc_lv needs 6,179 um2 in a signal slice. Beside isr_esd_dual and isr_esd_sec as drawn, a signal slice has 14,400 - 11,280 - 1,958 = 1,162 um2 left, so one instance is 5.3 times too large, before the termination and the receiver. Counting only the primaries' own 660 um2 each, as finding CR-1 of the design review does, seven of them leave 9,780 um2.
 - isr_term100 is 149.40 um wide against a slice's 80 um, because its two 70 x 70 um capacitors stand side by side. It needs 13,252 um2, more than eleven times the 1,162 um2 that a signal slice has left, and the reserved capacitor rows hold only about a tenth of its capacitance (section Termination).
-- isr_rx_lvds is 166.52 um wide and fits the width of the lane's body row (240 um). With isr_clamp_rc_hv, two isr_clamp_rc_lv, isr_term100 and isr_bias as drawn, the body row would hold 62,248.6 um2 against its 43,200 um2 (240 x 180 um), 144%, before any MIM is stacked over devices.
+- isr_rx_lvds is 166.52 um wide and fits the width of the lane's body row (240 um). With isr_clamp_rc_hv, two isr_clamp_rc_lv, isr_term100 and isr_bias as drawn, the body row would hold 63,159.2 um2 against its 43,200 um2 (240 x 180 um), 146%, before any MIM is stacked over devices.
 
 The lane's floor plan therefore changes before the lane is drawn (review finding OF-3).

@@ -19,26 +19,26 @@ Figures on the rc-extracted isr_clamp_rc_hv are rounded to the digits that repea
 
 | Figure | tt | ss | Run |
 |---|---|---|---|
-| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 5.3 V) | 3.6 V | 4.4 V | spec row `tlp_hv_6a` |
+| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 5.3 V) | 3.6 V | 4.3 V | spec row `tlp_hv_6a` |
 | Voltage at 0.5 A | 1.2 V | 1.4 V | `tlp.hv_v_at_0p5a_v` |
 | Voltage at 1 A | 1.5 V | 1.7 V | `tlp.hv_v_at_1a_v` |
-| Voltage at 2 A | 1.95 V | 2.29 V | `tlp.hv_v_at_2a_v` |
+| Voltage at 2 A | 1.94 V | 2.28 V | `tlp.hv_v_at_2a_v` |
 | Leakage at 3.6 V (limit 10 uA) | 0.0009 uA | 0.09 uA | spec row `clamp_hv_leak` |
-| Peak current on a 10 us ramp to 3.6 V (limit 10 mA) | 0.0286 mA | 0.122 mA | spec row `clamp_hv_ramp` |
+| Peak current on a 10 us ramp to 3.6 V (limit 10 mA) | 0.0287 mA | 0.120 mA | spec row `clamp_hv_ramp` |
 | Peak current on a 1 us ramp to 3.6 V | 6 A | 4 A | `clamp.hv_ramp_1us_ma` |
-| Receiver gate peak behind isr_esd_dual and isr_esd_sec, human-body pulse (limit 5.3 V) | 4.56 V | 5.21 V | spec row `chain_gate_peak` |
+| Receiver gate peak behind isr_esd_dual and isr_esd_sec, human-body pulse (limit 5.3 V) | 4.55 V | 5.23 V | spec row `chain_gate_peak` |
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 211.96 x 110.58 um | lef check `isr_clamp_rc_hv/size` |
-| Area | 23,438.5 um2 | `isr_clamp_rc_hv.area_um2` |
-| Wiring capacitance over both nets | 7,196 fF | `isr_clamp_rc_hv.wiring_fF` |
+| Size | 217.96 x 110.58 um | lef check `isr_clamp_rc_hv/size` |
+| Area | 24,102.0 um2 | `isr_clamp_rc_hv.area_um2` |
+| Wiring capacitance over both nets | 7,249 fF | `isr_clamp_rc_hv.wiring_fF` |
 
 <!-- END OF FIGURES FROM THE RUN -->
 
 | Figure | Value |
 |---|---|
-| RC time of the trigger | about 1 us (rhigh w 0.5 um, l 63.33 um; cap_cmim 5.80 pF) |
+| RC time of the trigger | about 1 us (rhigh w 0.5 um, l 61.53 um; cap_cmim 5.98 pF) |
 
 Snapback, second breakdown and It2 are outside what the kit's models describe and are not checked.
 
@@ -46,4 +46,5 @@ Snapback, second breakdown and It2 are outside what the kit's models describe an
 
 - The supply must rise no faster than 0 to 3.6 V in 10 us. On a 1 us ramp the clamp triggers and draws amperes until the RC node catches up.
 - Its 240 fingers stand in one row, so the cell fits the lane's body row (240 um wide, at most 180 um deep) with its bottom edge against the ring row.
+- Substrate tie columns split the row into six segments, so that every part of its N+Activ lies within 18.5 um of a tie (`make latchup`, against the 20 um of LU.b).
 - Its pins are points at the middle of the bottom edge in the extracted netlist, where the lane feeds the whole edge. The long via regions are drawn in pieces of about 10 um, so that the extraction spreads the feed, but a feed along the whole edge sees somewhat less drop than the figures above.

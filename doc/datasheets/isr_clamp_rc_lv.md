@@ -18,31 +18,32 @@ From `signoff run signoff/isr.toml` on two rc-extracted cells in parallel.
 
 | Figure | tt | ss | Run |
 |---|---|---|---|
-| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 2.0 V) | 1.50 V | 1.84 V | spec row `tlp_lv_6a` |
-| Voltage at 0.5 A | 0.657 V | 0.683 V | `tlp.lv_v_at_0p5a_v` |
-| Voltage at 1 A | 0.773 V | 0.826 V | `tlp.lv_v_at_1a_v` |
-| Voltage at 2 A | 0.946 V | 1.05 V | `tlp.lv_v_at_2a_v` |
+| Voltage at 6 A, 100 ns pulse through 50 ohm (limit 2.0 V) | 1.49 V | 1.82 V | spec row `tlp_lv_6a` |
+| Voltage at 0.5 A | 0.656 V | 0.681 V | `tlp.lv_v_at_0p5a_v` |
+| Voltage at 1 A | 0.771 V | 0.823 V | `tlp.lv_v_at_1a_v` |
+| Voltage at 2 A | 0.941 V | 1.05 V | `tlp.lv_v_at_2a_v` |
 | Leakage at 1.32 V (limit 20 uA) | 0.899 uA | 6.97 uA | spec row `clamp_lv_leak` |
 | Leakage at 1.32 V and 125 C (limit 50 uA) | 46.8 uA | 6.97 uA | spec row `clamp_lv_leak_hot` |
 | Peak current on a 10 us ramp to 1.32 V (limit 10 mA) | 0.012 mA | 0.023 mA | spec row `clamp_lv_ramp` |
-| Peak current on a 1 us ramp to 1.32 V | 4.42 A | 3.19 A | `clamp.lv_ramp_1us_ma` |
+| Peak current on a 1 us ramp to 1.32 V | 4.49 A | 3.24 A | `clamp.lv_ramp_1us_ma` |
 
 | Figure | Value | Run |
 |---|---|---|
-| Size of one cell | 58.66 x 103.22 um | lef check `isr_clamp_rc_lv/size` |
-| Area of one cell | 6,054.9 um2 | `isr_clamp_rc_lv.area_um2` |
-| Wiring capacitance of one cell over both nets | 3,402 fF | `isr_clamp_rc_lv.wiring_fF` |
+| Size of one cell | 59.86 x 103.22 um | lef check `isr_clamp_rc_lv/size` |
+| Area of one cell | 6,178.7 um2 | `isr_clamp_rc_lv.area_um2` |
+| Wiring capacitance of one cell over both nets | 3,420 fF | `isr_clamp_rc_lv.wiring_fF` |
 
 <!-- END OF FIGURES FROM THE RUN -->
 
 | Figure | Value |
 |---|---|
-| RC time of the trigger | about 1 us (rhigh w 0.5 um, l 47.56 um; cap_cmim 7.73 pF) |
+| RC time of the trigger | about 1 us (rhigh w 0.5 um, l 46.47 um; cap_cmim 7.91 pF) |
 
 Snapback, second breakdown and It2 are outside what the kit's models describe and are not checked.
 
 ## Use
 
-- Place exactly two per lane. The 6 A figure leaves 0.16 V under the limit at ss with hot wiring and the hot leakage 3.2 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows. At the fast corner and 125 C the pair leaks more than the 50 uA of clamp_lv_leak_hot.
+- Place exactly two per lane. At ss with hot wiring the 6 A figure is 0.18 V under its limit, and the hot leakage of the pair is 3.2 uA under its 50 uA, so neither a third instance (leakage) nor one alone (voltage) meets the rows. At the fast corner and 125 C the pair leaks more than the 50 uA of clamp_lv_leak_hot.
 - The supply must rise no faster than 0 to 1.32 V in 10 us.
 - The cell does not fit beside isr_esd_dual and isr_esd_sec in a signal slice as the plan has it.
+- Substrate tie columns split each row in two, so that every part of its N+Activ lies within 13.5 um of a tie (`make latchup`, against the 20 um of LU.b).

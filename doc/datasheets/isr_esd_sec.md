@@ -20,7 +20,7 @@ From `signoff run signoff/isr.toml`.
 
 | Figure | tt | ss | Run |
 |---|---|---|---|
-| Gate peak under the human-body pulse, with isr_esd_dual and the rc-extracted isr_clamp_rc_hv, wiring hot at ss (limit 5.3 V) | 4.56 V | 5.21 V | spec row `chain_gate_peak` |
+| Gate peak under the human-body pulse, with isr_esd_dual and the rc-extracted isr_clamp_rc_hv, wiring hot at ss (limit 5.3 V) | 4.55 V | 5.23 V | spec row `chain_gate_peak` |
 
 | Figure | Value | Run |
 |---|---|---|
