@@ -33,7 +33,7 @@ proc clamp::span {y0 y1 flip pivot} {
 # bottom when flip is set), where a Metal1 gate bus of height gate_bus joins
 # them. Source strips (even) run on Metal1 and Metal2 past the foot to
 # source_to; drain strips (odd) run on Metal2 across the gate bus to drain_to.
-# Returns the x extent of the Activ.
+# Returns the x extent of the Activ and the centres of the source strips.
 proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
     variable sd_inner
     variable sd_outer
@@ -72,6 +72,7 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
     isr::rect metal1 $x0 $g0 $x1 $g1
 
     # source and drain strips
+    set sources {}
     for {set j 0} {$j <= $nf} {incr j} {
         if {$j == 0} {
             set xc [expr {$x0 + 0.15}]
@@ -88,6 +89,7 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
         set n0 [expr {$xc - $metal2 / 2.0}]
         set n1 [expr {$xc + $metal2 / 2.0}]
         if {$j % 2 == 0} {
+            lappend sources $xc
             set s0 [expr {$flip ? $c0 : $source_to}]
             set s1 [expr {$flip ? $source_to : $c1}]
             isr::rect metal1 $m0 $s0 $m1 $s1
@@ -100,7 +102,7 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
         }
         isr::rect via1 [expr {$xc - 0.1}] [expr {$c0 + 0.05}] [expr {$xc + 0.1}] [expr {$c1 - 0.05}]
     }
-    return [list $x0 $x1]
+    return [list $x0 $x1 $sources]
 }
 
 proc clamp::row_length {nf l} {
@@ -153,11 +155,8 @@ proc clamp::tie_column {kind x0 ya yt m0 m1} {
 # x extent of its Activ, the centres of its source strips and those of its
 # tie columns.
 proc clamp::tied_row {kind x0 ya nf seg_max w l flip gate_bus source_to drain_to} {
-    variable sd_inner
-    variable sd_outer
     variable tie_width
     variable tie_gap
-    set pitch [expr {$l + $sd_inner}]
     set yt [expr {$ya + $w}]
     if {$flip} {
         set m0 [expr {$ya + 0.07}]
@@ -173,16 +172,8 @@ proc clamp::tied_row {kind x0 ya nf seg_max w l flip gate_bus source_to drain_to
     set ties {}
     for {set index 0} {$index <= $last} {incr index} {
         set n [lindex $counts $index]
-        lassign [fet_row $kind $x $ya $n $w $l $flip $gate_bus $source_to $drain_to] sx0 sx1
-        for {set j 0} {$j <= $n} {incr j 2} {
-            if {$j == 0} {
-                lappend sources [expr {$sx0 + 0.15}]
-            } elseif {$j == $n} {
-                lappend sources [expr {$sx1 - 0.15}]
-            } else {
-                lappend sources [expr {$sx0 + $sd_outer + $j * $pitch - $sd_inner / 2.0}]
-            }
-        }
+        lassign [fet_row $kind $x $ya $n $w $l $flip $gate_bus $source_to $drain_to] sx0 sx1 strips
+        lappend sources {*}$strips
         if {$index == $last} {return [list $x0 $sx1 $sources $ties]}
 
         tie_column $kind [expr {$sx1 + $tie_gap}] $ya $yt $m0 $m1
