@@ -175,7 +175,7 @@ Findings of the review after the six cells
      - The hv clamp's figures came from pins in the middle of its planes, which the lane cannot reach.
      - high
      - isr_clamp_rc_hv reshaped for the body row (one row of 240 fingers, 217.96 x 110.58 um since the tie columns). vdd33 is a TopMetal2 pin at the middle of its bottom edge, on a plate that comes down through a gap in the MIMs over the drain bus. iovss is a Metal2 pin at the same place, and every source strip joins the Metal3 plane along its length.
-     - tlp_hv_6a 3.59 V (tt) and 4.35 V (ss, hot), chain_gate_peak 4.55 V and 5.23 V, clamp_hv_leak and clamp_hv_ramp in ``signoff run signoff/isr.toml``; all met. The pin is one point where the lane feeds a whole edge (finding PR-3). Closed for the cell.
+     - tlp_hv_6a 3.59 V (tt) and 4.35 V (ss, hot), chain_gate_peak 4.55 V and 5.21 to 5.23 V (from one extraction to the next), clamp_hv_leak and clamp_hv_ramp in ``signoff run signoff/isr.toml``; all met. The pin is one point where the lane feeds a whole edge (finding PR-3). Closed for the cell.
    * - LR-4
      - The slow corner ran hot devices on cold metal.
      - high
@@ -308,7 +308,7 @@ Our own findings
    * - OF-6
      - Magic's resistance network starts at each pin's label, a point. With the hv clamp's pins at its bottom bus, the planes' spread put the chain's gate at 5.50 V at ss (textbook, positive, against iovss), over the 5.3 V limit.
      - medium
-     - First the pins sat at the middle of the rows (5.16 V). Since finding LR-3 the reshaped clamp is fed at the middle of its bottom edge, where the lane feeds it, and reaches 5.23 V at ss with hot wiring.
+     - First the pins sat at the middle of the rows (5.16 V). Since finding LR-3 the reshaped clamp is fed at the middle of its bottom edge, where the lane feeds it, and reaches 5.21 to 5.23 V at ss with hot wiring, from one extraction to the next.
      - chain_gate_peak in ``signoff run signoff/isr.toml``. Open for the lane (finding PR-3).
    * - OF-7
      - The start-up fault of isr_bias is not caught. With M8 taken out of both views, the reference still reaches 90% of its current 668 us into a 1 ms ramp (tt), because the bench starts every node at 0 and the PMOS gates start low, which starts the loop.

@@ -20,10 +20,13 @@ namespace eval datasheet {
     # tt. Digits is a count of significant digits, or .N for N decimals.
     # The rc-extracted hv clamp comes out of each extraction with its nodes
     # in another order, which moves the figures on its netlist by up to
-    # 0.1% (3% for the chain's reverse current). Such a figure gets the
-    # digits at which every value of three runs lies at least three of its
-    # spreads from a rounding edge, and the reverse current a bound (<1:
-    # at most one digit, rounded up). Every other figure repeated exactly.
+    # 0.1% (3% for the chain's reverse current). The chain's gate peak at
+    # ss comes in the pulse's first 0.2 ns and reads 5.21 or 5.23 V from
+    # one extraction to the next. Such a figure gets the digits at which
+    # every value of two runs lies at least three of its spreads from a
+    # rounding edge, which leaves the gate peak one, and the reverse
+    # current a bound (<1: at most one digit, rounded up). Every other
+    # figure repeated exactly.
     variable sheets {
         isr_esd_dual {
             {"Pad capacitance of the chain at 1 GHz, pad at 1.2 V, with isr_esd_sec and the receiver's input pair (limit 500 fF)" {row pad_cap} fF 4}
@@ -34,20 +37,20 @@ namespace eval datasheet {
             {"Wiring capacitance over all three nets, from our abstract-view extraction" {report isr_esd_dual.wiring_fF} fF 4}
         }
         isr_esd_sec {
-            {"Gate peak under the human-body pulse, with isr_esd_dual and the rc-extracted isr_clamp_rc_hv, wiring hot at ss (limit 5.3 V)" {row chain_gate_peak} V 3}
+            {"Gate peak under the human-body pulse, with isr_esd_dual and the rc-extracted isr_clamp_rc_hv, wiring hot at ss (limit 5.3 V)" {row chain_gate_peak} V 1}
             {Size {size isr_esd_sec} um .2}
             {Area {report isr_esd_sec.area_um2} um2 .1}
             {"Wiring capacitance over all four nets, from our abstract-view extraction" {report isr_esd_sec.wiring_fF} fF 4}
         }
         isr_clamp_rc_hv {
-            {"Voltage at 6 A, 100 ns pulse through 50 ohm (limit 5.3 V)" {row tlp_hv_6a} V 2}
+            {"Voltage at 6 A, 100 ns pulse through 50 ohm (limit 5.3 V)" {row tlp_hv_6a} V 3}
             {"Voltage at 0.5 A" {bench tlp hv_v_at_0p5a_v} V 2}
             {"Voltage at 1 A" {bench tlp hv_v_at_1a_v} V 2}
             {"Voltage at 2 A" {bench tlp hv_v_at_2a_v} V 3}
             {"Leakage at 3.6 V (limit 10 uA)" {row clamp_hv_leak} uA 1}
             {"Peak current on a 10 us ramp to 3.6 V (limit 10 mA)" {row clamp_hv_ramp} mA 3}
             {"Peak current on a 1 us ramp to 3.6 V" {bench clamp hv_ramp_1us_ma} A 1}
-            {"Receiver gate peak behind isr_esd_dual and isr_esd_sec, human-body pulse (limit 5.3 V)" {row chain_gate_peak} V 3}
+            {"Receiver gate peak behind isr_esd_dual and isr_esd_sec, human-body pulse (limit 5.3 V)" {row chain_gate_peak} V 1}
             {Size {size isr_clamp_rc_hv} um .2}
             {Area {report isr_clamp_rc_hv.area_um2} um2 .1}
             {"Wiring capacitance over both nets" {report isr_clamp_rc_hv.wiring_fF} fF 4}

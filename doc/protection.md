@@ -20,9 +20,9 @@ Figures of `signoff run signoff/isr.toml`, chain and padcap benches. Since the r
 | tt | 4.551 | 11.065 | 0.000000 | 632.50 |
 | ss | 5.234 | 11.928 | 0.011201 | 639.84 |
 
-The same bench before the metal went in (old cells, clamp pins at the middle of its rows, cold wiring) gave 4.711 and 5.158 V of gate, 10.749 and 11.249 V of pad and 0 and 0.000006 mA in reverse. Step by step at ss, each on the old clamp: the primaries' metal alone (cold) gave 5.170 V, 11.741 V and 0.000183 mA; with hot wiring as well, 5.448 V, 12.174 V and 2.18 mA, over both rows. The reshaped clamp fed at its edge, with its source strips joined to the iovss plane along their length, brings the rows back under their limits, with 66 mV on the gate and a reverse current that is small but 1,900 times the old one.
+The same bench before the metal went in (old cells, clamp pins at the middle of its rows, cold wiring) gave 4.711 and 5.158 V of gate, 10.749 and 11.249 V of pad and 0 and 0.000006 mA in reverse. Step by step at ss, each on the old clamp: the primaries' metal alone (cold) gave 5.170 V, 11.741 V and 0.000183 mA; with hot wiring as well, 5.448 V, 12.174 V and 2.18 mA, over both rows. The reshaped clamp fed at its edge, with its source strips joined to the iovss plane along their length, brings the rows back under their limits, with 66 to 86 mV on the gate and a reverse current that is small but 1,900 times the old one.
 
-At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.59 V (tt) and 4.35 V (ss) at 6 A.
+At both corners the gate peak comes from a positive zap on the pad against iovss with the textbook network, across the gate and bulk of the NMOS input device, at the pulse's current maximum. The secondaries hold the gate one diode drop over vdd33, so the figure is the clamp's voltage plus a diode. The tlp bench of the same run puts the clamp at 3.59 V (tt) and 4.35 V (ss) at 6 A. At ss the gate peaks in the pulse's first 0.2 ns, and that peak changes from one extraction of the hv clamp to the next: a second library run of the same layout read 5.214 V.
 
 The pad capacitance is 133 to 140 fF over the 500 fF bound, so pad_cap stays on the pending list with its figure. Removing the pad bus and its column took 15 fF off the primaries' wiring (227.1 to 212.1 fF in the abstract-view netlist). About 300 fF of the rest are the primaries' junctions, 135 fF the metal inside the kit diode cells, 77 fF our wiring in isr_esd_dual and the rest the secondary stage and the receiver's input pair behind the resistor.
 

@@ -201,11 +201,11 @@ The chain bench on these netlists, with the rc-extracted isr_clamp_rc_hv fed at 
 | tt | 4.551 V | 11.065 V | 0 |
 | ss | 5.234 V | 11.928 V | 0.0112 |
 
-The worst case at both corners is the positive textbook zap against iovss. The reverse current flows in the down diode D6 while the pad stands at 11.93 V, past the 11.75 V from which the down diodes begin to break down. It is 11 uA, under the row but 1,900 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
+The worst case at both corners is the positive textbook zap against iovss. At ss the gate peaks in the pulse's first 0.2 ns, while the clamp's gate is still charging, and that peak changes from one extraction of the hv clamp to the next: a second library run of the same layout read 5.214 V (4.550 V at tt against 4.551 V). The reverse current flows in the down diode D6 while the pad stands at 11.93 V, past the 11.75 V from which the down diodes begin to break down. It is 11 uA, under the row but 1,900 times the 6 nA of the netlist without metal, and it grows steeply with the pad, so the slice's loop budget has little room (review finding PR-2).
 
 ### Loop budget
 
-What the slice and the lane may add to the pulse loop is measured on the chain at ss (review finding BR-1). `benches/chain.tcl --series OHM` puts a resistor into vdd33 between the protection and the rc-extracted hv clamp, and study/budget/sweep.tcl steps it from 0 to 200 mohm over the two textbook zaps whose current returns through the clamp, on the netlist and header that `signoff sim signoff/isr.toml chain --corner ss` wrote (the sweep's table is study/budget/results.txt). The positive zap against iovss sets every figure of the drawn stage.
+What the slice and the lane may add to the pulse loop is measured on the chain at ss (review finding BR-1). `benches/chain.tcl --series OHM` puts a resistor into vdd33 between the protection and the rc-extracted hv clamp, and study/budget/sweep.tcl steps it from 0 to 200 mohm over the two textbook zaps whose current returns through the clamp, on the netlist and header that `signoff sim signoff/isr.toml chain --corner ss` wrote (the sweep's table is study/budget/results.txt). The positive zap against iovss sets every figure of the drawn stage. The sweep's netlist is an extraction whose gate reads 5.234 V with no resistance, the higher of the two readings in section Primary protection.
 
 | Series resistance | gate_peak_v | pad_peak_v | reverse_ma |
 |---|---|---|---|
@@ -368,7 +368,7 @@ From `signoff run signoff/isr.toml` on the rc-extracted cells, with the wiring s
 | hv peak current on a 10 us ramp to 3.6 V (clamp_hv_ramp) | 0.029 mA | 0.12 mA | 10 mA |
 | lv pair peak current on a 10 us ramp to 1.32 V (clamp_lv_ramp) | 0.012 mA | 0.023 mA | 10 mA |
 
-Before the hv clamp was reshaped and fed at its edge, and before the lv clamp's source cuts, the same rows read 3.78 and 4.36 V (hv) and 1.68 and 1.96 V (lv) with cold wiring. With hot wiring the old lv pair read 2.09 V at ss, over its row. The hv clamp meets the chain's gate row at ss with 66 mV to spare (section Primary protection), and the lv pair meets tlp_lv_6a with 0.18 V. clamp_lv_leak_hot still has only 3.2 uA of margin, which some of the lv pair's new margin could buy back with a narrower FET. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
+Before the hv clamp was reshaped and fed at its edge, and before the lv clamp's source cuts, the same rows read 3.78 and 4.36 V (hv) and 1.68 and 1.96 V (lv) with cold wiring. With hot wiring the old lv pair read 2.09 V at ss, over its row. The hv clamp meets the chain's gate row at ss with 66 to 86 mV to spare (section Primary protection), and the lv pair meets tlp_lv_6a with 0.18 V. clamp_lv_leak_hot still has only 3.2 uA of margin, which some of the lv pair's new margin could buy back with a narrower FET. A faster ramp than 10 us triggers both clamps, which then draw amperes until the RC node catches up; the supply must not rise faster.
 
 ## Termination
 
