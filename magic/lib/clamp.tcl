@@ -45,7 +45,7 @@ proc clamp::fet_row {kind x0 ya nf w l flip gate_bus source_to drain_to} {
     set metal [kind $kind metal]
     set metal2 [kind $kind metal2]
     set pitch [expr {$l + $sd_inner}]
-    set x1 [expr {$x0 + 2 * $sd_outer + $nf * $l + ($nf - 1) * $sd_inner}]
+    set x1 [expr {$x0 + [row_length $nf $l]}]
     set yt [expr {$ya + $w}]
     set pivot [expr {$ya + $w / 2.0}]
 
